@@ -294,7 +294,7 @@ set settle_from [expr {$stop - 4 * $bit_time}]
 set power_mw [expr {1e3 * $supply * [meas::average $times [meas::column $table supply_current] $settle_from $stop]}]
 set lo [meas::column $table lo]
 set carrier [meas::column $table carrier]
-set phase_error [meas::phase_difference $times $lo $times $carrier $settle_from $stop 180]
+set phase_error [meas::static_phase $table $settle_from $stop]
 set release_phase [meas::phase_difference $times $lo $times $carrier [expr {$release - 4e-9}] $release 180]
 
 # start error at READY and at release
@@ -316,7 +316,7 @@ puts "polarity = [dict get $verdict polarity]"
 puts [format "first_bit_ns = %.1f" $first_bit_ns]
 puts "bits_after = $bits_after"
 puts [format "power_mw = %.3f" $power_mw]
-puts [format "phase_error_deg = %.2f" [expr {abs($phase_error)}]]
+puts [format "phase_error_deg = %.2f" $phase_error]
 if {[catch {meas::lock_time $times [meas::column $table arm_i] [meas::column $table arm_q] $burst_start $stop $settle_from} lock]} {
     puts "lock not reached: $lock"
 } else {

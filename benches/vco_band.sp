@@ -9,8 +9,8 @@ vco_band: VCO core band sweep at both control limits
 .param vtune    = 0.3
 .param tedge    = 50p
 .param ten      = 0.2n
-.param tstop    = 14n
-.param tsettle  = 5n
+.param tstop    = 20n
+.param tsettle  = 12n
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -57,6 +57,8 @@ XLqp lo_qp 0 lob mixer_lo
 XLqn lo_qn 0 lob mixer_lo
 
 .csparam vddc = {vdd}
+* At slow_cold, band 7 with vctrl at 0.59 V ran for about 10 ns after
+* enable in a slower mode before it settled, so the count starts at 12 ns.
 .csparam tmeas = {tsettle}
 
 .tran 4p {tstop} 0 4p

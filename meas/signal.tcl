@@ -191,3 +191,14 @@ proc meas::average {times values from to} {
     set area [expr {$area + 0.5 * ($last + $previous_value) * ($to - $previous_time)}]
     return [expr {$area / ($to - $from)}]
 }
+
+# Static phase error in degrees, modulo 180: the LO against the carrier at
+# the mixer's own gates, from a table with time, lo and carrier. The arms
+# are not read, because the loop drives the Q arm, offset included, to
+# zero and would hide the error there.
+proc meas::static_phase {table from to} {
+    set times [meas::column $table time]
+    set phase [meas::phase_difference $times [meas::column $table lo] \
+        $times [meas::column $table carrier] $from $to 180]
+    return [expr {abs($phase)}]
+}

@@ -4,15 +4,17 @@
 
 namespace eval meas {}
 
-# Phase margin of a return ratio T (positive at low frequency for negative
-# feedback) from rising frequencies and its real and imaginary parts.
-# Returns a dict: unity_hz and pm_deg.
-proc meas::phase_margin {frequencies real imaginary} {
+# Phase margin of a return ratio T from rising frequencies and its real and
+# imaginary parts. For negative feedback T is positive at low frequency, or
+# lags 90 degrees for each integrator in the loop (two in a PLL with a PI
+# filter). Returns a dict: unity_hz and pm_deg.
+proc meas::phase_margin {frequencies real imaginary {integrators 0}} {
     set count [llength $frequencies]
     if {$count < 2 || $count != [llength $real] || $count != [llength $imaginary]} {
         error "meas: unequal or too short loop-gain sweep"
     }
     set degree [expr {180.0 / acos(-1)}]
+    set expected [expr {-90.0 * $integrators}]
 
     set phases {}
     set magnitudes {}
@@ -20,7 +22,14 @@ proc meas::phase_margin {frequencies real imaginary} {
     set previous {}
     foreach re $real im $imaginary {
         set phase [expr {atan2($im, $re) * $degree}]
-        if {$previous ne ""} {
+        if {$previous eq ""} {
+            while {$phase - $expected > 180.0} {
+                set phase [expr {$phase - 360.0}]
+            }
+            while {$phase - $expected <= -180.0} {
+                set phase [expr {$phase + 360.0}]
+            }
+        } else {
             while {$phase + $offset - $previous > 180.0} {
                 set offset [expr {$offset - 360.0}]
             }
@@ -36,7 +45,7 @@ proc meas::phase_margin {frequencies real imaginary} {
     if {[lindex $magnitudes 0] <= 1.0} {
         error "meas: loop gain is below 1 at the lowest frequency"
     }
-    if {abs([lindex $phases 0]) > 90.0} {
+    if {abs([lindex $phases 0] - $expected) > 90.0} {
         error "meas: loop gain at the lowest frequency is not negative feedback"
     }
 
@@ -55,4 +64,33 @@ proc meas::phase_margin {frequencies real imaginary} {
         }
     }
     error "meas: loop gain never falls through 1"
+}
+
+# Open-loop gain of the Costas loop from the filter's transimpedance Z (V/A,
+# positive at low frequency), the detector gain kd (A/rad), the VCO gain kv
+# (Hz/V) and the arm pole (Hz): kd Z (2 pi kv / s) / (1 + s / 2 pi f_arm).
+# Returns the real and imaginary lists.
+proc meas::costas_loop_gain {frequencies real imaginary kd kv arm_pole} {
+    set count [llength $frequencies]
+    if {$count == 0 || $count != [llength $real] || $count != [llength $imaginary]} {
+        error "meas: unequal or empty filter sweep"
+    }
+    foreach {name value} [list kd $kd kv $kv arm_pole $arm_pole] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "meas: $name must be a positive number, not $value"
+        }
+    }
+    set out_real {}
+    set out_imaginary {}
+    foreach f $frequencies re $real im $imaginary {
+        # kd kv Z / (j f), then / (1 + j f / f_arm)
+        set scale [expr {$kd * $kv / $f}]
+        set a_re [expr {$scale * $im}]
+        set a_im [expr {-$scale * $re}]
+        set ratio [expr {$f / $arm_pole}]
+        set denominator [expr {1.0 + $ratio * $ratio}]
+        lappend out_real [expr {($a_re + $a_im * $ratio) / $denominator}]
+        lappend out_imaginary [expr {($a_im - $a_re * $ratio) / $denominator}]
+    }
+    return [list $out_real $out_imaginary]
 }

@@ -10,23 +10,34 @@
 
 .subckt loop_filter vdd vss sum inn vmid release nbias pbias vctrl
 
-* input pair, non-inverting side at vmid
-XM1   mirror vmid tail vss sg13_lv_nmos w=40u l=1u ng=8    $ 40 um2: 0.6 mV offset (1 sigma)
-XM2   amp    inn  tail vss sg13_lv_nmos w=40u l=1u ng=8    $ matches XM1, inverting input
+* input pair
+* The output stage inverts, so the inverting input drives the diode side.
+XM1   mirror inn  tail vss sg13_lv_nmos w=20u l=0.5u ng=4  $ 10 um2, 1.2 mV offset (1 sigma): the gate is on sum
+XM2   first  vmid tail vss sg13_lv_nmos w=20u l=0.5u ng=4  $ matches XM1
 
 * tail
 XMT   tail nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4     $ four units: 80 uA
 
 * mirror load
-XM3   mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ two units at 40 uA sit at VDD/2, so the diode node equals vmid
-XM4   amp    mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ matches XM3, no systematic offset at vctrl = vmid
+XM3   mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ two units at 40 uA
+XM4   first  mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ matches XM3
 
-* dominant pole
-XCC   amp vss cap_cmim w=36u l=36u                          $ 2 pF: unity gain near 70 MHz, below the R2 and sum-node pole
+* output stage
+* The PI network hangs R2 on the output, so a single stage loaded by it
+* had a voltage gain of 1.3 at 10 MHz and the filter gave about half its
+* transresistance at the loop's crossover. The common-source stage drives
+* R2 from a low impedance instead. R2 with the capacitance on sum is the
+* second pole of the amplifier's loop, so the input pair is kept small.
+XM5   amp    first  vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ 5x XM4 at its density: no systematic offset
+XM6   amp    nbias  vss vss sg13_lv_nmos w=20u l=0.5u ng=10 $ ten units: 200 uA, gm5 of 2 mS against R2
+
+* Miller compensation
+XCM   first  comp   cap_cmim w=26u l=26u                    $ 1 pF: unity gain near 80 MHz at typ
+XRZ   comp   amp    vss rsil w=1u l=100u                    $ 700 ohm, near 1/gm5, cancels the zero
 
 * PI network
-XR2   amp  zero vss rsil w=1u l=600u                        $ 4.2 kohm: at 2.1 kohm the whole core did not pull in 4 MHz at typ
-XCI   zero sum  cap_cmim w=129u l=129u                      $ 25 pF: zero at 1.5 MHz with R2
+XR2   amp  zero vss rsil w=1u l=285u                        $ 2 kohm: crossover 12.75 MHz with K_d 11 uA/rad and K_v 580 MHz/V
+XCI   zero sum  cap_cmim w=182u l=182u                      $ 50 pF: zero at 1.6 MHz with R2
 
 * release inverter
 XMPI  hold release vdd vdd sg13_lv_pmos w=2u l=0.13u         $ drives three switch gates

@@ -142,6 +142,38 @@ test phase-6 {a flat reference fails} -body {
     meas::phase_difference $reference_times $flat $reference_times $reference 1e-9 5e-9
 } -returnCodes error -match glob -result {*too few crossings*}
 
+# Q arm of a loop that has nulled its input: the offset sits where the
+# phase error puts the arm, so the arm reads zero
+proc locked_table {lead_deg offset} {
+    global pi
+    lassign [sine 2e9 0 0 6e-9 3e-12] times carrier
+    lassign [sine 2e9 $lead_deg 0 6e-9 3e-12] - lo
+    set arm_q [lrepeat [llength $times] [expr {0.16 * sin($lead_deg * $pi / 180.0) + $offset}]]
+    return [dict create time $times lo $lo carrier $carrier arm_q $arm_q]
+}
+
+test static-1 {the LO leading the carrier by 3 degrees reads 3} -body {
+    near [meas::static_phase [locked_table 3.0 0.0] 1e-9 5e-9] 3.0 0.1
+} -result 1
+
+test static-2 {6 degrees reads 6, not 3 or 12} -body {
+    near [meas::static_phase [locked_table 6.0 0.0] 1e-9 5e-9] 6.0 0.1
+} -result 1
+
+test static-3 {an offset on the Q arm leaves the reading unchanged} -body {
+    set offset [expr {-0.16 * sin(3.0 * $pi / 180.0)}]
+    near [meas::static_phase [locked_table 3.0 $offset] 1e-9 5e-9] 3.0 0.1
+} -result 1
+
+test static-4 {the LO lagging by 3 degrees also reads 3} -body {
+    near [meas::static_phase [locked_table -3.0 0.0] 1e-9 5e-9] 3.0 0.1
+} -result 1
+
+test static-5 {a table without the carrier fails} -body {
+    set table [locked_table 3.0 0.0]
+    meas::static_phase [dict remove $table carrier] 1e-9 5e-9
+} -returnCodes error -match glob -result {*no vector carrier}
+
 # ----------------------------------------------------------------------------
 # Start-up time
 # ----------------------------------------------------------------------------
@@ -358,5 +390,70 @@ test margin-5 {a loop below 1 everywhere fails} -body {
     lassign [delayed_pole 0.5 10e3 1e-15 1.0] f re im
     meas::phase_margin $f $re $im
 } -returnCodes error -match glob -result {*below 1 at the lowest frequency}
+
+# ----------------------------------------------------------------------------
+# Costas loop gain
+# ----------------------------------------------------------------------------
+proc pi_filter {resistance capacitance} {
+    global pi
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set index 0} {$index <= 120} {incr index} {
+        set frequency [expr {pow(10.0, 4.0 + 0.04 * $index)}]
+        lappend frequencies $frequency
+        lappend real $resistance
+        lappend imaginary [expr {-1.0 / (2.0 * $pi * $frequency * $capacitance)}]
+    }
+    return [list $frequencies $real $imaginary]
+}
+
+# kd R kv = 10 MHz with a resistor alone and no arm pole
+test costas-1 {a resistor filter crosses at kd R kv with 90 degrees} -body {
+    lassign [pi_filter 1000.0 1e-3] f re im
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 1e9 1e15] lre lim
+    set result [meas::phase_margin $f $lre $lim 2]
+    list [near [dict get $result unity_hz] 10e6 0.05e6] [near [dict get $result pm_deg] 90.0 0.5]
+} -result {1 1}
+
+test costas-2 {twice kd gives twice the crossover} -body {
+    lassign [pi_filter 1000.0 1e-3] f re im
+    lassign [meas::costas_loop_gain $f $re $im 20e-6 1e9 1e15] lre lim
+    near [dict get [meas::phase_margin $f $lre $lim 2] unity_hz] 20e6 0.1e6
+} -result 1
+
+test costas-3 {an arm pole at the crossover takes 45 degrees} -body {
+    lassign [pi_filter 1000.0 1e-3] f re im
+    set kv [expr {10e6 * sqrt(2.0) / (10e-6 * 1000.0)}]
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 $kv 10e6] lre lim
+    set result [meas::phase_margin $f $lre $lim 2]
+    list [near [dict get $result unity_hz] 10e6 0.1e6] [near [dict get $result pm_deg] 45.0 0.5]
+} -result {1 1}
+
+# zero at 1.5 MHz, crossover well above it: margin is atan(fc / fz)
+test costas-4 {the PI zero leaves atan(fc/fz) of margin} -body {
+    set capacitance [expr {1.0 / (2.0 * $pi * 1.5e6 * 4200.0)}]
+    lassign [pi_filter 4200.0 $capacitance] f re im
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 300e6 1e15] lre lim
+    set result [meas::phase_margin $f $lre $lim 2]
+    set unity [dict get $result unity_hz]
+    near [dict get $result pm_deg] [expr {atan($unity / 1.5e6) * 180.0 / $pi}] 0.5
+} -result 1
+
+test costas-5 {a filter of the wrong sign fails} -body {
+    lassign [pi_filter -1000.0 -1e-9] f re im
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 1e9 1e15] lre lim
+    meas::phase_margin $f $lre $lim 2
+} -returnCodes error -match glob -result {*not negative feedback}
+
+test costas-6 {a missing gain fails} -body {
+    lassign [pi_filter 1000.0 1e-3] f re im
+    meas::costas_loop_gain $f $re $im {} 1e9 30e6
+} -returnCodes error -match glob -result {*kd must be a positive number*}
+
+test costas-7 {an unequal sweep fails} -body {
+    lassign [pi_filter 1000.0 1e-3] f re im
+    meas::costas_loop_gain $f [lrange $re 1 end] $im 10e-6 1e9 30e6
+} -returnCodes error -match glob -result {*unequal or empty*}
 
 cleanupTests
