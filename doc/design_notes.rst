@@ -241,3 +241,52 @@ acts only in a transient.
 from sleep. The bias cell itself is unchanged, so any bench that relies on an
 operating point alone can still land in the wrong state. The supply-ramp copy
 of ``bias_start`` still carries lighter replica loads than the step copy.
+
+18. Loop-filter amplifier loaded by R2
+======================================
+
+**Seen.** The first ``loop_gain`` run at typ (``signoff sim
+signoff/sikloop.toml loop_gain --corner typ``) gave a phase margin of 35
+degrees. The filter's transresistance at 10 MHz read 2.5 kohm at -28
+degrees, where R2 = 4.2 kohm and C = 25 pF give 4.25 kohm at -9 degrees.
+The voltage gain from sum to the amplifier output was 9.5 at 316 kHz and
+1.3 at 10 MHz.
+
+**Cause.** The amplifier was a single stage with a 2 pF load, and the PI
+network hangs R2 on its output, so the output impedance that sets the gain
+was R2 in series with the sum node. Its DC gain was also only about 20,
+because the output pair ran at 0.32 V drain to source. This is the gap
+between block and whole-core loop gain of note 14, where R2 was doubled
+to make up for it.
+
+**Fix.** A second, common-source stage (200 uA) drives R2, with a 1 pF
+Miller capacitor and a 700 ohm zero resistor. R2 with the capacitance on
+sum forms the second pole of the amplifier's loop, so the input pair was
+cut from 40 to 10 um2 (1.2 mV offset, 1 sigma). R2 returns to 2 kohm and
+C to 50 pF, which puts the zero at 1.6 MHz. Three compensations were run
+through ``pi_filter`` and a filter-only copy of ``loop_gain`` at the four
+corners (schematic):
+
+==========================================  ==================  ====================
+Compensation                                pi_filter pm (deg)  loop pm (deg)
+==========================================  ==================  ====================
+0.5 pF Miller, 40 um2 pair                  24.6 to 46.7        not run
+1.3 pF Miller, 0.7 pF across R2, 40 um2     61.8 to 73.2        41.3 to 49.5
+1 pF Miller, 10 um2 pair                    64.5 to 75.5        49.8 to 55.1
+==========================================  ==================  ====================
+
+19. Slow mode of the ring at slow_cold
+======================================
+
+**Seen.** ``vco_band`` read K_v = -919 MHz/V at slow_cold. Band 7 at vctrl
+0.59 V read 1892 MHz against 2039 MHz at 0.54 V. A 40 ns copy of that run
+showed the ring at 1762 MHz over 3 to 9 ns after enable, 2008 MHz over 9 to
+15 ns and 2083 MHz from 14 ns on.
+
+**Cause.** After enable the skewed ring can run for about 10 ns in a slower
+mode before it settles into the intended one. ``vco_band`` counted from 5 ns.
+
+**Fix.** ``vco_band`` counts from 12 ns in a 20 ns run. The slow mode itself
+is not removed. ``vco_start`` runs band 0 at vctrl 0.3 V only and does not
+see it. In the burst, the VCO starts with vctrl at VMID, where no slow mode
+was seen.

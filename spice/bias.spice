@@ -44,61 +44,40 @@ XMinject pcore    start    enb      vss  sg13_lv_nmos w=0.5u l=0.13u   $ small: 
 * ----------------------------------------------------------------------------
 * pbias and nbias outputs
 * ----------------------------------------------------------------------------
-* unit copy of the core into a unit diode
-XMdistn  pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ unit copy of the core, 20 uA
-XMdistp  pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ unit PMOS diode, 5 uA/um for pbias
+* Both pins carry the gates of every block, so their diodes are several
+* units wide. The pins then settle within a few ns after the core, and the
+* VCO's band current with them. Boost banks that were cut after 20 ns
+* kicked nbias by about a mV, which took the VCO 6.8 MHz off its centre at
+* RELEASE while it settled again.
+* pbias: five unit copies of the core into five unit diodes
+XMdistn1 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ unit copy of the core, 20 uA
+XMdistn2 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMdistn1
+XMdistn3 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMdistn1
+XMdistn4 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMdistn1
+XMdistn5 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMdistn1
+XMdistp1 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ unit PMOS diode, 5 uA/um for pbias
+XMdistp2 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMdistp1
+XMdistp3 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMdistp1
+XMdistp4 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMdistp1
+XMdistp5 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMdistp1
 
-* two units, 40 uA
+* nbias: eight unit sources into eight unit diodes
 XMoutp1  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ unit source for nbias
-XMoutp2  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ second unit: nbias carries 40 uA
+XMoutp2  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
+XMoutp3  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
+XMoutp4  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
+XMoutp5  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
+XMoutp6  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
+XMoutp7  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
+XMoutp8  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
 XMoutn1  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ unit nMOS diode, 2u/0.5u per 20 uA as in every nbias mirror
 XMoutn2  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
-
-* ----------------------------------------------------------------------------
-* Boost banks
-* ----------------------------------------------------------------------------
-* Each bank is a copy of its output (source and diode at the same density)
-* on a node of its own, tied to the pin by a transmission gate from enable
-* to the end of the first delay stage. The bank sits at the pin's target,
-* so it speeds up the loaded pin without an overshoot and the gate opens
-* with almost no charge to move. The banks are then cut at the gates of
-* the pbias bank sources. That gate line stays tied to the core through
-* sleep and start, is isolated after the first stage, and is clamped two
-* slow inverters later, so the swing of the bank drains does not kick the
-* core. The nbias bank sources take their gates from the pbias bank's own
-* diodes, which avoids a switch at mid-rail, where a transmission gate is
-* too weak at 1.08 V and -40 C. They go off with the pbias bank.
-
-* pbias bank, four units
-XMpbstn1 pbstmid  pbstgate vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ pbias bank sink, same density as XMdistn
-XMpbstn2 pbstmid  pbstgate vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ pbias bank sink, same density as XMdistn
-XMpbstn3 pbstmid  pbstgate vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ pbias bank sink, same density as XMdistn
-XMpbstn4 pbstmid  pbstgate vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ pbias bank sink, same density as XMdistn
-XMpbstgn pbstgate keepb    ncore    vss  sg13_lv_nmos w=1u   l=0.13u   $ bank gate line switch, small charge on the core
-XMpbstgp pbstgate keep     ncore    vdd  sg13_lv_pmos w=2u   l=0.13u   $ 2x the NMOS for a flat on-resistance
-XMpbstgc pbstgate clamp    vss      vss  sg13_lv_nmos w=0.5u l=0.13u   $ clamp holds the bank off after stage one
-XMpbstp1 pbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ pbias bank diode, same density as XMdistp
-XMpbstp2 pbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ pbias bank diode, same density as XMdistp
-XMpbstp3 pbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ pbias bank diode, same density as XMdistp
-XMpbstp4 pbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ pbias bank diode, same density as XMdistp
-XMpbsttn pbias    boost    pbstmid  vss  sg13_lv_nmos w=4u   l=0.13u   $ bank tie to pbias, low resistance while boosting
-XMpbsttp pbias    boostb   pbstmid  vdd  sg13_lv_pmos w=8u   l=0.13u   $ 2x the NMOS, passes the level near VDD
-
-* nbias bank, six units, with its sources on the pbias bank's diodes
-XMnbstp1 nbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ nbias bank source, same density as XMoutp1
-XMnbstp2 nbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ nbias bank source, same density as XMoutp1
-XMnbstp3 nbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ nbias bank source, same density as XMoutp1
-XMnbstp4 nbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ nbias bank source, same density as XMoutp1
-XMnbstp5 nbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ nbias bank source, same density as XMoutp1
-XMnbstp6 nbstmid  pbstmid  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ nbias bank source, same density as XMoutp1
-XMnbstn1 nbstmid  nbstmid  vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ nbias bank diode, same density as XMoutn1
-XMnbstn2 nbstmid  nbstmid  vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ nbias bank diode, same density as XMoutn1
-XMnbstn3 nbstmid  nbstmid  vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ nbias bank diode, same density as XMoutn1
-XMnbstn4 nbstmid  nbstmid  vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ nbias bank diode, same density as XMoutn1
-XMnbstn5 nbstmid  nbstmid  vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ nbias bank diode, same density as XMoutn1
-XMnbstn6 nbstmid  nbstmid  vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ nbias bank diode, same density as XMoutn1
-XMnbsttn nbias    boost    nbstmid  vss  sg13_lv_nmos w=4u   l=0.13u   $ bank tie to nbias, low resistance near vss
-XMnbsttp nbias    boostb   nbstmid  vdd  sg13_lv_pmos w=8u   l=0.13u   $ 2x the NMOS
+XMoutn3  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
+XMoutn4  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
+XMoutn5  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
+XMoutn6  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
+XMoutn7  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
+XMoutn8  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
 
 * ----------------------------------------------------------------------------
 * Replica bias voltages
@@ -160,9 +139,9 @@ XMrdyop  ready    readyb   vdd      vdd  sg13_lv_pmos w=2u   l=0.13u   $ 2x the 
 * ----------------------------------------------------------------------------
 * RELEASE
 * ----------------------------------------------------------------------------
-* Two rsil-cmim stages of about 13 ns and 20 ns. The first also ends the
-* boost. The second is longer because the VCO still moves by several MHz
-* 30 ns after EN at typical, while the replica voltages settle.
+* Two rsil-cmim stages of about 13 ns and 20 ns. The second is longer
+* because the VCO still moves by several MHz 30 ns after EN at typical,
+* while the replica voltages settle.
 XMdly1n  drive1   readyb   vss      vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum driver of the first delay
 XMdly1p  drive1   readyb   vdd      vdd  sg13_lv_pmos w=1u   l=0.13u   $ 2x the NMOS
 XRdly1   drive1   ramp1    vss  rsil w=0.5u l=1857u                    $ 25 kohm with XCdly1: about 13 ns
@@ -173,24 +152,6 @@ XMst1an  ramp1b   ramp1    vss      vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum
 XMst1ap  ramp1b   ramp1    vdd      vdd  sg13_lv_pmos w=1u   l=0.13u   $ minimum inverter on the ramp
 XMst2dn  drive2   ramp1b   vss      vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum driver of the second delay
 XMst2dp  drive2   ramp1b   vdd      vdd  sg13_lv_pmos w=1u   l=0.13u   $ 2x the NMOS
-
-* boost is high from enable to the end of stage one
-XMbstn1  boost    drive2   vss      vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum NOR for boost
-XMbstn2  boost    enb      vss      vss  sg13_lv_nmos w=0.5u l=0.13u   $ as XMbstn1
-XMbstp1  bsta     drive2   vdd      vdd  sg13_lv_pmos w=2u   l=0.13u   $ series NOR PMOS, 4x the NMOS
-XMbstp2  boost    enb      bsta     vdd  sg13_lv_pmos w=2u   l=0.13u   $ as XMbstp1
-XMbstbn  boostb   boost    vss      vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum inverter
-XMbstbp  boostb   boost    vdd      vdd  sg13_lv_pmos w=1u   l=0.13u   $ 2x the NMOS
-
-* bank gate line, isolated and then clamped after stage one
-XMkeepbn keepb    drive2   vss      vss  sg13_lv_nmos w=0.5u l=1u      $ long and slow: delays the bank gate line
-XMkeepbp keepb    drive2   vdd      vdd  sg13_lv_pmos w=0.5u l=1u      $ long and slow: delays the bank gate line
-XMkeepn  keep     keepb    vss      vss  sg13_lv_nmos w=0.5u l=1u      $ long and slow: delays the bank gate line
-XMkeepp  keep     keepb    vdd      vdd  sg13_lv_pmos w=0.5u l=1u      $ long and slow: delays the bank gate line
-XMclmpbn clampb   keep     vss      vss  sg13_lv_nmos w=0.5u l=1u      $ long and slow: clamps the bank after the keep line
-XMclmpbp clampb   keep     vdd      vdd  sg13_lv_pmos w=0.5u l=1u      $ long and slow: clamps the bank after the keep line
-XMclmpn  clamp    clampb   vss      vss  sg13_lv_nmos w=0.5u l=1u      $ long and slow: clamps the bank after the keep line
-XMclmpp  clamp    clampb   vdd      vdd  sg13_lv_pmos w=0.5u l=1u      $ long and slow: clamps the bank after the keep line
 
 XRdly2   drive2   ramp2    vss  rsil w=0.5u l=1857u                    $ 25 kohm with XCdly2: about 20 ns
 XCdly2   ramp2    vss      cap_cmim w=23.8u l=23.8u                    $ 0.85 pF, longer than stage one so the VCO settles before RELEASE
