@@ -290,3 +290,37 @@ mode before it settles into the intended one. ``vco_band`` counted from 5 ns.
 is not removed. ``vco_start`` runs band 0 at vctrl 0.3 V only and does not
 see it. In the burst, the VCO starts with vctrl at VMID, where no slow mode
 was seen.
+
+20. VCO drift before RELEASE
+============================
+
+**Seen.** The project row ``release_drift`` (at most 1.5 MHz between the VCO
+over the 8 ns before RELEASE and its free-running centre after it) read
+2.36 MHz at typ and 7.90 MHz at fast_cold in run B.
+
+**Cause.** A 300 ns copy of the band search with no carrier (band 3,
+schematic, typ) showed the VCO still falling by about 8 MHz over the 8 ns
+before RELEASE. nbias fell by 1 mV and the VCO's ptune rose by 1.2 mV
+between 25 and 33 ns, when the bias cell cut its boost banks. nbias then
+settled again through two unit diodes, with a time constant of about 10 ns
+on the gate load of every block.
+
+**Attempts.** Each was judged on the same 300 ns run (band 3, about
+2.8 GHz there) and then on ``burst``:
+
+1. Second delay stage of RELEASE lengthened to about 20 ns (run B): 2.36
+   MHz at typ, 2.84 at slow_cold, 1.67 at slow_hot, 7.90 at fast_cold.
+2. Output diodes doubled, banks still cut: drift 3.6 MHz against 6.8 MHz
+   on the 300 ns run at typ.
+3. Banks never cut: 2.5 MHz on the 300 ns run at typ and 0.8 MHz at
+   fast_cold (at 4.3 GHz). The banks were then folded into the outputs
+   (five pbias and eight nbias units, 200 uA more), and their switch logic
+   removed. ``burst`` at typ then read 2.43 MHz (-4 MHz) and 2.74 MHz
+   (+4 MHz), and at slow_hot 2.17 and 1.78 MHz. ``bias_start`` settled in
+   5.0 to 15.7 ns at the four corners, against 10.9 to 29.1 ns before.
+
+**State.** Still above 1.5 MHz at typ after three attempts. What remains is
+the slow settling of nbias and the VCO's ptune over the first 40 ns. A
+longer second stage would cost the same time out of the 250 ns at
+slow_hot, where the first bit already comes at 108.6 ns (+4 MHz) and 268.6
+ns (-4 MHz). The row stays in ``signoff/pending`` with its best figure.

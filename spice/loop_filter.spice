@@ -36,8 +36,8 @@ XCM   first  comp   cap_cmim w=26u l=26u                    $ 1 pF: unity gain n
 XRZ   comp   amp    vss rsil w=1u l=100u                    $ 700 ohm, near 1/gm5, cancels the zero
 
 * PI network
-XR2   amp  zero vss rsil w=1u l=285u                        $ 2 kohm: crossover 12.75 MHz with K_d 11 uA/rad and K_v 580 MHz/V
-XCI   zero sum  cap_cmim w=182u l=182u                      $ 50 pF: zero at 1.6 MHz with R2
+XR2   amp  zero vss rsil w=1u l=330u                        $ 2.3 kohm: crossover 12.75 MHz with K_d 11 uA/rad and K_v 550 MHz/V
+XCI   zero sum  cap_cmim w=182u l=182u                      $ 50 pF: zero at 1.4 MHz with R2
 
 * release inverter
 XMPI  hold release vdd vdd sg13_lv_pmos w=2u l=0.13u         $ drives three switch gates
