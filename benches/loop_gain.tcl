@@ -2,11 +2,12 @@
 # loop_gain.tcl        linearised Costas loop from block runs
 # ============================================================================
 
-# The arm amplitude and pole come from the arm deck, K_v from the vco_band
-# deck, K_d from the multiplier at that amplitude and common mode, and the
-# filter's transimpedance from an AC run with the VCO's control input as
-# load. The VCO's V-to-I chain is taken as flat, and the loop delay of the
-# mixers and LO buffers, some tens of ps, is left out.
+# The arm amplitude and pole come from the arm deck and K_v from the
+# vco_band deck. The multiplier and the filter run together in AC at that
+# amplitude and common mode, with the VCO's control input as load, and
+# K_d is printed from a DC sweep of the multiplier alone. The VCO's V-to-I
+# chain is taken as flat, and the loop delay of the mixers and LO buffers,
+# some tens of ps, is left out.
 
 set root [pwd]
 source [file join $root meas meas.tcl]
@@ -111,28 +112,34 @@ set log [spice::run $run_folder multiplier $body]
 set kd_ua_per_rad [figure $log kd_ua_per_rad]
 
 # ----------------------------------------------------------------------------
-# Filter transimpedance
+# Detector and filter in AC
 # ----------------------------------------------------------------------------
-# The multiplier stays on sum for its output resistance. The inductor
-# closes the DC path for the operating point only, and the VCO is held off
-# because a running ring leaves no operating point for AC.
-set body {
+# The multiplier, with I at +A and its arms at the arm deck's common mode,
+# drives the filter, and the Q arm carries the AC. T = vctrl / vq holds the
+# multiplier's own lag and the filter's transresistance, and A T is the
+# detector-and-filter gain per radian. The inductor closes the DC path for
+# the operating point only, and the VCO is held off because a running ring
+# leaves no operating point for AC.
+set body [subst {
 vdd    vdd 0 {vdd}
 ven    en_src 0 {vdd}
 ren    en_src en 200
 xbias  vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release bias
 
-vacm   arm_src 0 {vdd-0.2}
-rip    arm_src i_p 1.5k
-rin    arm_src i_n 1.5k
-rqp    arm_src q_p 1.5k
-rqn    arm_src q_n 1.5k
+vdrop  vdd cm $load_drop
+vip    ip_src cm $half_amplitude
+ein    cm in_src ip_src cm 1
+vqp    qp_src cm dc 0 ac 0.5
+vqn    qn_src cm dc 0 ac 0.5 180
+rip    ip_src i_p 1.5k
+rin    in_src i_n 1.5k
+rqp    qp_src q_p 1.5k
+rqn    qn_src q_n 1.5k
 xmult  vdd 0 i_p i_n q_p q_n nbias pbias sum multiplier
 
 vrel   rel_src 0 {vdd}
 rrel   rel_src run 200
 xdut   vdd 0 sum sum vmid run nbias pbias vctrl loop_filter
-iinj   0 sum dc 0 ac 1
 ldc    vctrl sum 1k
 
 vband  band_src 0 0
@@ -144,21 +151,29 @@ cw     vctrl 0 10f
 
 .control
 ac dec 40 1e5 1e9
-let zr = -real(v(vctrl))
-let zi = -imag(v(vctrl))
+let tr = real(v(vctrl))
+let ti = imag(v(vctrl))
 let fr = real(frequency)
-wrdata filter.txt fr zr zi
+wrdata detector.txt fr tr ti
 .endc
-}
-spice::run $run_folder filter $body
-set table [meas::read_table [file join $run_folder filter.txt] fr zr zi]
+}]
+spice::run $run_folder detector $body
+set table [meas::read_table [file join $run_folder detector.txt] fr tr ti]
 
 # ----------------------------------------------------------------------------
 # Loop
 # ----------------------------------------------------------------------------
+# The loop's sign is the whole core's, which burst judges. Here T takes
+# the sign that makes it an integrator at the lowest frequency.
 set frequencies [meas::column $table fr]
-lassign [meas::costas_loop_gain $frequencies [meas::column $table zr] [meas::column $table zi] \
-    [expr {$kd_ua_per_rad * 1e-6}] [expr {$kv_mhz_per_v * 1e6}] [expr {$arm_pole_mhz * 1e6}]] real imaginary
+set t_real [meas::column $table tr]
+set t_imaginary [meas::column $table ti]
+if {[lindex $t_imaginary 0] > 0} {
+    set t_real [lmap value $t_real {expr {-$value}}]
+    set t_imaginary [lmap value $t_imaginary {expr {-$value}}]
+}
+lassign [meas::costas_loop_gain $frequencies $t_real $t_imaginary \
+    [expr {$arm_mv / 1000.0}] [expr {$kv_mhz_per_v * 1e6}] [expr {$arm_pole_mhz * 1e6}]] real imaginary
 set margin [meas::phase_margin $frequencies $real $imaginary 2]
 
 puts "arm_mv = $arm_mv"

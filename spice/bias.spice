@@ -117,11 +117,13 @@ XRmidlo  vmid     vss      vss  rsil w=0.5u l=372u                     $ 5 kohm 
 * ----------------------------------------------------------------------------
 * READY
 * ----------------------------------------------------------------------------
-* Current comparison of 0.8 of a pbias copy against an nbias copy. The NOR
+* Current comparison of 0.7 of a pbias copy against an nbias copy. The NOR
 * also waits for the start-up to let go, because both copies are zero
-* before the core runs.
-XMcmpp   shortfall pbias   vdd      vdd  sg13_lv_pmos w=1.6u l=0.5u    $ 0.4 pbias unit against half an nbias unit: READY at 80%
-XMcmpn   shortfall nbias   vss      vss  sg13_lv_nmos w=1u   l=0.5u    $ half an nbias unit against it
+* before the core runs. Both copies use the fingers of their diodes: a
+* 1 um nMOS finger against the 2 um diodes lost the whole margin at
+* slow_cold, and one mismatch sample never raised READY.
+XMcmpp   shortfall pbias   vdd      vdd  sg13_lv_pmos w=2.8u l=0.5u    $ 0.7 pbias unit against one nbias unit: READY at 70%, 30% margin
+XMcmpn   shortfall nbias   vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ one nbias unit, the diode's finger
 XMcmpup  shortfall enp     vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u   $ holds shortfall high in sleep
 
 XMrdyn1  readyint shortfall vss     vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum NOR input

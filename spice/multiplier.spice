@@ -77,7 +77,7 @@ XNFP   fold_p fold_p vss vss sg13_lv_nmos w=2u l=2u            $ long: the copie
 XNFN   fold_n fold_n vss vss sg13_lv_nmos w=2u l=2u            $ matches XNFP
 XNOP   out fold_p vss vss sg13_lv_nmos w=2u l=2u               $ sinks the sum_p fold from the pin
 XNON   mirror fold_n vss vss sg13_lv_nmos w=2u l=2u            $ copy of the sum_n fold
-XPMD   mirror mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4      $ long for output resistance and matching
-XPMO   out mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4         $ sources the sum_n fold into the pin
+XPMD   mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2       $ 8 um2: at 32 um2 its gates put a pole near 90 MHz, 8 degrees at the crossover
+XPMO   out mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2          $ sources the sum_n fold into the pin
 
 .ends multiplier
