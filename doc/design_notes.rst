@@ -260,7 +260,7 @@ between block and whole-core loop gain of note 14, where R2 was doubled
 to make up for it.
 
 **Fix.** A second, common-source stage (200 uA) drives R2, with a 1 pF
-Miller capacitor and a 700 ohm zero resistor. R2 with the capacitance on
+Miller capacitor and a 700 ohm zero resistor (first cut). R2 with the capacitance on
 sum forms the second pole of the amplifier's loop, so the input pair was
 cut from 40 to 10 um2 (1.2 mV offset, 1 sigma). R2 returns to 2 kohm and
 C to 50 pF, which puts the zero at 1.6 MHz. Three compensations were run
@@ -274,6 +274,16 @@ Compensation                                pi_filter pm (deg)  loop pm (deg)
 1.3 pF Miller, 0.7 pF across R2, 40 um2     61.8 to 73.2        41.3 to 49.5
 1 pF Miller, 10 um2 pair                    64.5 to 75.5        49.8 to 55.1
 ==========================================  ==================  ====================
+
+The loop margins above took the multiplier's gain as flat. Once
+``loop_gain`` ran the multiplier and the filter together in AC (WC5 in the
+design review), the last row read 38.5 to 43.9 degrees. The multiplier's
+output mirror then went from 32 to 8 um2 (43.4 to 48.0 degrees), the tail
+from 80 to 120 uA with a 1.16 pF Miller capacitor (44.7 to 49.1 degrees),
+and R2 from 2.3 to 2.2 kohm, which moved the crossover at typ from 12.5 to
+12.0 MHz (45.4 to 49.4 degrees, ``pi_filter`` 62.2 to 73.8 degrees). These
+figures come from a copy of ``loop_gain`` that takes A, the arm pole and
+K_v from its earlier runs at each corner and runs only the AC part.
 
 19. Slow mode of the ring at slow_cold
 ======================================

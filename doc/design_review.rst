@@ -8,7 +8,8 @@ sikloop design review
 The plan was reviewed before any circuit existed, by reading it against the
 specification and working concrete cases through it. A second reading added
 DR10 to DR18, and a third added five cases (R1 to R5) that restate DR10 to
-DR14 from the plan's earlier text. No limit was eased for any finding. Each
+DR14 from the plan's earlier text, and a review of the netlists at the worst
+corners added WC1 to WC13 (section 4). No limit was eased for any finding. Each
 row below gives the failing case in short, its severity, the fix, where the
 design or bench holds it, and the test or run that covers it. A run named
 "pending" is not built yet and stands in ``signoff/pending``.
@@ -35,15 +36,20 @@ The findings are listed in the table below.
        ``multiplier`` limits so K_d follows A, ``loop_filter`` takes the
        multiplier's current with no input resistor, and ``vco_core`` copies
        every band current from one tuned current, so K_v/f0 is fixed.
-     - ``burst`` at every corner. ``loop_gain`` (fc_mhz, pm_deg) is pending.
+     - ``burst`` at every corner. ``loop_gain`` prints fc_mhz and pm_deg from
+       block runs at each corner, judged by ``loop_stability`` and the
+       project row ``loop_crossover``. Still open: the crossover spreads from
+       7.5 MHz (slow_hot) to 18 MHz (fast_cold), because A and the
+       multiplier's gain fall at the slow corners (WC2, WC3, WC4).
    * - DR2
      - The filter's offset and charge left on C at release move the VCO's
        start frequency by several MHz on top of the 4 MHz offset.
      - serious
      - In ``loop_filter`` C is shorted and vctrl is taken from vmid until
-       RELEASE, the mirror's diode node sits at vmid, and the input pair is
-       40 um2 per device. The current input never integrates the amplifier's
-       offset.
+       RELEASE, and the current input never integrates the amplifier's
+       offset. The amplifier is now two stages with a 10 um2 input pair
+       (1.2 mV, 1 sigma), because the input capacitance on sum sets its
+       second pole (design note 18).
      - ``burst`` prints release_error_mv and centre_drift_mhz.
        ``acquire_mismatch`` (four samples), ``pi_filter``. Still open:
        mismatch sample 4 stepped vctrl by -17 mV at RELEASE and missed
@@ -72,7 +78,9 @@ The findings are listed in the table below.
      - ``burst`` reads LO I against the carrier at the I mixer's gates, from
        zero crossings modulo 180 degrees, over the last four bits.
      - ``static_phase`` (stretch, four samples). tcltest ``phase-1`` to
-       ``phase-4``.
+       ``phase-4``, and ``static-1`` to ``static-5``: the LO 3 degrees ahead
+       of the carrier reads 3, and an offset on the Q arm leaves the reading
+       unchanged.
    * - DR7
      - The slowest start phase never reached a transistor run.
      - moderate
@@ -96,11 +104,12 @@ The findings are listed in the table below.
        (R1)
      - serious
      - ``bias`` raises RELEASE two delay stages after READY, and the burst
-       bench sets its start phase at RELEASE. The replica voltages settle
-       fast enough to matter less (design note 1).
+       bench sets its start phase at RELEASE. The bias outputs are wide
+       enough to settle nbias within a few ns, and no bank is cut before
+       RELEASE (design note 20, three attempts).
      - ``bias_start`` (release_ns, replica_settle_ns), ``burst``
        (centre_drift_mhz, release_error_mv), project row
-       ``release_drift``.
+       ``release_drift``, which stays pending: 2.4 to 2.7 MHz at typ.
    * - DR11
      - FLIP high switched the carrier onto an AC-grounded gate. (R2)
      - serious
@@ -154,7 +163,8 @@ The findings are listed in the table below.
      - ``vco_core`` drives each pull-up from the stage before, which runs the
        ring about 1.5 times faster at 1.08 V, and the eight bands span 1.2 to
        3.6 GHz at typical.
-     - ``vco_band`` at every corner.
+     - ``vco_band`` at every corner. At slow_cold the ring can run for about
+       10 ns in a slower mode after enable (design note 19).
 
 3. Cases R1 to R5
 =================
@@ -195,3 +205,125 @@ listed in the table below with their outcome.
      - The 80 degree start is slow for one sign of offset only.
      - already handled
      - DR14.
+
+4. Worst-corner review
+======================
+
+A reviewer who had only the specification, the plan and the netlists of
+``spice/`` (a copy taken at 22:35 UTC, and the live files for the READY
+runs) worked the worst corners through the circuit with its own decks,
+under ``build/review/`` and not kept in the project. Its findings are
+listed in the table below with the fix made or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Finding, corner and evidence
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - WC1
+     - READY compared a 1 um nMOS finger against 2 um diodes, and at
+       slow_cold the two copies carried the same 6.3 uA. 0.6 uA into the
+       compare node held READY low for 200 ns, and one of 12 mismatch samples
+       never raised it.
+     - serious
+     - The compare uses one nbias unit against 0.7 of a pbias unit, both on
+       the fingers of their diodes, so READY rises at 70% with a 30% margin.
+     - ``bias_start`` at four corners (READY 4.4 to 14.3 ns). The
+       reviewer's 12-sample run was not repeated.
+   * - WC2
+     - The loop crossover at the slow corners is about half the window: 6.4
+       MHz at slow_cold and 7.3 MHz at slow_hot from the cell figures.
+     - serious
+     - Open. It follows WC3 and WC4.
+     - ``loop_gain`` (fc_mhz) and the project row ``loop_crossover``, both in
+       ``signoff/pending``.
+   * - WC3
+     - The arm amplitude is 79, 106 and 140 mV at slow_cold, slow_hot and typ
+       against 160 mV within 12%: the modulator's gates pass the carrier on
+       the pMOS alone, the rx_input tail is at the edge of triode at
+       slow_cold, and the RF pair runs at 1.6 to 1.8 times the replica
+       current instead of 2.5.
+     - serious
+     - Open, under rework in the front end.
+     - ``arm`` (arm_mv, rx_gain) and the project row ``arm_amplitude``, in
+       ``signoff/pending``.
+   * - WC4
+     - The VCO's V-to-I tails sit in triode at vctrl = VMID at slow_cold, so
+       K_v/f0 is 0.56 per volt there against 0.26 at typ.
+     - moderate
+     - None yet. The VCO core is being drawn with the present sizes.
+     - ``loop_gain`` prints kv_mhz_per_v (547 MHz/V at typ, 1019 at
+       slow_cold).
+   * - WC5
+     - The loop's phase margin at typ is about 43 degrees by hand, because the
+       filter amplifier lags 12 degrees and the multiplier 11.7 degrees at
+       12.75 MHz, which the plan does not budget.
+     - moderate
+     - ``loop_gain`` now runs the multiplier and the filter together in AC,
+       so both lags are in pm_deg. The multiplier's output mirror went from
+       32 to 8 um2, which took about 5 degrees back.
+     - ``loop_gain`` at every corner, judged by ``loop_stability``.
+   * - WC6
+     - The integrator short and the hold switch are 12.7 and 37 kohm at
+       0.52 V at slow_cold. During hold, about 3 uA for 30 ns puts 1.6 mV on
+       C (hand calculation), 1.8 MHz at 1.1 GHz/V.
+     - moderate
+     - None. The charge is the current's integral while R C is far above the
+       hold time, and only a switch well under 1 kohm would change that.
+     - ``release_drift`` reads the VCO after RELEASE with the carrier
+       present, so the step is in its figure.
+   * - WC7
+     - In sleep, the VCO's set-state pull-up fights stage 1's nMOS and the
+       core draws 0.29 mA at fast_cold (93 uA at slow_hot).
+     - moderate
+     - Open. The state will be set by pull-downs alone once the drawn core
+       is through LVS.
+     - Not yet covered by a bench.
+   * - WC8
+     - The band centres sit 19 to 470 MHz from 2.000 GHz, far outside the
+       loop's pull-in.
+     - serious
+     - None in the IP. The specification places the carrier 4 MHz from the
+       band centre, so the radio must choose BAND and its own frequency
+       plan accordingly. The README states this as a condition of use.
+     - ``burst`` searches the band whose centre is nearest 2.00 GHz.
+   * - WC9
+     - RELEASE is an rsil-cmim delay that shrinks to 24.6 ns at fast_cold.
+     - moderate
+     - None yet. The drift at fast_cold is held by ``release_drift``.
+     - ``bias_start`` (release_ns), ``release_drift``.
+   * - WC10
+     - On a 10 us supply ramp with EN tied high, READY and RELEASE rise at
+       0.88 V, with the core at 72% of its current.
+     - minor
+     - None. EN is expected to rise once the supply is within its range.
+     - ``bias_power_up`` judges the current after the ramp only.
+   * - WC11
+     - The vb_lo replica runs its source in triode, so vb_lo sits at VDD -
+       0.02 V and the LO switch gates swing above VDD.
+     - minor
+     - Open, with the front-end rework.
+     - Oxide stress at fast_cold was not checked.
+   * - WC12
+     - The loop-filter tail has 0.12 V against a saturation voltage of 0.14
+       V at slow_cold.
+     - minor
+     - None. ``pi_filter`` and ``loop_gain`` at slow_cold meet their rows
+       with it.
+     - ``pi_filter`` at every corner.
+   * - WC13
+     - The multiplier's systematic output offset is 0.48 uA at fast_cold.
+     - minor
+     - None. Through R2 it is 1.1 mV at vctrl, about 0.6 MHz.
+     - ``multiplier`` (offset_ua).
+
+The reviewer also listed points it suspected and could not show: the filter
+amplifier's margin at slow_cold on its snapshot, oxide stress on the LO
+gates at fast_cold, the comparator's latch without a reset (DATA undefined
+until the first BITCLK edge), bursts with data at slow_hot, and the VCO rail
+sources in triode at band 7, slow_hot. The third is covered by ``burst``,
+which judges bits only after the first BITCLK edge.

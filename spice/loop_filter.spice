@@ -16,7 +16,7 @@ XM1   mirror inn  tail vss sg13_lv_nmos w=20u l=0.5u ng=4  $ 10 um2, 1.2 mV offs
 XM2   first  vmid tail vss sg13_lv_nmos w=20u l=0.5u ng=4  $ matches XM1
 
 * tail
-XMT   tail nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4     $ four units: 80 uA
+XMT   tail nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=6    $ six units: 120 uA
 
 * mirror load
 XM3   mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ two units at 40 uA
@@ -32,11 +32,11 @@ XM5   amp    first  vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ 5x XM4 at its densi
 XM6   amp    nbias  vss vss sg13_lv_nmos w=20u l=0.5u ng=10 $ ten units: 200 uA, gm5 of 2 mS against R2
 
 * Miller compensation
-XCM   first  comp   cap_cmim w=26u l=26u                    $ 1 pF: unity gain near 80 MHz at typ
+XCM   first  comp   cap_cmim w=27.8u l=27.8u                $ 1.16 pF: unity gain near 90 MHz at typ
 XRZ   comp   amp    vss rsil w=1u l=100u                    $ 700 ohm, near 1/gm5, cancels the zero
 
 * PI network
-XR2   amp  zero vss rsil w=1u l=330u                        $ 2.3 kohm: crossover 12.75 MHz with K_d 11 uA/rad and K_v 550 MHz/V
+XR2   amp  zero vss rsil w=1u l=315u                        $ 2.2 kohm: crossover 12 MHz with K_d 11 uA/rad and K_v 550 MHz/V
 XCI   zero sum  cap_cmim w=182u l=182u                      $ 50 pF: zero at 1.4 MHz with R2
 
 * release inverter

@@ -75,20 +75,26 @@ With eight burst runs at once (the first wave of run B), the long 760 ns transie
 
 ## Use
 
-Two commands do all the set-up and work. Both need the chip machine's tools: ngspice 45, Tcl with tcltest, and `signoff` with the IHP SG13G2 kit under `$PDK_ROOT`.
+Two commands do all the set-up and work. Both need the chip machine's tools: ngspice 45, Magic, Tcl with tcltest, and `signoff` with the IHP SG13G2 kit under `$PDK_ROOT`.
 
     make demo     # one burst at typical through the whole core, with the recovered bits and figures
-    make check    # the measurement tests, then signoff run signoff/sikloop.toml, then the pending list
+    make check    # the measurement tests, the VCO core's layout, signoff run on
+                  # signoff/vco_core.toml and signoff/sikloop.toml, then the pending list
 
 `signoff` is the project's sign-off command and is required. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs what it needs, runs `make check` and prints the pending list.
+
+Three more targets run outside CI. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed.
+
+The burst rows place the carrier 4 MHz from the centre of a band. The band centres lie about 100 MHz apart and move with the corner, so the radio must choose BAND, and its own frequency plan, so that the carrier falls within a few MHz of a band centre. The loop does not pull in from further away.
 
 The layout of the project is as follows:
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell per file, and `sikloop_core.spice`, which only wires them |
-| `benches/` | ngspice decks and the Tcl burst bench |
+| `benches/` | ngspice decks and the Tcl burst and loop-gain benches |
+| `layout/` | the Magic script of the VCO core and its plot script |
 | `meas/` | Tcl measurements used by the benches |
 | `tests/` | tcltest tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, the mismatch and crossing tables and their generator |
