@@ -334,3 +334,25 @@ the slow settling of nbias and the VCO's ptune over the first 40 ns. A
 longer second stage would cost the same time out of the 250 ns at
 slow_hot, where the first bit already comes at 108.6 ns (+4 MHz) and 268.6
 ns (-4 MHz). The row stays in ``signoff/pending`` with its best figure.
+
+21. Crossed corners
+===================
+
+**Seen.** ``make crossings`` (``signoff sim signoff/crossings.toml ...
+--out build/crossings``, commit b8faa28, schematic, table in
+``doc/crossings.rst``) met every row at ff 1.08 V 85 C, at ss 1.08 V -40 C
+with bcs passives, and at tt with wcs and with bcs passives, except two.
+``vco_band`` found no band over 1.95 to 2.05 GHz at ff 1.08 V 85 C (cover
+margin -111 MHz), and ``arm`` read 73 mV at ss 1.08 V -40 C with bcs
+passives.
+
+**Cause.** At ff 1.08 V 85 C band 0 reaches 1859 MHz and band 1 starts at
+2061 MHz. The bands grow as 4.5 + 2.6 code units of one current, so band 1
+is 1.58 times band 0 while one band tunes over about 1.17 to 1. The low
+bands leave gaps, and at this corner one falls on 2 GHz. The arm amplitude
+is the spread of WC3, at its worst with the slow devices and the low rsil.
+
+**Fix.** None yet. The band steps need a smaller ratio at the low codes,
+which is a change to the band DAC of the VCO core being drawn. The front
+end is under rework for WC3. Both cases stay as rows of
+``signoff/crossings.toml`` and are listed in ``signoff/pending``.
