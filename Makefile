@@ -5,7 +5,7 @@
 CONFIG  := signoff/sikloop.toml
 OFFSET  ?= 4
 
-.PHONY: demo check test signoff pending prbs mismatch crossings
+.PHONY: demo check test signoff pending prbs mismatch crossings layout
 
 demo:
 	signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 0 --out build/demo
@@ -17,8 +17,20 @@ test:
 	mkdir -p build
 	tclsh tests/all.tcl
 
-signoff:
-	signoff run $(CONFIG)
+# The drawn VCO core and the whole core are signed off side by side,
+# because the extracted core's vco_band runs take about 45 minutes. A
+# verdict other than PASS or OPEN fails.
+signoff: layout
+	mkdir -p build
+	signoff run signoff/vco_core.toml -j 4 > build/signoff_vco_core.log 2>&1 & \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff_sikloop.log; \
+	wait
+	@cat build/signoff_vco_core.log
+	@for log in build/signoff_vco_core.log build/signoff_sikloop.log; do \
+	    verdict=$$(grep -E '^SIGNOFF ' $$log | tail -n 1); \
+	    echo "$$log: $$verdict"; \
+	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac; \
+	done
 
 pending:
 	@echo "Pending rows (signoff/pending):"
@@ -26,6 +38,9 @@ pending:
 
 prbs:
 	tclsh tests/cases/make_prbs7.tcl
+
+layout:
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
@@ -42,4 +57,4 @@ crossings:
 	tclsh doc/tabulate.tcl build/crossings "Block benches at crossed corners" \
 	    bias_start:settle_ns,ramp_current_pct vco_start:start_ns vco_band:cover_margin_mhz,kv_mhz_per_v \
 	    pi_filter:pm_deg arm:arm_mv,rx_gain,arm_pole_mhz multiplier:kd_ua_per_rad,offset_ua,limit_ratio \
-	    comparator:kickback_mv > doc/crossings.rst
+	    comparator:decision_ns > doc/crossings.rst
