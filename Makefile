@@ -41,6 +41,8 @@ prbs:
 
 layout:
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl
+	mkdir -p build/lvs
+	sed '/^C/d' spice/vco_core.spice > build/lvs/vco_core.spice
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/

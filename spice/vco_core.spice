@@ -25,7 +25,9 @@ XN3 out_n out_p  vss  vss  sg13_lv_nmos w=4u  l=0.13u       $ 0.25 of the invert
 XP4 out_p out_n  rail rail sg13_lv_pmos w=6u  l=0.13u ng=2  $ as XP3
 XN4 out_p out_n  vss  vss  sg13_lv_nmos w=4u  l=0.13u       $ as XN3
 
-* The wiring load is the layout's, from its extraction.
+* wire estimate, for the schematic runs of the whole core
+C1  out_p vss 5f
+C2  out_n vss 5f
 .ends vco_stage
 
 * ----------------------------------------------------------------------------
@@ -36,7 +38,7 @@ XC1 lo   gate cap_cmim w=8u l=8u                 $ same as the mixer coupling ca
 XM1 vss  gate vss vss sg13_lv_nmos w=4u l=0.13u  $ same as one mixer switch gate
 XM2 vss  gate vss vss sg13_lv_nmos w=4u l=0.13u  $ second switch gate
 XR1 gate vmid vss rsil w=0.5u l=1470u            $ 20 kohm, as the mixer bias
-* The LO route's load is the layout's, from its extraction.
+C1  lo   vss  20f                                $ same wire estimate as the LO route
 .ends vco_lo_dummy
 
 * ----------------------------------------------------------------------------
