@@ -356,3 +356,47 @@ is the spread of WC3, at its worst with the slow devices and the low rsil.
 which is a change to the band DAC of the VCO core being drawn. The front
 end is under rework for WC3. Both cases stay as rows of
 ``signoff/crossings.toml`` and are listed in ``signoff/pending``.
+
+22. READY margin at slow_cold
+=============================
+
+**Seen.** A review deck at slow_cold found the READY compare carrying 6.3
+uA on both sides, and one of 12 mismatch samples never raised READY.
+
+**Cause.** The nMOS side was a single 1 um finger against the 2 um fingers
+of the nbias diodes, and its narrow-width loss ate the 20% margin.
+
+**Fix.** One nbias unit against 0.7 of a pbias unit, both on their diodes'
+fingers (30% margin). ``bias_start`` then raised READY at 4.4 to 14.3 ns at
+the four corners (schematic).
+
+23. Wire estimates and LVS
+==========================
+
+**Seen.** With the plain wire-estimate capacitors removed from
+``vco_core.spice`` so that LVS could pass, ``vco_band`` on the schematic
+read a cover margin of -16.8 MHz at fast_cold, where run B had 123 MHz.
+With them back, LVS failed: "the schematic holds ideal elements".
+
+**Cause.** Without the estimates the schematic ring runs about 10% fast, and
+band 0 no longer reaches 1.95 GHz at fast_cold. The drawn ring nets carry
+35 to 38 fF each, more than the 5 fF estimate.
+
+**Fix.** ``spice/vco_core.spice`` keeps the estimates for the whole-core
+schematic runs, and ``make layout`` writes ``build/lvs/vco_core.spice``
+without them for LVS and extraction. Run C then read band_cover 87 to 148 MHz
+on the schematic and passed LVS.
+
+24. Loop margin in run C
+========================
+
+**Seen.** ``loop_gain`` read 43.8 degrees at typ in run C, against 45.4 in
+the copy of note 18.
+
+**Cause.** Note 18's runs had the VCO without its wire estimates (note 23).
+With them, K_v at typ is 583 MHz/V, the crossover 12.7 MHz, and the arm pole,
+the filter amplifier and the multiplier lag more there.
+
+**Fix.** None yet. ``loop_stability`` stands in ``signoff/pending`` with its
+figure. The front-end rework on branch ``frontend-rework`` moves A, and R2
+must be set again once it is merged.

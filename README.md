@@ -73,9 +73,9 @@ The K_v that vco_band reads at slow_cold is negative in the band it picks, which
 With eight burst runs at once (the first wave of run B), the long 760 ns transient took 694 to 745 CPU seconds (cpu_s), 11.6 to 12.4 minutes, and the three band-search runs add about 2.5 minutes each, so the whole bench is about 19 minutes against a budget of 12. Two changes would cut it: a band search on the bias, the VCO and the mixers' LO inputs alone, with the front end's phase from one AC run, which leaves out about two thirds of the devices in the three short runs; and a leaner bias cell, whose 107 devices are 40 % of the core and are evaluated at every 4 ps step although they are static after start-up. The whole CI run took 38 minutes (2271 s) on 8 cores, above the 30 minutes that CI aims at, because the 13 burst runs fill two waves of about 19 minutes. The same two changes would bring it near 30 minutes.
 
 
-### Run C, in progress at the end of the session
+### Run C
 
-`.ci/run` was started on a clean clone of 1be4d24 at 01:26 UTC and had not ended when the session stopped, so no verdict of run C is recorded. Its finished runs (schematic) gave: band_cover 87.3 to 148.4 MHz, vco_start 1.5 to 3.6 ns, and burst first_bit_ns of 68.3 / 148.5 ns at typ (+4 / -4 MHz), 68.6 at slow_cold, 108.6 / 68.6 at slow_hot and 28.2 / 68.3 at fast_cold, with 15 to 18 bits after and 7.35 mW at typ. centre_drift_mhz read 0.42 to 0.96 at typ, slow_cold and slow_hot and 3.1 at fast_cold. The drawn VCO core passed DRC, LVS and extraction in the same run. loop_gain, run alone on the same design (`signoff sim signoff/sikloop.toml loop_gain`, schematic), gave pm_deg 45.4 to 49.5 and fc_mhz 7.2 to 17.3.
+`.ci/run` on a clean clone of 1be4d24 (run C) took 56 minutes and ended in SIGNOFF OPEN for `signoff/vco_core.toml` and SIGNOFF FAIL for `signoff/sikloop.toml`. Two items failed outside the pending list: `loop_stability` read 43.8 deg at typ (50.3 to 50.7 at the other corners), and the pending row of `acquire_mismatch` had nothing left under it (samples 1 to 4: 68.4, 108.4, 108.4, 68.3 ns). Both are mended in the pending list of the next commit, which has not had its own CI run. Run C's other figures (schematic): band_cover 87.3 to 148.4 MHz, vco_start 1.5 to 3.6 ns, burst first_bit_ns 68.3 / 148.5 ns at typ (+4 / -4 MHz), 68.6 at slow_cold, 108.6 / 68.6 at slow_hot and 28.2 / 68.3 at fast_cold with 15 to 18 bits after, 7.35 mW at typ, centre_drift_mhz 0.09 to 0.96 except 3.1 at fast_cold, loop_gain fc_mhz 6.4 to 16.2. The drawn VCO core passed DRC, LVS and extraction; its band_cover on the extraction is held to the schematic because the bench runs the undrawn bias cell.
 
 ## Use
 
