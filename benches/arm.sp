@@ -65,9 +65,14 @@ Cmul_in arm_in  0  30f
 Cmul_qp arm_qp  0  30f
 Cmul_qn arm_qn  0  30f
 
-* comparator
-Ccmp_p  arm_ip  0  4f
-Ccmp_n  arm_in  0  4f
+* comparator input network and gate, as in the comparator cell, which the
+* loop_gain bench that runs this deck does not list
+XRcmp_p arm_ip   cmp_gp  0  rsil w=0.5u l=1460u
+XRcmp_n arm_in   cmp_gn  0  rsil w=0.5u l=1460u
+XCcmp_p cmp_gp   0  cap_cmim w=18.3u l=18.3u
+XCcmp_n cmp_gn   0  cap_cmim w=18.3u l=18.3u
+Cgat_p  cmp_gp   0  20f
+Cgat_n  cmp_gn   0  20f
 
 * ----------------------------------------------------------------------------
 * Wire loads, as estimated in sikloop_core
@@ -99,21 +104,23 @@ let power_mw       = -999
 let rx_power_mw    = -999
 let mixer_power_mw = -999
 let arm_pole_mhz   = -999
+let arm_pole_i_mhz = -999
 let flip_gain_ratio = -999
 let flip_phase_deg  = -999
 let rf_peak = 0
 let rf_phase = 0
 let arm_peak = 0
 
-* The 2 GHz components are taken over 40 to 50 ns, a whole number of
-* periods.
+* The 2 GHz components are taken over 60 to 70 ns, a whole number of
+* periods. The comparator's input network adds a slow tail to the I arm's
+* settling, which still takes 1% off the amplitude at 50 ns at slow_hot.
 let w_rf = 2*pi*2e9
 
 * ----------------------------------------------------------------------------
 * FLIP low: arm vector, rx gain, headroom and power
 * ----------------------------------------------------------------------------
-tran 1p 50n 0 4p
-if time[length(time)-1] ge 49.9e-9
+tran 1p 70n 0 4p
+if time[length(time)-1] ge 69.9e-9
   let arm_i  = v(arm_ip) - v(arm_in)
   let arm_q  = v(arm_qp) - v(arm_qn)
   let rf_d   = v(rf_p) - v(rf_n)
@@ -121,20 +128,20 @@ if time[length(time)-1] ge 49.9e-9
   let rf_s   = rf_d*sin(w_rf*time)
   let src_c  = v(rfsrc)*cos(w_rf*time)
   let src_s  = v(rfsrc)*sin(w_rf*time)
-  meas tran iarm   avg arm_i       from=40n to=50n
-  meas tran qarm   avg arm_q       from=40n to=50n
-  meas tran rfc    avg rf_c        from=40n to=50n
-  meas tran rfs    avg rf_s        from=40n to=50n
-  meas tran srcc   avg src_c       from=40n to=50n
-  meas tran srcs   avg src_s       from=40n to=50n
-  meas tran cm_ip  avg v(arm_ip)   from=40n to=50n
-  meas tran cm_in  avg v(arm_in)   from=40n to=50n
-  meas tran cm_qp  avg v(arm_qp)   from=40n to=50n
-  meas tran cm_qn  avg v(arm_qn)   from=40n to=50n
-  meas tran vsup   avg v(vdd)      from=40n to=50n
-  meas tran isup_r avg i(vsup_rx)  from=40n to=50n
-  meas tran isup_i avg i(vsup_i)   from=40n to=50n
-  meas tran isup_q avg i(vsup_q)   from=40n to=50n
+  meas tran iarm   avg arm_i       from=60n to=70n
+  meas tran qarm   avg arm_q       from=60n to=70n
+  meas tran rfc    avg rf_c        from=60n to=70n
+  meas tran rfs    avg rf_s        from=60n to=70n
+  meas tran srcc   avg src_c       from=60n to=70n
+  meas tran srcs   avg src_s       from=60n to=70n
+  meas tran cm_ip  avg v(arm_ip)   from=60n to=70n
+  meas tran cm_in  avg v(arm_in)   from=60n to=70n
+  meas tran cm_qp  avg v(arm_qp)   from=60n to=70n
+  meas tran cm_qn  avg v(arm_qn)   from=60n to=70n
+  meas tran vsup   avg v(vdd)      from=60n to=70n
+  meas tran isup_r avg i(vsup_rx)  from=60n to=70n
+  meas tran isup_i avg i(vsup_i)   from=60n to=70n
+  meas tran isup_q avg i(vsup_q)   from=60n to=70n
 
   let arm_peak       = sqrt(iarm^2 + qarm^2)
   let rf_peak        = 2*sqrt(rfc^2 + rfs^2)
@@ -158,13 +165,13 @@ set rf_ph  = "$&rf_phase"
 * ----------------------------------------------------------------------------
 alterparam flipv = 1
 reset
-tran 1p 50n 0 4p
-if time[length(time)-1] ge 49.9e-9
+tran 1p 70n 0 4p
+if time[length(time)-1] ge 69.9e-9
   let rf_d  = v(rf_p) - v(rf_n)
   let rf_c  = rf_d*cos(w_rf*time)
   let rf_s  = rf_d*sin(w_rf*time)
-  meas tran rfc avg rf_c from=40n to=50n
-  meas tran rfs avg rf_s from=40n to=50n
+  meas tran rfc avg rf_c from=60n to=70n
+  meas tran rfs avg rf_s from=60n to=70n
   let flip_peak  = 2*sqrt(rfc^2 + rfs^2)
   let flip_phase = 180/pi*ph(rfc + j(rfs))
   if $rf_dc gt 0
@@ -177,18 +184,28 @@ end
 * ----------------------------------------------------------------------------
 * Arm pole from a 30 MHz beat
 * ----------------------------------------------------------------------------
-* The vector magnitude over half a beat period, against the settled
-* amplitude, gives the single-pole corner.
+* Each arm's RMS over half a beat period, which holds a whole period of
+* the squared beat, against the settled amplitude gives its single-pole
+* corner. The loop's pole is the Q arm's. The I arm also carries the
+* comparator's input network and is printed apart.
 alterparam flipv = 0
 alterparam frf = 2.03e9
 reset
-tran 1p 54n 0 4p
-if time[length(time)-1] ge 53.6e-9
-  let arm_b = sqrt((v(arm_ip) - v(arm_in))^2 + (v(arm_qp) - v(arm_qn))^2)
-  meas tran beat_mag avg arm_b from=37n to=53.667n
-  if $arm_dc gt beat_mag
-    let attn = $arm_dc/beat_mag
-    let arm_pole_mhz = 30/sqrt(attn^2 - 1)
+tran 1p 71n 0 4p
+if time[length(time)-1] ge 70.9e-9
+  let arm_i2 = (v(arm_ip) - v(arm_in))^2
+  let arm_q2 = (v(arm_qp) - v(arm_qn))^2
+  meas tran beat_i2 avg arm_i2 from=54n to=70.667n
+  meas tran beat_q2 avg arm_q2 from=54n to=70.667n
+  let beat_i = sqrt(2*beat_i2)
+  let beat_q = sqrt(2*beat_q2)
+  if $arm_dc gt beat_q
+    let attn_q = $arm_dc/beat_q
+    let arm_pole_mhz = 30/sqrt(attn_q^2 - 1)
+  end
+  if $arm_dc gt beat_i
+    let attn_i = $arm_dc/beat_i
+    let arm_pole_i_mhz = 30/sqrt(attn_i^2 - 1)
   end
 end
 
@@ -200,6 +217,7 @@ echo "power_mw = $&power_mw"
 echo "rx_power_mw = $&rx_power_mw"
 echo "mixer_power_mw = $&mixer_power_mw"
 echo "arm_pole_mhz = $&arm_pole_mhz"
+echo "arm_pole_i_mhz = $&arm_pole_i_mhz"
 echo "flip_gain_ratio = $&flip_gain_ratio"
 echo "flip_phase_deg = $&flip_phase_deg"
 

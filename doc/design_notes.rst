@@ -356,3 +356,34 @@ is the spread of WC3, at its worst with the slow devices and the low rsil.
 which is a change to the band DAC of the VCO core being drawn. The front
 end is under rework for WC3. Both cases stay as rows of
 ``signoff/crossings.toml`` and are listed in ``signoff/pending``.
+
+22. Arm amplitude over the corners
+==================================
+
+**Seen.** ``arm`` read 82 mV at slow_cold and 182 mV at fast_cold, against
+160 mV within 12%.
+
+**Cause.** Three losses added up at the slow corners: the test modulator's
+switch resistance against about 90 fF of rx input capacitance, the bias
+current times rsil at 0.67 of typ at slow_cold with the rx tail in triode at
+1.08 V, and mixer RF devices 25% below the vb_rf replica's current density,
+which lost 22% of gm R at slow_cold.
+
+**Fix.** A smaller rx pair with split tails, 170 ohm degeneration against
+580 ohm loads and 0.91 pF across the degeneration, a replica-set tail, a
+reference from a 10 um device, current into the inputs that lifts them by
+0.14 V through the modulator, and 4u/0.27u mixer RF devices. ``arm`` then
+read 148.1 (slow_hot) to 170.0 mV (typ) at the four corners (schematic,
+``signoff sim signoff/sikloop.toml arm``), rx_gain 1.58 to 1.68, rx_input
+2.33 mW at typ. A typ burst read 8.23 mW.
+
+23. Comparator kickback
+=======================
+
+**Seen.** The bare StrongARM moved the I arm by 14 to 25 mV at BITCLK
+edges, almost all common mode.
+
+**Fix.** 20 kohm and 0.5 pF ahead of each latch input. ``comparator`` then
+read kickback_mv 1.2 to 2.6 mV at the four corners with no sign errors. The
+network lowers the I arm's pole to 26.6 MHz at typ, while the Q arm stays
+at 30.2 MHz, and ``arm_pole_mhz`` is now the Q arm's.

@@ -4,10 +4,21 @@
 
 .subckt comparator vdd vss clk in_p in_n data
 
+* input isolation
+* Each input reaches the latch through 20 kohm and 0.5 pF. The charge that
+* the latch kicks back at a clock edge lands on the local capacitor and
+* reaches the arm filter spread over 10 ns, where the bare latch moved the
+* arm by 18 mV. The small capacitor keeps the load on the I arm's 30 MHz
+* pole low.
+XRI_p in_p gate_p vss rsil w=0.5u l=1460u                    $ 20 kohm, 10 ns with XCI_p
+XRI_n in_n gate_n vss rsil w=0.5u l=1460u                    $ matches XRI_p
+XCI_p gate_p vss cap_cmim w=18.3u l=18.3u                    $ 0.5 pF, takes the kicked charge at about 35 mV
+XCI_n gate_n vss cap_cmim w=18.3u l=18.3u                    $ matches XCI_p
+
 * StrongARM latch, evaluates with clk high
 XMT   tail clk vss vss sg13_lv_nmos w=4u l=0.13u             $ fast evaluation, draws current only while deciding
-XM1   node_p in_p tail vss sg13_lv_nmos w=8u l=0.3u ng=2     $ 2.4 um2 per side: about 3 mV offset (1 sigma)
-XM2   node_n in_n tail vss sg13_lv_nmos w=8u l=0.3u ng=2     $ matches XM1
+XM1   node_p gate_p tail vss sg13_lv_nmos w=8u l=0.3u ng=2   $ 2.4 um2 per side: about 3 mV offset (1 sigma)
+XM2   node_n gate_n tail vss sg13_lv_nmos w=8u l=0.3u ng=2   $ matches XM1
 XM3   out_n out_p node_p vss sg13_lv_nmos w=2u l=0.13u       $ regenerative pair
 XM4   out_p out_n node_n vss sg13_lv_nmos w=2u l=0.13u       $ matches XM3
 XM5   out_n out_p vdd vdd sg13_lv_pmos w=2u l=0.13u          $ regenerative pair
