@@ -400,6 +400,7 @@ the filter amplifier and the multiplier lag more there.
 **Fix.** None yet. ``loop_stability`` stands in ``signoff/pending`` with its
 figure. The front-end rework on branch ``frontend-rework`` moves A, and R2
 must be set again once it is merged.
+
 25. Arm amplitude over the corners
 ==================================
 

@@ -32,8 +32,8 @@ XM5   amp    first  vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ 5x XM4 at its densi
 XM6   amp    nbias  vss vss sg13_lv_nmos w=20u l=0.5u ng=10 $ ten units: 200 uA, gm5 of 2 mS against R2
 
 * Miller compensation
-XCM   first  comp   cap_cmim w=27.8u l=27.8u                $ 1.16 pF: unity gain near 90 MHz at typ
-XRZ   comp   amp    vss rsil w=1u l=100u                    $ 700 ohm, near 1/gm5, cancels the zero
+XCM   first  comp   cap_cmim w=19.7u l=19.7u                $ 0.58 pF: unity gain near 180 MHz, 7 deg of lag at the crossover
+XRZ   comp   amp    vss rsil w=1u l=250u                    $ 1.75 kohm: above 1/gm5, so the zero is left-half-plane and adds lead against the output pole
 
 * PI network
 XR2   amp  zero vss rsil w=1u l=315u                        $ 2.2 kohm: crossover 12 MHz with K_d 11 uA/rad and K_v 550 MHz/V

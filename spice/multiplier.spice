@@ -73,10 +73,10 @@ XNV    vcas nbias vss vss sg13_lv_nmos w=1u l=0.5u             $ half unit
 * ----------------------------------------------------------------------------
 * Output, I(sum_p) - I(sum_n) out of the pin
 * ----------------------------------------------------------------------------
-XNFP   fold_p fold_p vss vss sg13_lv_nmos w=2u l=2u            $ long: the copies see vmid, the diodes do not
-XNFN   fold_n fold_n vss vss sg13_lv_nmos w=2u l=2u            $ matches XNFP
-XNOP   out fold_p vss vss sg13_lv_nmos w=2u l=2u               $ sinks the sum_p fold from the pin
-XNON   mirror fold_n vss vss sg13_lv_nmos w=2u l=2u            $ copy of the sum_n fold
+XNFP   fold_p fold_p vss vss sg13_lv_nmos w=4u l=1u            $ 4 um2 for matching, l=1u: pole twice that of 2u/2u
+XNFN   fold_n fold_n vss vss sg13_lv_nmos w=4u l=1u            $ matches XNFP
+XNOP   out fold_p vss vss sg13_lv_nmos w=4u l=1u               $ sinks the sum_p fold from the pin
+XNON   mirror fold_n vss vss sg13_lv_nmos w=4u l=1u            $ copy of the sum_n fold
 XPMD   mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2       $ 8 um2: at 32 um2 its gates put a pole near 90 MHz, 8 degrees at the crossover
 XPMO   out mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2          $ sources the sum_n fold into the pin
 
