@@ -5,7 +5,7 @@
 CONFIG  := signoff/sikloop.toml
 OFFSET  ?= 4
 
-.PHONY: demo check test signoff pending prbs mismatch crossings layout
+.PHONY: demo check test signoff pending prbs mismatch crossings layout logic flow
 
 demo:
 	signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 0 --out build/demo
@@ -38,6 +38,14 @@ pending:
 
 prbs:
 	tclsh tests/cases/make_prbs7.tcl
+
+# bist alone, as the logic_bench and logic_flow benches run it
+logic:
+	tclsh benches/logic_bench.tcl
+
+flow:
+	flow/run_flow.sh
+	tclsh flow/figures.tcl
 
 layout:
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl

@@ -1,16 +1,6 @@
 // ============================================================================
 // bist_bench.sv        self-checking testbench and reset test of bist
 // ============================================================================
-// Two instances run side by side, at the default latency and at L = 3, each
-// fed by its own channel. The channel is the comparator: it latches FLIP on
-// every rising edge, DATA_DELAY later, through L - 1 more bits of delay and
-// with the burst's polarity.
-//
-// The plan aligns polarity on the first compared bit (the ninth rising edge
-// after TEST rises) and ignores the eight bits before it. Random or inverted
-// data in those eight bits must therefore still give PASS. A wrong first
-// compared bit sets the wrong polarity, so the other 126 bits all count as
-// errors and PASS must stay low.
 
 `timescale 1ns / 1ps
 
@@ -21,7 +11,7 @@ module bist_bench;
     localparam int  WAIT       = 8;
     localparam int  CHECK      = 127;
     localparam int  LAST       = WAIT + CHECK;     // edge that must raise DONE
-    localparam int  SLOW       = 3;
+    localparam int  LONG_L     = 3;
     localparam int  DEPTH      = 8;
 
     // ------------------------------------------------------------------------
@@ -36,12 +26,13 @@ module bist_bench;
     logic [1:0] data = 2'b00;
     logic [1:0] flip, pass, done;
 
-    bist             fast_dut (.bitclk, .rst_n, .test, .data(data[0]),
-                               .flip(flip[0]), .pass(pass[0]), .done(done[0]));
-    bist #(.L(SLOW)) slow_dut (.bitclk, .rst_n, .test, .data(data[1]),
-                               .flip(flip[1]), .pass(pass[1]), .done(done[1]));
+    // Default latency and L = 3 side by side, each with its own channel
+    bist               short_latency (.bitclk, .rst_n, .test, .data(data[0]),
+                                      .flip(flip[0]), .pass(pass[0]), .done(done[0]));
+    bist #(.L(LONG_L)) long_latency  (.bitclk, .rst_n, .test, .data(data[1]),
+                                      .flip(flip[1]), .pass(pass[1]), .done(done[1]));
 
-    int latency [2] = '{1, SLOW};
+    int latency [2] = '{1, LONG_L};
 
     // $isunknown on a concatenation is unreliable in Icarus 13, so the
     // outputs are joined in a wire and tested bit by bit.
@@ -104,7 +95,9 @@ module bist_bench;
     // ------------------------------------------------------------------------
     // Channel
     // ------------------------------------------------------------------------
-    // Settings of the case in progress. An edge number counts rising edges
+    // The channel stands for the comparator. It latches FLIP on every rising
+    // edge and drives DATA_DELAY later, through L - 1 more bits of delay and
+    // with the burst's polarity. Settings of the case in progress follow. An edge number counts rising edges
     // from TEST's rise, so the DATA that bist samples at edge n is set at
     // edge n - 1.
     bit invert;            // burst polarity
@@ -298,7 +291,11 @@ module bist_bench;
         invert = 1'b1;
         run_case("first compared bit wrong, inverted burst", 1'b0);
 
-        // anything during the wait
+        // Polarity is aligned on the first compared bit, the ninth rising
+        // edge after TEST, and the eight bits before it are ignored. Random
+        // or inverted bits there must still give PASS. A wrong first
+        // compared bit sets the wrong polarity, so the other 126 bits all
+        // count as errors and PASS stays low (cases above).
         for (int seed = 1; seed <= 4; seed++) begin
             wait_mode = 1;
             random_seed = seed;
