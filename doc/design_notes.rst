@@ -397,9 +397,25 @@ the copy of note 18.
 With them, K_v at typ is 583 MHz/V, the crossover 12.7 MHz, and the arm pole,
 the filter amplifier and the multiplier lag more there.
 
-**Fix.** None yet. ``loop_stability`` stands in ``signoff/pending`` with its
-figure. The front-end rework on branch ``frontend-rework`` moves A, and R2
-must be set again once it is merged.
+**Fix.** With the front end of note 25 the arm amplitude rose to 170 mV at
+typ, and ``loop_gain`` read 41.7 degrees at a 13.5 MHz crossover. An AC run
+of the multiplier into a held node and of the filter from a current source
+(scratch decks built from the ``loop_gain`` run folder, typ) split the lag
+beyond the ideal PI network at 13.5 MHz into 12 degrees in the filter
+amplifier, whose unity gain was near 90 MHz, and 6.7 degrees in the
+multiplier's output mirrors. Three changes were made:
+
+1. Miller capacitor 1.16 pF to 0.58 pF, and the zero resistor from 700 ohm
+   to 1.75 kohm, so the zero adds lead. The amplifier's own margin
+   (``pi_filter``) reads 62.6 to 83.3 degrees at the four corners, and its
+   excess lag at the crossover fell to 7 degrees.
+2. Fold mirrors of the multiplier from 2u/2u to 4u/1u, the same area for
+   matching and twice the pole frequency: 1.5 degrees.
+3. R2 from 2.2 kohm to 1.82 kohm. At 2.2 kohm ``loop_gain`` read 47.95
+   degrees at typ but 42.6 at slow_cold, where K_v is 944 MHz/V against
+   583 at typ and the crossover 14 MHz. At 1.86 kohm it read 49.95 (typ)
+   and 45.2 (slow_cold). 1.82 kohm centres the crossover at typ near
+   11.7 MHz.
 
 25. Arm amplitude over the corners
 ==================================

@@ -66,12 +66,14 @@ The findings are listed in the table below.
      - bist aligns polarity before lock.
      - serious
      - Plan: 8-bit wait, then polarity on the first compared bit, latency L.
-     - Pending with bist (``logic_bench``, ``test_mode``).
+     - ``logic_bench`` (random and inverted data during the wait, wrong
+       first compared bit) and the planted fault
+       ``bist_polarity_before_wait``. ``test_mode`` is pending.
    * - DR5
      - A zero-seeded PRBS-7 passes while checking nothing.
      - moderate
      - Plan: non-zero seed on reset, counter cleared alone.
-     - Pending with bist (``logic_bench``).
+     - ``logic_bench`` (stuck-at-0 and stuck-at-1 DATA hold PASS low).
    * - DR6
      - phase_error_deg read the quantity that the loop nulls.
      - moderate
@@ -156,7 +158,9 @@ The findings are listed in the table below.
      - The comparator's kickback lands on the multiplier's I input.
      - moderate
      - Kickback at most 5 mV at the arm.
-     - Pending: the ``comparator`` bench does not print kickback_mv yet.
+     - ``comparator`` (kickback_mv, project row ``comparator_kickback``):
+       1.2 to 2.6 mV at the four corners with 20 kohm and 0.5 pF ahead of
+       each latch input (``signoff sim``, schematic).
    * - DR18
      - The VCO's top band may not reach 2.05 GHz at the slow corners.
      - serious
@@ -248,9 +252,10 @@ listed in the table below with the fix made or the reason for none.
        slow_cold, and the RF pair runs at 1.6 to 1.8 times the replica
        current instead of 2.5.
      - serious
-     - Open, under rework in the front end.
-     - ``arm`` (arm_mv, rx_gain) and the project row ``arm_amplitude``, in
-       ``signoff/pending``.
+     - Smaller rx pair with split tails and degeneration, current into the
+       inputs, larger mixer RF devices (design note 25).
+     - ``arm`` (arm_mv, rx_gain) and the project row ``arm_amplitude``:
+       148.1 to 170.0 mV at the four corners (``signoff sim``, schematic).
    * - WC4
      - The VCO's V-to-I tails sit in triode at vctrl = VMID at slow_cold, so
        K_v/f0 is 0.56 per volt there against 0.26 at typ.

@@ -36,8 +36,8 @@ XCM   first  comp   cap_cmim w=19.7u l=19.7u                $ 0.58 pF: unity gai
 XRZ   comp   amp    vss rsil w=1u l=250u                    $ 1.75 kohm: above 1/gm5, so the zero is left-half-plane and adds lead against the output pole
 
 * PI network
-XR2   amp  zero vss rsil w=1u l=315u                        $ 2.2 kohm: crossover 12 MHz with K_d 11 uA/rad and K_v 550 MHz/V
-XCI   zero sum  cap_cmim w=182u l=182u                      $ 50 pF: zero at 1.4 MHz with R2
+XR2   amp  zero vss rsil w=1u l=260u                        $ 1.82 kohm: crossover 11.7 MHz at typ with K_d 12 uA/rad and K_v 583 MHz/V
+XCI   zero sum  cap_cmim w=182u l=182u                      $ 50 pF: zero at 1.75 MHz with R2
 
 * release inverter
 XMPI  hold release vdd vdd sg13_lv_pmos w=2u l=0.13u         $ drives three switch gates
