@@ -53,7 +53,7 @@ XLqn lo_qn 0 lob mixer_lo
 .csparam tend    = {tstop}
 
 .tran 4p {tstop} 0 4p
-.save v(lo_ip) v(lo_in)
+.save v(lo_ip) v(lo_in) i(vcore)
 
 .control
 let tcross = vector(400)
@@ -128,6 +128,17 @@ end
 echo "final_mhz = $&fstart"
 echo "final_swing_v = $&swing"
 echo "start_ns = $&start"
+
+* ----------------------------------------------------------------------------
+* Core current in sleep
+* ----------------------------------------------------------------------------
+* Taken from the transient before enable, since a failed operating point
+* would pass for one silently.
+let sleep_from = tenable - 4e-9
+let sleep_to = tenable - 0.5e-9
+meas tran isleep avg i(vcore) from=$&sleep_from to=$&sleep_to
+let sleep_ua = isleep*1e6
+echo "sleep_ua = $&sleep_ua"
 .endc
 
 .end

@@ -285,9 +285,11 @@ listed in the table below with the fix made or the reason for none.
      - In sleep, the VCO's set-state pull-up fights stage 1's nMOS and the
        core draws 0.29 mA at fast_cold (93 uA at slow_hot).
      - moderate
-     - Open. The state will be set by pull-downs alone once the drawn core
-       is through LVS.
-     - Not yet covered by a bench.
+     - Open. The state can be set by pull-downs alone, which changes the
+       drawn core, and that change has not been made.
+     - ``vco_start`` prints sleep_ua, the VCO core's supply current before
+       enable with the bias running: 320 uA at typ and 524 uA at fast_cold,
+       both at -40 C (``signoff sim``, schematic). No row judges it.
    * - WC8
      - The band centres sit 19 to 470 MHz from 2.000 GHz, far outside the
        loop's pull-in.
