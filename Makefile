@@ -5,9 +5,9 @@
 CONFIG  := signoff/sikloop.toml
 OFFSET  ?= 4
 
-.PHONY: demo check test signoff pending prbs mismatch crossings layout
+.PHONY: demo check test signoff pending prbs mismatch crossings layout model
 
-demo:
+demo: model
 	signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 0 --out build/demo
 	@grep -h "^bits \|^polarity" build/demo/spec/burst/*/command.log
 
@@ -20,7 +20,7 @@ test:
 # The drawn VCO core and the whole core are signed off side by side,
 # because the extracted core's vco_band runs take about 45 minutes. A
 # verdict other than PASS or OPEN fails.
-signoff: layout
+signoff: layout model
 	mkdir -p build
 	signoff run signoff/vco_core.toml -j 4 > build/signoff_vco_core.log 2>&1 & \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff_sikloop.log; \
@@ -39,6 +39,12 @@ pending:
 prbs:
 	tclsh tests/cases/make_prbs7.tcl
 
+# The command benches compile their own copy into each run folder; this
+# one is for the decks, which load it through signoff's start-up file.
+model:
+	mkdir -p build/osdi
+	openvaf model/sikloop_loop.va -o build/osdi/sikloop_loop.osdi
+
 layout:
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl
 	mkdir -p build/lvs
@@ -49,7 +55,7 @@ layout:
 # ----------------------------------------------------------------------------
 # A run that fails still goes into the table, so signoff sim may not stop
 # the target.
-mismatch:
+mismatch: model
 	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 30 --out build/mismatch
 	tclsh doc/tabulate.tcl build/mismatch "Burst under mismatch at typical" \
 	    burst:first_bit_ns,bits_after,phase_error_deg,release_step_mv,centre_drift_mhz,lock_ns > doc/mismatch.rst

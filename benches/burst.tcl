@@ -12,6 +12,8 @@ if {$mode ni {burst flip}} {
 set root [pwd]
 source [file join $root meas meas.tcl]
 source [file join $root benches spice.tcl]
+source [file join $root benches blocks.tcl]
+source [file join $root benches model.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -54,26 +56,6 @@ proc band_sources {band} {
     return [join $lines "\n"]
 }
 
-# BPSK envelope: +-1 per bit, through zero linearly over 2 ns at a change
-proc envelope {bits start bit_time} {
-    set points [list 0 0 [format %.6e $start] 0]
-    set previous {}
-    set index 0
-    foreach bit $bits {
-        set level [expr {$bit ? 1 : -1}]
-        set edge [expr {$start + $index * $bit_time}]
-        if {$index == 0} {
-            lappend points [format %.6e [expr {$start + 1e-9}]] $level
-        } elseif {$level != $previous} {
-            lappend points [format %.6e [expr {$edge - 1e-9}]] $previous \
-                [format %.6e [expr {$edge + 1e-9}]] $level
-        }
-        set previous $level
-        incr index
-    }
-    return $points
-}
-
 # FLIP levels per bit through 300 ohm with 100 ps edges at the bit starts
 proc flip_source {bits start bit_time} {
     global supply
@@ -99,7 +81,7 @@ proc flip_source {bits start bit_time} {
 proc core_deck {name band carrier_hz phase_deg bits stop saves {flip_bits {}}} {
     global burst_start bit_time clock_point amplitude max_step window
     set clock_delay [expr {$burst_start + $clock_point * $bit_time - 50e-12}]
-    set wave [envelope $bits $burst_start $bit_time]
+    set wave [spice::envelope $bits $burst_start $bit_time]
     set body [subst {
 * supply
 vsupply vdd 0 {vdd}
@@ -179,50 +161,9 @@ proc search_run {band} {
         release $release ready $ready lo_phase $lo_phase path $path]
 }
 
-set searched [dict create]
-proc measure_band {band} {
-    global searched
-    if {![dict exists $searched $band]} {
-        dict set searched $band [search_run $band]
-    }
-    return [dict get $searched $band]
-}
-
-# bisection over the eight bands for 2.00 GHz
-set low 0
-set high 7
-while {$high - $low > 1} {
-    set middle [expr {($low + $high + 1) / 2}]
-    if {[dict get [measure_band $middle] centre] > 2.0e9} {
-        set high $middle
-    } else {
-        set low $middle
-    }
-}
-set candidates {}
-foreach band [list $low $high] {
-    if {[dict exists $searched $band]} {
-        lappend candidates $band
-    }
-}
-set chosen [lindex $candidates 0]
-foreach band $candidates {
-    if {abs([dict get $searched $band centre] - 2.0e9) < abs([dict get $searched $chosen centre] - 2.0e9)} {
-        set chosen $band
-    }
-}
-# a band at the end of the range that was never run gets its own run
-foreach band [list $low $high] {
-    if {![dict exists $searched $band]} {
-        set other [expr {$band == $low ? $high : $low}]
-        set step [expr {abs([dict get [measure_band $other] centre] - 2.0e9)}]
-        measure_band $band
-        if {abs([dict get $searched $band centre] - 2.0e9) < $step} {
-            set chosen $band
-        }
-    }
-}
-set search [dict get $searched $chosen]
+# band nearest 2.00 GHz
+set search [blocks::nearest_band search_run]
+set chosen [dict get $search band]
 set centre [dict get $search centre]
 set release [dict get $search release]
 set carrier_hz [expr {$centre + $offset_mhz * 1e6}]
@@ -317,9 +258,70 @@ puts [format "first_bit_ns = %.1f" $first_bit_ns]
 puts "bits_after = $bits_after"
 puts [format "power_mw = %.3f" $power_mw]
 puts [format "phase_error_deg = %.2f" $phase_error]
-if {[catch {meas::lock_time $times [meas::column $table arm_i] [meas::column $table arm_q] $burst_start $stop $settle_from} lock]} {
-    puts "lock not reached: $lock"
+set lock {}
+if {[catch {meas::lock_time $times [meas::column $table arm_i] [meas::column $table arm_q] $burst_start $stop $settle_from} message]} {
+    puts "lock not reached: $message"
 } else {
+    set lock $message
     puts [format "lock_ns = %.1f" [expr {($lock - $burst_start) * 1e9}]]
 }
 puts [format "cpu_s = %.1f" $cpu]
+
+# ----------------------------------------------------------------------------
+# Loop model on the same burst
+# ----------------------------------------------------------------------------
+# Not in flip mode, and not in mismatch samples, which the model has no
+# figures for. The model takes this run's RELEASE time and the arm phase
+# there, its own block runs at the chosen band, and the band search's
+# centre as f0.
+if {$mode ne "burst" || [info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+    exit 0
+}
+set started [clock milliseconds]
+set osdi [model::compile $run_folder]
+spice::write_init $run_folder [list $osdi]
+set figures [blocks::loop_figures $run_folder $chosen]
+dict set figures f_centre_mhz [expr {$centre / 1e6}]
+
+# Each 4 ns window's phase is a mean over its crossings and belongs to its
+# middle, so the later one is carried forward by half the slip between them.
+set model_release [lindex [meas::crossings $times [meas::column $table release] $half rise] 0]
+set early [meas::phase_difference $times $lo $times $carrier [expr {$model_release - 8e-9}] [expr {$model_release - 4e-9}] 180]
+set late [meas::phase_difference $times $lo $times $carrier [expr {$model_release - 4e-9}] $model_release 180]
+set start_phase [meas::wrap [expr {$late + [meas::wrap [expr {$late - $early}] 180.0] / 2.0}] 180.0]
+
+set released_at [format %.6e $model_release]
+set body [join [list [model::card loop $figures $supply] \
+    "vreleased released 0 pwl(0 0 $released_at 0 [format %.6e [expr {$model_release + 10e-12}]] [format %.4f $supply])" \
+    [model::instance burst loop [spice::envelope $sent $burst_start $bit_time] released \
+        [expr {$offset_mhz * 1e6}] $start_phase]] "\n"]
+append body [subst {
+.options method=gear reltol=1e-4
+.control
+tran 1n [format %.6e $stop] 0 0.25n
+[model::arm_vectors burst]
+wrdata model.txt i_burst q_burst
+.endc
+}]
+spice::run $run_folder model $body 0
+set model_table [meas::read_table [file join $run_folder model.txt] time i_burst q_burst]
+
+foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f kv_mhz_per_v %.2f
+        kd_ua_per_rad %.3f limit_ratio %.4f offset_ua %.4f r2_kohm %.4f c_pf %.3f
+        amp_gain %.1f amp_unity_mhz %.2f} {
+    puts [format "$name = $format" [dict get $figures $name]]
+}
+puts [format "model_start_deg = %.2f" $start_phase]
+puts [format "model_blocks_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+set model_times [meas::column $model_table time]
+if {[catch {meas::lock_time $model_times [meas::column $model_table i_burst] [meas::column $model_table q_burst] \
+        $burst_start [lindex $model_times end] $settle_from} message]} {
+    puts "model lock not reached: $message"
+} else {
+    set model_lock $message
+    puts [format "model_lock_ns = %.1f" [expr {($model_lock - $burst_start) * 1e9}]]
+    if {$lock ne ""} {
+        set lock_ns [expr {$lock - $burst_start}]
+        puts [format "lock_error_pct = %.2f" [expr {100.0 * abs($model_lock - $lock) / $lock_ns}]]
+    }
+}

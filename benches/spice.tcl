@@ -36,17 +36,23 @@ proc spice::read_pattern {path} {
     return $bits
 }
 
-# ngspice start-up file: one thread, the kit's compiled device models
-proc spice::write_init {folder} {
+# ngspice start-up file: one thread, the kit's compiled device models and
+# any more compiled models given
+proc spice::write_init {folder {compiled {}}} {
     set osdi [file join [spice::environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set paths {}
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend paths [file join $osdi $model.osdi]
+    }
+    lappend paths {*}$compiled
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
     puts $channel "set ng_nomodcheck"
     puts $channel "set wr_singlescale"
     puts $channel "set wr_vecnames"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        set path [file join $osdi $model.osdi]
+    foreach path $paths {
         if {![file exists $path]} {
+            close $channel
             error "bench: missing device model $path"
         }
         puts $channel "osdi $path"
@@ -54,15 +60,43 @@ proc spice::write_init {folder} {
     close $channel
 }
 
-# One ngspice run of a deck body after the signoff header, netlist and top
-proc spice::run {folder name body} {
+# BPSK envelope as PWL pairs: +-1 per bit, through zero linearly over 2 ns
+# at a change. Zero before start unless from_level is set, in which case
+# the first bit's level holds from time 0.
+proc spice::envelope {bits start bit_time {from_level 0}} {
+    set first [expr {[lindex $bits 0] ? 1 : -1}]
+    if {$from_level} {
+        set points [list 0 $first]
+    } else {
+        set points [list 0 0 [format %.6e $start] 0 [format %.6e [expr {$start + 1e-9}]] $first]
+    }
+    set previous $first
+    set index 0
+    foreach bit $bits {
+        set level [expr {$bit ? 1 : -1}]
+        set edge [expr {$start + $index * $bit_time}]
+        if {$index > 0 && $level != $previous} {
+            lappend points [format %.6e [expr {$edge - 1e-9}]] $previous \
+                [format %.6e [expr {$edge + 1e-9}]] $level
+        }
+        set previous $level
+        incr index
+    }
+    return $points
+}
+
+# One ngspice run of a deck body after the signoff header, netlist and top,
+# or of the body alone for a deck of behavioural models (circuit 0)
+proc spice::run {folder name body {circuit 1}} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set channel [open $deck w]
     puts $channel "$name"
-    puts $channel ".include [spice::environment SIGNOFF_HEADER]"
-    puts $channel ".include [spice::environment SIGNOFF_NETLIST]"
-    puts $channel ".include [file join [pwd] spice sikloop_core.spice]"
+    if {$circuit} {
+        puts $channel ".include [spice::environment SIGNOFF_HEADER]"
+        puts $channel ".include [spice::environment SIGNOFF_NETLIST]"
+        puts $channel ".include [file join [pwd] spice sikloop_core.spice]"
+    }
     puts $channel $body
     puts $channel ".end"
     close $channel

@@ -103,3 +103,28 @@ proc meas::clock_to_data {edges data_times data_values supply} {
     }
     return $slowest
 }
+
+# Wrong bits from index from to the end under the burst's one polarity,
+# the one that gives fewer; an x is wrong under both
+proc meas::bit_errors {sent received from} {
+    if {[llength $sent] == 0 || [llength $sent] != [llength $received]} {
+        error "meas: [llength $sent] sent bits against [llength $received] received"
+    }
+    if {![string is integer -strict $from] || $from < 0} {
+        error "meas: first judged bit must be an index, not $from"
+    }
+    foreach bit $sent got $received {
+        if {$bit ni {0 1} || $got ni {0 1 x}} {
+            error "meas: bit pair $bit, $got is not 0 or 1 against 0, 1 or x"
+        }
+    }
+    set errors {0 0}
+    foreach bit [lrange $sent $from end] got [lrange $received $from end] {
+        foreach polarity {0 1} {
+            if {$got eq "x" || ($got ^ $polarity) != $bit} {
+                lset errors $polarity [expr {[lindex $errors $polarity] + 1}]
+            }
+        }
+    }
+    return [tcl::mathfunc::min {*}$errors]
+}

@@ -289,6 +289,42 @@ test bits-10 {a value read outside the waveform fails} -body {
     meas::value_at {0 1e-9} {0 1} 2e-9
 } -returnCodes error -match glob -result {*outside the waveform}
 
+test bits-11 {two wrong bits after index 2 under the better polarity} -body {
+    meas::bit_errors {0 1 1 0 1 0 0 1} {1 0 1 1 1 0 1 1} 2
+} -result 2
+
+test bits-12 {an inverted burst has no errors under the other polarity} -body {
+    meas::bit_errors {0 1 1 0 1 0 0 1} {1 0 0 1 0 1 1 0} 0
+} -result 0
+
+test bits-13 {the same bits judged in the other order give the same count} -body {
+    list [meas::bit_errors {1 1 0 0 1} {1 0 0 1 1} 0] [meas::bit_errors {1 0 0 1 1} {1 1 0 0 1} 0]
+} -result {2 2}
+
+test bits-14 {bits before the first judged index are not counted} -body {
+    list [meas::bit_errors {1 0 1 1} {0 1 1 1} 2] [meas::bit_errors {1 0 1 1} {0 1 1 1} 0]
+} -result {0 2}
+
+test bits-15 {a mid-rail bit is wrong under both polarities} -body {
+    meas::bit_errors {1 0 1 1} {1 0 x 1} 0
+} -result 1
+
+test bits-16 {nothing judged past the last bit} -body {
+    meas::bit_errors {1 0 1 1} {0 0 0 0} 4
+} -result 0
+
+test bits-17 {unequal lengths fail} -body {
+    meas::bit_errors {1 0 1} {1 0} 0
+} -returnCodes error -match glob -result {*3 sent bits against 2 received}
+
+test bits-18 {a garbled bit before the judged ones fails} -body {
+    meas::bit_errors {1 0 1} {1 2 1} 2
+} -returnCodes error -match glob -result {*is not 0 or 1*}
+
+test bits-19 {a negative first index fails} -body {
+    meas::bit_errors {1 0 1} {1 0 1} -1
+} -returnCodes error -match glob -result {*must be an index*}
+
 # ----------------------------------------------------------------------------
 # Lock time
 # ----------------------------------------------------------------------------
@@ -455,5 +491,94 @@ test costas-7 {an unequal sweep fails} -body {
     lassign [pi_filter 1000.0 1e-3] f re im
     meas::costas_loop_gain $f [lrange $re 1 end] $im 10e-6 1e9 30e6
 } -returnCodes error -match glob -result {*unequal or empty*}
+
+# ----------------------------------------------------------------------------
+# Filter amplifier and PI network
+# ----------------------------------------------------------------------------
+proc single_pole {gain unity sign} {
+    # G = sign * gain / (1 + j f gain / unity)
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set index 0} {$index <= 120} {incr index} {
+        set frequency [expr {pow(10.0, 3.0 + 0.05 * $index)}]
+        set x [expr {$frequency * $gain / $unity}]
+        set denominator [expr {1.0 + $x * $x}]
+        lappend frequencies $frequency
+        lappend real [expr {$sign * $gain / $denominator}]
+        lappend imaginary [expr {-$sign * $gain * $x / $denominator}]
+    }
+    return [list $frequencies $real $imaginary]
+}
+
+test network-1 {gain 2000 and unity at 180 MHz} -body {
+    lassign [single_pole 2000.0 180e6 -1.0] f re im
+    set result [meas::amplifier_gain $f $re $im]
+    list [near [dict get $result gain] 2000.0 1.0] [near [dict get $result unity_hz] 180e6 2e6]
+} -result {1 1}
+
+test network-2 {half the unity frequency reads half} -body {
+    lassign [single_pole 2000.0 90e6 -1.0] f re im
+    near [dict get [meas::amplifier_gain $f $re $im] unity_hz] 90e6 1e6
+} -result 1
+
+test network-3 {an amplifier below 1 at the lowest frequency fails} -body {
+    lassign [single_pole 0.5 1e6 -1.0] f re im
+    meas::amplifier_gain $f $re $im
+} -returnCodes error -match glob -result {*gain is 0.4999* at the lowest frequency}
+
+test network-4 {a sweep that ends above 1 fails} -body {
+    lassign [single_pole 2000.0 180e12 -1.0] f re im
+    meas::amplifier_gain $f $re $im
+} -returnCodes error -match glob -result {*never falls through 1}
+
+test network-5 {an unequal sweep fails} -body {
+    lassign [single_pole 2000.0 180e6 -1.0] f re im
+    meas::amplifier_gain $f [lrange $re 1 end] $im
+} -returnCodes error -match glob -result {*unequal or too short*}
+
+proc closed_network {frequency resistance capacitance g_real g_imaginary} {
+    global pi
+    # Z = -Zf A / (1 + A) with A = -G and Zf = R + 1 / (j w C)
+    set zf_real $resistance
+    set zf_imaginary [expr {-1.0 / (2.0 * $pi * $frequency * $capacitance)}]
+    set a_real [expr {-$g_real}]
+    set a_imaginary [expr {-$g_imaginary}]
+    set d_real [expr {1.0 + $a_real}]
+    set d_imaginary $a_imaginary
+    set d_square [expr {$d_real * $d_real + $d_imaginary * $d_imaginary}]
+    set ratio_real [expr {($a_real * $d_real + $a_imaginary * $d_imaginary) / $d_square}]
+    set ratio_imaginary [expr {($a_imaginary * $d_real - $a_real * $d_imaginary) / $d_square}]
+    return [list [expr {-($zf_real * $ratio_real - $zf_imaginary * $ratio_imaginary)}] \
+        [expr {-($zf_real * $ratio_imaginary + $zf_imaginary * $ratio_real)}]]
+}
+
+test network-6 {2.2 kohm and 50 pF through an amplifier of gain 20 at -60 degrees} -body {
+    set g_real [expr {-20.0 * cos(-60.0 * $pi / 180.0)}]
+    set g_imaginary [expr {-20.0 * sin(-60.0 * $pi / 180.0)}]
+    lassign [closed_network 1e6 2200.0 50e-12 $g_real $g_imaginary] z_real z_imaginary
+    set result [meas::pi_network 1e6 $z_real $z_imaginary $g_real $g_imaginary]
+    list [near [dict get $result r] 2200.0 0.01] [near [dict get $result c] 50e-12 1e-16]
+} -result {1 1}
+
+test network-7 {the gain correction matters: 4.4 kohm and 25 pF at gain 5} -body {
+    lassign [closed_network 1e6 4400.0 25e-12 -5.0 0.0] z_real z_imaginary
+    set result [meas::pi_network 1e6 $z_real $z_imaginary -5.0 0.0]
+    list [near [dict get $result r] 4400.0 0.01] [near [dict get $result c] 25e-12 1e-16] \
+        [near [expr {-$z_real}] 4400.0 100.0]
+} -result {1 1 0}
+
+test network-8 {a transimpedance of the wrong sign fails} -body {
+    lassign [closed_network 1e6 2200.0 50e-12 -1000.0 0.0] z_real z_imaginary
+    meas::pi_network 1e6 [expr {-$z_real}] [expr {-$z_imaginary}] -1000.0 0.0
+} -returnCodes error -match glob -result {*no series RC*}
+
+test network-9 {a garbled value fails} -body {
+    meas::pi_network 1e6 nan-ish 1.0 -1000.0 0.0
+} -returnCodes error -match glob -result {*is not a number}
+
+test network-10 {a zero gain fails} -body {
+    meas::pi_network 1e6 -2200.0 3000.0 0.0 0.0
+} -returnCodes error -match glob -result {*gain is zero}
 
 cleanupTests

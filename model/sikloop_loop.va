@@ -1,0 +1,91 @@
+// ============================================================================
+// sikloop_loop.va        baseband model of the Costas loop
+// ============================================================================
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctrl);
+    input envelope, released;
+    output arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctrl;
+    electrical envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctrl;
+
+    // states: phase error (rad), arms (V), capacitor and amplifier output (V)
+    electrical theta, arm_i, arm_q, integral, control;
+
+    // ------------------------------------------------------------------------
+    // Parameters
+    // ------------------------------------------------------------------------
+    // carrier and VCO
+    parameter real f0             = 2.0e9   from (0:inf);    // Hz at vctrl = vmid
+    (*type="instance"*)
+    parameter real offset         = 0.0;                     // carrier minus f0, Hz
+    (*type="instance"*)
+    parameter real theta0         = 0.0;                     // carrier minus LO I at release, deg
+    parameter real kv             = 580e6;                   // Hz/V
+    parameter real vmid           = 0.6;
+
+    // arms
+    parameter real amplitude      = 0.16    from (0:inf);    // V peak, differential
+    parameter real pole_i         = 30e6    from (0:inf);    // Hz
+    parameter real pole_q         = 30e6    from (0:inf);    // Hz
+    parameter real arm_cm         = 1.0;
+
+    // multiplier
+    parameter real kd             = 10e-6   from (0:inf);    // A/rad at the arm amplitude
+    parameter real limit_ratio    = 0.45    from [0.25:0.5]; // K_d at A/2 over K_d at A
+    parameter real offset_current = 0.0;                     // A, in the sense of the error
+
+    // loop filter
+    parameter real r2             = 2.2e3   from (0:inf);
+    parameter real c              = 50e-12  from (0:inf);
+    parameter real gain           = 1e3     from (1:inf);    // amplifier DC gain
+    parameter real unity          = 180e6   from (0:inf);    // amplifier unity-gain frequency, Hz
+
+    real hold, data, shape, vlimit, scale, error, carrier, vco;
+
+    analog begin
+        // Until released rises past vmid the phase error is held at theta0
+        // and C is held empty, as the core holds its filter until RELEASE.
+        // The operating point is that state, with the amplifier settled
+        // on the proportional path.
+        hold = (V(released) > vmid) ? 0.0 : 1.0;
+        data = V(envelope);
+
+        // limiting I port, error = scale tanh(I / vlimit) Q
+        // With x = A / (2 vlimit), limit_ratio = (1 + tanh(x)^2) / 4, which
+        // runs from 0.25 (linear port) to 0.5 (hard limit).
+        shape  = atanh(sqrt(min(max(4.0 * limit_ratio - 1.0, 1e-6), 0.9999)));
+        vlimit = amplitude / (2.0 * shape);
+        scale  = kd / (amplitude * tanh(2.0 * shape));
+
+        // arm filters, one pole each
+        I(arm_i) <+ V(arm_i) - amplitude * data * cos(V(theta));
+        I(arm_i) <+ ddt(V(arm_i)) / (`M_TWO_PI * pole_i);
+        I(arm_q) <+ V(arm_q) - amplitude * data * sin(V(theta));
+        I(arm_q) <+ ddt(V(arm_q)) / (`M_TWO_PI * pole_q);
+
+        // multiplier
+        error = scale * tanh(V(arm_i) / vlimit) * V(arm_q) + offset_current;
+
+        // filter: C integrates the error, the amplifier drives R2 and C
+        I(integral) <+ ddt(r2 * c * V(integral)) - (1.0 - hold) * r2 * error + hold * V(integral);
+        I(control)  <+ ddt(V(control)) / (`M_TWO_PI * unity);
+        I(control)  <+ V(control) * (1.0 + 1.0 / gain) - r2 * error - V(integral);
+
+        // VCO against the carrier; the phase equation is scaled by 1 ns to
+        // keep its residual near those of the others
+        carrier = f0 + offset;
+        vco     = f0 + kv * V(control);
+        I(theta) <+ 1e-9 * ddt(V(theta));
+        I(theta) <+ -1e-9 * (1.0 - hold) * `M_TWO_PI * (carrier - vco);
+        I(theta) <+ hold * (V(theta) - theta0 * `M_PI / 180.0);
+
+        // outputs
+        V(arm_i_p) <+ arm_cm + V(arm_i) / 2.0;
+        V(arm_i_n) <+ arm_cm - V(arm_i) / 2.0;
+        V(arm_q_p) <+ arm_cm + V(arm_q) / 2.0;
+        V(arm_q_n) <+ arm_cm - V(arm_q) / 2.0;
+        V(vctrl)   <+ vmid + (1.0 - hold) * V(control);
+    end
+endmodule
