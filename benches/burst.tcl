@@ -128,10 +128,11 @@ set search_lets [join [list \
 proc search_run {band} {
     global search_saves search_lets search_time probe_hz run_folder supply burst_start
     set bits [lrepeat 3 1]
-    set body [core_deck search_$band $band $probe_hz 0.0 $bits $search_time $search_saves]
-    append body "$search_lets\nwrdata search_$band.txt lo carrier source release ready\n.endc\n"
+    set body [core_deck search_$band $band $probe_hz 0.0 $bits $search_time "$search_saves v(xcore.vctrl) v(xcore.vmid)"]
+    append body "$search_lets\nlet control = v(xcore.vctrl) - v(xcore.vmid)\n"
+    append body "wrdata search_$band.txt lo carrier source release ready control\n.endc\n"
     spice::run $run_folder search_$band $body
-    set table [meas::read_table [file join $run_folder search_$band.txt] time lo carrier source release ready]
+    set table [meas::read_table [file join $run_folder search_$band.txt] time lo carrier source release ready control]
     set times [meas::column $table time]
 
     set release [meas::crossings $times [meas::column $table release] [expr {$supply / 2.0}] rise]
@@ -153,11 +154,12 @@ proc search_run {band} {
     }
     set lo [meas::column $table lo]
     set centre [meas::frequency $times $lo [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
+    set control [meas::average $times [meas::column $table control] [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
     set before [meas::frequency $times $lo [expr {$release - 8e-9}] $release]
     set lo_phase [meas::phase_at $times $lo $release]
     set path [meas::phase_difference $times [meas::column $table source] \
         $times [meas::column $table carrier] [expr {$release - 8e-9}] $release]
-    return [dict create band $band centre $centre drift [expr {$before - $centre}] \
+    return [dict create band $band centre $centre control $control drift [expr {$before - $centre}] \
         release $release ready $ready lo_phase $lo_phase path $path]
 }
 
@@ -271,9 +273,18 @@ puts [format "cpu_s = %.1f" $cpu]
 # Loop model on the same burst
 # ----------------------------------------------------------------------------
 # Not in flip mode, and not in mismatch samples, which the model has no
-# figures for. The model takes this run's RELEASE time and the arm phase
-# there, its own block runs at the chosen band, and the band search's
-# centre as f0.
+# figures for. The model takes its own block runs at the chosen band, the
+# same burst, and this run's RELEASE time and arm phase there.
+#
+# f0 is the VCO at vctrl = VMID: the band search's centre less K_v times
+# the control voltage that the loop already held in the centre's window,
+# where the far carrier and the filter's offsets leave it some mV off VMID.
+# Until RELEASE the VCO runs at the centre plus the search's drift, and the
+# model's phase turns at that slip from time 0, so that its arm filters
+# carry the same lag as the core's when the loop is freed. A model held
+# still until RELEASE starts with its arms some 15 degrees further on, and
+# at +4 MHz its lock time then jumped between 135 and 173 ns for changes
+# of 0.3 degrees in the start phase.
 if {$mode ne "burst" || [info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     exit 0
 }
@@ -281,20 +292,16 @@ set started [clock milliseconds]
 set osdi [model::compile $run_folder]
 spice::write_init $run_folder [list $osdi]
 set figures [blocks::loop_figures $run_folder $chosen]
-dict set figures f_centre_mhz [expr {$centre / 1e6}]
+set model_f0 [expr {$centre - [dict get $figures kv_mhz_per_v] * 1e6 * [dict get $search control]}]
+dict set figures f_centre_mhz [expr {$model_f0 / 1e6}]
+set start_error [expr {$centre + [dict get $search drift] - $model_f0}]
+set slip [expr {$carrier_hz - $model_f0 - $start_error}]
+set start_phase [expr {$release_phase - 360.0 * $slip * $release}]
 
-# Each 4 ns window's phase is a mean over its crossings and belongs to its
-# middle, so the later one is carried forward by half the slip between them.
-set model_release [lindex [meas::crossings $times [meas::column $table release] $half rise] 0]
-set early [meas::phase_difference $times $lo $times $carrier [expr {$model_release - 8e-9}] [expr {$model_release - 4e-9}] 180]
-set late [meas::phase_difference $times $lo $times $carrier [expr {$model_release - 4e-9}] $model_release 180]
-set start_phase [meas::wrap [expr {$late + [meas::wrap [expr {$late - $early}] 180.0] / 2.0}] 180.0]
-
-set released_at [format %.6e $model_release]
 set body [join [list [model::card loop $figures $supply] \
-    "vreleased released 0 pwl(0 0 $released_at 0 [format %.6e [expr {$model_release + 10e-12}]] [format %.4f $supply])" \
+    "vreleased released 0 pwl(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 10e-12}]] [format %.4f $supply])" \
     [model::instance burst loop [spice::envelope $sent $burst_start $bit_time] released \
-        [expr {$offset_mhz * 1e6}] $start_phase]] "\n"]
+        [expr {$carrier_hz - $model_f0}] $start_phase $start_error]] "\n"]
 append body [subst {
 .options method=gear reltol=1e-4
 .control
@@ -311,7 +318,8 @@ foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f kv_mhz_
         amp_gain %.1f amp_unity_mhz %.2f} {
     puts [format "$name = $format" [dict get $figures $name]]
 }
-puts [format "model_start_deg = %.2f" $start_phase]
+puts [format "model_f0_mhz = %.3f" [expr {$model_f0 / 1e6}]]
+puts [format "model_start_error_mhz = %.3f" [expr {$start_error / 1e6}]]
 puts [format "model_blocks_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 set model_times [meas::column $model_table time]
 if {[catch {meas::lock_time $model_times [meas::column $model_table i_burst] [meas::column $model_table q_burst] \

@@ -46,14 +46,15 @@ proc model::card {name figures vdd} {
 
 # One model instance with its own envelope source. The arms and vctrl come
 # out on nodes named after the instance (arm_i_p_NAME and so on).
-proc model::instance {name card envelope released offset_hz theta0_deg} {
+proc model::instance {name card envelope released offset_hz theta0_deg {start_error_hz 0.0}} {
     set nodes {}
     foreach pin {arm_i_p arm_i_n arm_q_p arm_q_n vctrl} {
         lappend nodes ${pin}_$name
     }
+    set values [format "offset=%.6e theta0=%.4f start_error=%.6e" $offset_hz $theta0_deg $start_error_hz]
     return [join [list \
         "venv_$name envelope_$name 0 pwl([join $envelope " "])" \
-        "n$name envelope_$name $released [join $nodes " "] $card offset=[format %.6e $offset_hz] theta0=[format %.4f $theta0_deg]"] "\n"]
+        "n$name envelope_$name $released [join $nodes " "] $card $values"] "\n"]
 }
 
 # Differential arm vectors of an instance, for the .control section

@@ -21,7 +21,9 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
     (*type="instance"*)
     parameter real offset         = 0.0;                     // carrier minus f0, Hz
     (*type="instance"*)
-    parameter real theta0         = 0.0;                     // carrier minus LO I at release, deg
+    parameter real theta0         = 0.0;                     // carrier minus LO I at time 0, deg
+    (*type="instance"*)
+    parameter real start_error    = 0.0;                     // VCO minus f0 until released, Hz
     parameter real kv             = 580e6;                   // Hz/V
     parameter real vmid           = 0.6;
 
@@ -42,14 +44,15 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
     parameter real gain           = 1e3     from (1:inf);    // amplifier DC gain
     parameter real unity          = 180e6   from (0:inf);    // amplifier unity-gain frequency, Hz
 
-    real hold, data, shape, vlimit, scale, error, carrier, vco;
+    real hold, start, data, shape, vlimit, scale, error, carrier, vco;
 
     analog begin
-        // Until released rises past vmid the phase error is held at theta0
-        // and C is held empty, as the core holds its filter until RELEASE.
-        // The operating point is that state, with the amplifier settled
-        // on the proportional path.
-        hold = (V(released) > vmid) ? 0.0 : 1.0;
+        // Until released rises past vmid, C is held empty and the VCO runs
+        // at f0 + start_error, as the core holds its filter until RELEASE.
+        // The phase error has no DC solution, so the operating point pins
+        // it at theta0.
+        hold  = (V(released) > vmid) ? 0.0 : 1.0;
+        start = ($abstime > 0) ? 0.0 : 1.0;
         data = V(envelope);
 
         // limiting I port, error = scale tanh(I / vlimit) Q
@@ -76,10 +79,10 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
         // VCO against the carrier; the phase equation is scaled by 1 ns to
         // keep its residual near those of the others
         carrier = f0 + offset;
-        vco     = f0 + kv * V(control);
+        vco     = f0 + hold * start_error + (1.0 - hold) * kv * V(control);
         I(theta) <+ 1e-9 * ddt(V(theta));
-        I(theta) <+ -1e-9 * (1.0 - hold) * `M_TWO_PI * (carrier - vco);
-        I(theta) <+ hold * (V(theta) - theta0 * `M_PI / 180.0);
+        I(theta) <+ -1e-9 * (1.0 - start) * `M_TWO_PI * (carrier - vco);
+        I(theta) <+ start * (V(theta) - theta0 * `M_PI / 180.0);
 
         // outputs
         V(arm_i_p) <+ arm_cm + V(arm_i) / 2.0;
