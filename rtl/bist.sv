@@ -2,6 +2,8 @@
 // bist.sv        PRBS-7 test-mode generator and error checker
 // ============================================================================
 
+`timescale 1ns / 1ps
+
 module bist #(
     parameter int L = 1    // bits from the bit on FLIP back to the bit on DATA
 ) (
