@@ -11,6 +11,7 @@ vco_band: VCO core band sweep at both control limits
 .param ten      = 0.2n
 .param tstop    = 20n
 .param tsettle  = 12n
+.param sweep_points = 0
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -60,6 +61,7 @@ XLqn lo_qn 0 lob mixer_lo
 * At slow_cold, band 7 with vctrl at 0.59 V ran for about 10 ns after
 * enable in a slower mode before it settled, so the count starts at 12 ns.
 .csparam tmeas = {tsettle}
+.csparam npoints = {sweep_points}
 
 .tran 4p {tstop} 0 4p
 .save v(lo_ip) v(lo_in) i(Vcore)
@@ -86,19 +88,27 @@ let side    = 0
 let vt      = 0
 let fnow    = 0
 let job     = 0
+let jobs    = 19 + 8*npoints
 let n       = 0
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
 * Jobs 0 to 15 are each band at both control limits. Jobs 16 to 18 are the
-* chosen band at VMID - dvkv, VMID and VMID + dvkv.
-while job < 19
+* chosen band at VMID - dvkv, VMID and VMID + dvkv. With sweep_points above
+* 0, the jobs after them run every band at that many control voltages
+* evenly spaced between the limits, for the plots only.
+while job < jobs
   if job < 16
     let band = floor(job/2)
     let side = job - 2*band
     let vt   = tune[side]
-  else
+  end
+  if job >= 19
+    let band = floor((job - 19)/npoints)
+    let vt   = tune[0] + (job - 19 - band*npoints + 1)*(tune[1] - tune[0])/(npoints + 1)
+  end
+  if job >= 16 and job < 19
     if job = 16
       let n = 0
       while n < 8
@@ -168,7 +178,8 @@ while job < 19
     else
       let fhi[band] = fnow
     end
-  else
+  end
+  if job >= 16 and job < 19
     let fnear[job - 16] = fnow
   end
   if job = 17
