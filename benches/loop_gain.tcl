@@ -183,3 +183,11 @@ puts "kd_ua_per_rad = $kd_ua_per_rad"
 puts "kv_mhz_per_v = $kv_mhz_per_v"
 puts [format "fc_mhz = %.3f" [expr {[dict get $margin unity_hz] / 1e6}]]
 puts [format "pm_deg = %.2f" [dict get $margin pm_deg]]
+
+# loop gain table for doc/loop_gain.png
+set channel [open [file join $run_folder loop.txt] w]
+puts $channel "frequency_hz real imaginary"
+foreach f $frequencies re $real im $imaginary {
+    puts $channel [format "%.6e %.6e %.6e" $f $re $im]
+}
+close $channel

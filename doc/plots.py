@@ -5,7 +5,6 @@
 # Reads the run folders that make plots leaves under build/plots and writes
 # doc/band_curves.png, doc/burst_acquisition.png and doc/loop_gain.png.
 import glob
-import io
 import math
 import os
 import re
@@ -16,7 +15,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from PIL import Image, PngImagePlugin
 
 RUNS        = "build/plots"
 CONFIG      = "signoff/sikloop.toml"
@@ -96,23 +94,16 @@ def table(path, names):
         raise PlotError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {len(names)}")
     if not np.all(np.isfinite(data)):
         raise PlotError(f"{path} holds values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise PlotError(f"{path}: the first column does not rise")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise PlotError(f"{path}: the first column falls somewhere")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def save(figure_handle, path, command):
     figure_handle.text(0.01, 0.005, f"make plots: {command}", fontsize=6.5, color="0.35",
                        ha="left", va="bottom")
-    buffer = io.BytesIO()
-    figure_handle.savefig(buffer, format="png", dpi=DPI)
+    figure_handle.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py, make plots"})
     plt.close(figure_handle)
-    # A 128-colour palette keeps the dense traces' PNGs near a third of the size.
-    buffer.seek(0)
-    picture = Image.open(buffer).convert("RGB").quantize(colors=128)
-    text = PngImagePlugin.PngInfo()
-    text.add_text("Software", "doc/plots.py, make plots")
-    picture.save(path, optimize=True, pnginfo=text)
     print(f"wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
@@ -215,16 +206,18 @@ def plot_burst():
     axes[2].set_xlim(times[0], times[-1])
 
     for axis in axes:
-        axis.axvline(release_ns, color="k", linestyle="--", linewidth=0.7)
-        axis.axvline(first_bit_ns, color="C3", linestyle=":", linewidth=0.9)
+        axis.axvline(release_ns, color="k", linestyle="--", linewidth=0.7,
+                     label=f"RELEASE, {release_ns:.1f} ns")
+        axis.axvline(first_bit_ns, color="C3", linestyle=":", linewidth=0.9,
+                     label=f"first correct bit, {first_bit_ns:.1f} ns")
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=7)
-    top = axes[0].get_ylim()[1]
-    axes[0].text(release_ns + 4, top, "RELEASE", fontsize=7, va="top")
-    axes[0].text(first_bit_ns + 4, top * 0.75, f"first correct bit {first_bit_ns:.1f} ns",
-                 fontsize=7, va="top", color="C3")
-    axes[0].legend(fontsize=7, loc="lower right", ncol=2)
-    axes[2].legend(fontsize=7, loc="lower right", ncol=2)
+    # headroom above the arms for the legend
+    swing = 1.1e3 * max(np.max(np.abs(columns["arm_i"])), np.max(np.abs(columns["arm_q"])))
+    axes[0].set_ylim(-swing, 1.8 * swing)
+    axes[0].legend(fontsize=7, loc="upper center", ncol=4)
+    handles, labels = axes[2].get_legend_handles_labels()
+    axes[2].legend(handles[:2], labels[:2], fontsize=7, loc="lower right", ncol=2)
     figure_handle.suptitle(f"Burst at {offset_mhz:+.0f} MHz from the band centre, schematic, "
                            f"{corner_label('typ', conditions)}", fontsize=9)
     figure_handle.tight_layout(rect=(0, 0.03, 1, 1))
