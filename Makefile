@@ -5,7 +5,7 @@
 CONFIG  := signoff/sikloop.toml
 OFFSET  ?= 4
 
-.PHONY: demo check test signoff pending prbs mismatch crossings layout
+.PHONY: demo check test signoff pending prbs mismatch crossings layout plots
 
 demo:
 	signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 0 --out build/demo
@@ -60,3 +60,20 @@ crossings:
 	    bias_start:settle_ns,ramp_current_pct vco_start:start_ns vco_band:cover_margin_mhz,kv_mhz_per_v \
 	    pi_filter:pm_deg arm:arm_mv,rx_gain,arm_pole_mhz multiplier:kd_ua_per_rad,offset_ua,limit_ratio \
 	    comparator:decision_ns > doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# As above, a run with a missed row is still plotted. doc/plots.py stops on a
+# run that left its data missing or garbled.
+PLOT_PYTHON := build/venv/bin/python
+
+plots: $(PLOT_PYTHON)
+	-signoff sim $(CONFIG) vco_band --at sweep_points=3 -j 2 --out build/plots/vco_band
+	-signoff sim $(CONFIG) loop_gain -j 2 --out build/plots/loop_gain
+	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=4 --samples 0 --out build/plots/burst
+	$(PLOT_PYTHON) doc/plots.py
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib==3.11.2
