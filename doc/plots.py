@@ -5,6 +5,7 @@
 # Reads the run folders that make plots leaves under build/plots and writes
 # doc/band_curves.png, doc/burst_acquisition.png and doc/loop_gain.png.
 import glob
+import io
 import math
 import os
 import re
@@ -15,6 +16,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image, PngImagePlugin
 
 RUNS        = "build/plots"
 CONFIG      = "signoff/sikloop.toml"
@@ -89,7 +91,7 @@ def table(path, names):
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as problem:
-        raise PlotError(f"{path} is garbled: {problem}") from None
+        raise PlotError(f"{path} is garbled: {str(problem).split(';')[0]}") from None
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise PlotError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {len(names)}")
     if not np.all(np.isfinite(data)):
@@ -102,8 +104,15 @@ def table(path, names):
 def save(figure_handle, path, command):
     figure_handle.text(0.01, 0.005, f"make plots: {command}", fontsize=6.5, color="0.35",
                        ha="left", va="bottom")
-    figure_handle.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py, make plots"})
+    buffer = io.BytesIO()
+    figure_handle.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure_handle)
+
+    # written again without the alpha channel, a tenth smaller and lossless
+    buffer.seek(0)
+    text = PngImagePlugin.PngInfo()
+    text.add_text("Software", "doc/plots.py, make plots")
+    Image.open(buffer).convert("RGB").save(path, optimize=True, pnginfo=text)
     print(f"wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
@@ -136,12 +145,13 @@ def band_points(log_path):
 
 
 def plot_bands():
-    figure_handle, axes = plt.subplots(2, 2, figsize=SIZE, sharex=True, sharey=True)
+    figure_handle, axes = plt.subplots(2, 2, figsize=SIZE, sharex=True)
     for axis, corner in zip(axes.flat, CORNERS):
         folder = run_folder("vco_band", corner)
         bands, best = band_points(os.path.join(folder, "run.log"))
         conditions = corner_conditions(os.path.join(folder, "run.sp"))
         axis.axhspan(TARGET_MHZ[0] / 1e3, TARGET_MHZ[1] / 1e3, color="0.85", zorder=0)
+        ends = []
         for band, points in bands.items():
             controls = sorted(points)
             frequencies = [points[control] / 1e3 for control in controls]
@@ -149,8 +159,17 @@ def plot_bands():
             axis.plot(controls, frequencies, marker="o", markersize=2.5,
                       linewidth=1.6 if chosen else 0.9,
                       color=COLOURS[corner] if chosen else "0.45")
-            axis.text(controls[-1] + 0.015, frequencies[-1], str(band), fontsize=7,
-                      va="center", color=COLOURS[corner] if chosen else "0.3")
+            ends.append((frequencies[-1], controls[-1], band))
+
+        # band numbers at the curves' ends, pushed apart where they crowd
+        low, high = axis.get_ylim()
+        gap = 0.07 * (high - low)
+        placed = []
+        for frequency, control, band in sorted(ends):
+            level = max(frequency, placed[-1] + gap) if placed else frequency
+            placed.append(level)
+            axis.text(control + 0.015, level, str(band), fontsize=7, va="center",
+                      color=COLOURS[corner] if band == best else "0.3")
         axis.set_title(f"{corner_label(corner, conditions)}, band {best} chosen", fontsize=8)
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=7)
@@ -281,7 +300,7 @@ def plot_loop():
     magnitude_axis.set_ylabel("|T| (dB)", fontsize=8)
     phase_axis.set_ylabel("phase of T (deg)", fontsize=8)
     phase_axis.set_xlabel("frequency (MHz)", fontsize=8)
-    magnitude_axis.set_ylim(-40, 80)
+    magnitude_axis.set_ylim(bottom=-40)
     phase_axis.set_ylim(-270, -60)
     phase_axis.set_yticks([-270, -225, -180, -135, -90])
     for axis in (magnitude_axis, phase_axis):
