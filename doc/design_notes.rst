@@ -447,3 +447,17 @@ edges, almost all common mode.
 read kickback_mv 1.2 to 2.6 mV at the four corners with no sign errors. The
 network lowers the I arm's pole to 26.6 MHz at typ, while the Q arm stays
 at 30.2 MHz, and ``arm_pole_mhz`` is now the Q arm's.
+
+27. bist without a timescale under d_cosim
+==========================================
+
+**Seen.** The first ``test_mode`` run at typ (``signoff sim
+signoff/sikloop.toml test_mode --corner typ``) showed FLIP never toggling
+over the whole test, although ``logic_bench`` passed in Icarus.
+
+**Cause.** ``rtl/bist.sv`` had no ``timescale``. The Icarus bench sets one
+in its own file, so the logic ran there, but d_cosim loads bist alone, and
+Icarus then took 1 s units, so the 1 ps delays that the cosimulation bridge
+asks for were never reached inside the transient.
+
+**Fix.** ``timescale 1ns / 1ps`` at the top of ``rtl/bist.sv``.
