@@ -54,7 +54,12 @@ vdd     vdd 0 {vdd}
 vstart  start_src 0 pwl(0 0 [format %.4e $start] 0 [format %.4e [expr {$start + 100e-12}]] {vdd})
 ren     start_src en 200
 rtest   start_src test 200
-rrst    start_src rst_n 200
+* RST_N is low before the test as from a tester, but d_cosim passes only
+* changes, and bist sees X until its first input edge. RST_N therefore
+* starts high and falls at 0.5 ns, so bist sees the reset, then rises with
+* TEST and EN.
+vrst    rst_src 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 [format %.4e $start] 0 [format %.4e [expr {$start + 100e-12}]] {vdd})
+rrst    rst_src rst_n 200
 xbias   vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release bias
 
 vclk    clk_src 0 pulse(0 {vdd} [format %.4e $clock_rise] 100p 100p 19.9n 40n)
@@ -85,6 +90,7 @@ let pass = v(pass)
 let done = v(done)
 let release = v(release)
 wrdata test_mode.txt bitclk data flip pass done release arm
+rusage all
 .endc
 }]
 set log [spice::run $run_folder test_mode $body]

@@ -448,16 +448,23 @@ read kickback_mv 1.2 to 2.6 mV at the four corners with no sign errors. The
 network lowers the I arm's pole to 26.6 MHz at typ, while the Q arm stays
 at 30.2 MHz, and ``arm_pole_mhz`` is now the Q arm's.
 
-27. bist without a timescale under d_cosim
-==========================================
+27. bist under d_cosim
+=====================
 
-**Seen.** The first ``test_mode`` run at typ (``signoff sim
-signoff/sikloop.toml test_mode --corner typ``) showed FLIP never toggling
-over the whole test, although ``logic_bench`` passed in Icarus.
+**Seen.** The first two ``test_mode`` runs at typ (``signoff sim
+signoff/sikloop.toml test_mode --corner typ``) showed FLIP at 0 V over the
+whole test and DONE never rising, although ``logic_bench`` passed in Icarus.
 
-**Cause.** ``rtl/bist.sv`` had no ``timescale``. The Icarus bench sets one
-in its own file, so the logic ran there, but d_cosim loads bist alone, and
-Icarus then took 1 s units, so the 1 ps delays that the cosimulation bridge
-asks for were never reached inside the transient.
+**Cause.** Two, found one after the other. ``rtl/bist.sv`` had no
+``timescale``; the Icarus bench sets one in its own file, but d_cosim loads
+bist alone, and the d_cosim recipe for this machine says that without one
+the logic's time does not advance. With
+the timescale added, a copy of bist with ``$display`` lines, run in a small
+deck of its own, showed the registers at X after every BITCLK edge: d_cosim
+passes only changes of its inputs, so RST_N went from X straight to 1 at the
+start, which is no falling edge, and the asynchronous reset never ran.
 
-**Fix.** ``timescale 1ns / 1ps`` at the top of ``rtl/bist.sv``.
+**Fix.** ``timescale 1ns / 1ps`` at the top of ``rtl/bist.sv``, and in the
+``test_mode`` deck RST_N starts high and falls at 0.5 ns, as a tester holds
+it low before a test, then rises with TEST and EN. The logic itself is
+unchanged; ``logic_bench`` holds its reset test.
