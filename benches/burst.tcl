@@ -298,11 +298,20 @@ set start_error [expr {$centre + [dict get $search drift] - $model_f0}]
 set slip [expr {$carrier_hz - $model_f0 - $start_error}]
 set start_phase [expr {$release_phase - 360.0 * $slip * $release}]
 
-set body [join [list [model::card loop $figures $supply] \
-    "vreleased released 0 pwl(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 10e-12}]] [format %.4f $supply])" \
-    [model::instance burst loop [spice::envelope $sent $burst_start $bit_time] released \
-        [expr {$carrier_hz - $model_f0}] $start_phase $start_error]] "\n"]
-append body [subst {
+# The start phase above is the LO against the carrier; the arms see the
+# carrier later by the front end's and mixers' delay at 2 GHz, some tens of
+# degrees. A first model run gives the model's arm phase at RELEASE, and the
+# second starts shifted by its difference from the core's arm phase there,
+# so that both loops are freed with the same arm phase. Before RELEASE the
+# model's phase turns open-loop, so one correction is enough.
+set core_arm_phase [meas::arm_phase $times [meas::column $table arm_i] [meas::column $table arm_q] $release]
+set shift 0.0
+foreach pass {first second} {
+    set body [join [list [model::card loop $figures $supply] \
+        "vreleased released 0 pwl(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 10e-12}]] [format %.4f $supply])" \
+        [model::instance burst loop [spice::envelope $sent $burst_start $bit_time] released \
+            [expr {$carrier_hz - $model_f0}] [expr {$start_phase + $shift}] $start_error]] "\n"]
+    append body [subst {
 .options method=gear reltol=1e-4
 .control
 tran 1n [format %.6e $stop] 0 0.25n
@@ -310,8 +319,14 @@ tran 1n [format %.6e $stop] 0 0.25n
 wrdata model.txt i_burst q_burst
 .endc
 }]
-spice::run $run_folder model $body 0
-set model_table [meas::read_table [file join $run_folder model.txt] time i_burst q_burst]
+    spice::run $run_folder model $body 0
+    set model_table [meas::read_table [file join $run_folder model.txt] time i_burst q_burst]
+    set model_arm_phase [meas::arm_phase [meas::column $model_table time] [meas::column $model_table i_burst] \
+        [meas::column $model_table q_burst] $release]
+    if {$pass eq "first"} {
+        set shift [meas::wrap [expr {$core_arm_phase - $model_arm_phase}] 180.0]
+    }
+}
 
 foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f kv_mhz_per_v %.2f
         kd_ua_per_rad %.3f limit_ratio %.4f offset_ua %.4f r2_kohm %.4f c_pf %.3f
@@ -320,6 +335,9 @@ foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f kv_mhz_
 }
 puts [format "model_f0_mhz = %.3f" [expr {$model_f0 / 1e6}]]
 puts [format "model_start_error_mhz = %.3f" [expr {$start_error / 1e6}]]
+puts [format "core_arm_phase_deg = %.1f" $core_arm_phase]
+puts [format "model_phase_shift_deg = %.1f" $shift]
+puts [format "model_arm_phase_deg = %.1f" $model_arm_phase]
 puts [format "model_blocks_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 set model_times [meas::column $model_table time]
 if {[catch {meas::lock_time $model_times [meas::column $model_table i_burst] [meas::column $model_table q_burst] \

@@ -357,6 +357,17 @@ which is a change to the band DAC of the VCO core being drawn. The front
 end is under rework for WC3. Both cases stay as rows of
 ``signoff/crossings.toml`` and are listed in ``signoff/pending``.
 
+**Second run.** ``make crossings`` again at commit c182fb9 (schematic,
+after the front-end rework of note 25 and the filter changes of note 24;
+``doc/crossings.rst`` now holds this run). ``vco_band`` covers 1.95 to
+2.05 GHz at every crossed corner, 40.9 MHz of margin at its worst (ff
+1.08 V 85 C), with the mixers' new LO load. ``arm`` reads 113.0 mV at ss
+1.08 V -40 C with bcs passives and 196.0 mV at tt with wcs passives, both
+outside 160 mV within 12%. The amplitude rises with rsil's resistance
+(wcs) and falls with it (bcs), most with slow devices; the cause at these
+crossings has not been analysed further. ``crossing_arm_amplitude`` stays in
+``signoff/pending`` with these figures; the band case is met.
+
 22. READY margin at slow_cold
 =============================
 
@@ -468,3 +479,36 @@ start, which is no falling edge, and the asynchronous reset never ran.
 ``test_mode`` deck RST_N starts high and falls at 0.5 ns, as a tester holds
 it low before a test, then rises with TEST and EN. The logic itself is
 unchanged; ``logic_bench`` holds its reset test.
+
+28. Model lock time against the core
+====================================
+
+**Seen.** The first ``burst`` run at typ with the model (``signoff sim
+signoff/sikloop.toml burst --corner typ --at offset_mhz=4,-4``, commit
+c182fb9, schematic) read lock_error_pct 21.4 % at +4 MHz (model 149.6 ns,
+core 190.3 ns) and 43.7 % at -4 MHz (77.2 against 137.3 ns), against 25 %.
+
+**Attempt 1** (that run). The model started from the LO's phase against the
+carrier at RELEASE, turned back to time 0 at the open-loop slip. Its arm
+phase at RELEASE was then -72.8 degrees at -4 MHz where the core's arms read
+83.5 (modulo 180): the front end and the mixers delay the carrier against
+the LO by some tens of degrees at 2 GHz, which the LO-to-carrier phase does
+not hold.
+
+**Attempt 2.** ``burst`` runs the model twice and shifts its start phase by
+the difference between the core's arm phase (``meas::arm_phase``, atan2(Q,
+I) modulo 180) and the model's at RELEASE. Replayed on the decks of the run
+above: 30.4 % at +4 MHz (132.4 against 190.3 ns) and 19.0 % at -4 MHz
+(111.3 against 137.3 ns). With the same start, K_d scaled by 0.85 gave
+22.6 % and 14.5 %, and by 0.7 gave 2.3 % and 3.1 %.
+
+**Cause, as far as it was followed.** With the arm phase matched, the model
+locks faster than the core at both offsets, and a K_d of 0.7 times the
+multiplier bench's figure reproduces the core's lock times. The core's arms
+settle at about 155 mV against the arm deck's 170 mV, which accounts for
+about 0.91 of it; the rest was not traced. The multiplier bench drives the
+cell's inputs from ideal sources, so the in-core K_d is the next thing to
+measure.
+
+**State.** ``model_agreement`` stands in ``signoff/pending`` with the
+figures of attempt 2, which the bench now runs.

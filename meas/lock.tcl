@@ -95,3 +95,16 @@ proc meas::lock_time {times i_values q_values from to settle_from {threshold 20.
     set a1 [lindex $angles [expr {$last + 1}]]
     return [expr {$t0 + ($a0 - $threshold) / ($a0 - $a1) * ($t1 - $t0)}]
 }
+
+# Phase of the arms, atan2(Q, I) in degrees folded into [-90, 90) so that a
+# data flip, which turns both arms over, leaves it unchanged, at one time by
+# linear interpolation. Arms with less than min_magnitude between them fail,
+# since their phase is then noise.
+proc meas::arm_phase {times i_values q_values time {min_magnitude 1e-3}} {
+    set i [meas::value_at $times $i_values $time]
+    set q [meas::value_at $times $q_values $time]
+    if {hypot($i, $q) < $min_magnitude} {
+        error "meas: the arms carry no signal at $time"
+    }
+    return [meas::wrap [expr {atan2($q, $i) * 180.0 / acos(-1)}] 180.0]
+}

@@ -376,6 +376,47 @@ test lock-5 {a settling window outside the run fails} -body {
     meas::lock_time $t $i $q 0.0 400e-9 500e-9
 } -returnCodes error -match glob -result {*settling window*}
 
+# arms at a fixed phase, the data flipping at 50 ns
+proc fixed_arms {phase} {
+    global pi
+    set times {}
+    set i_values {}
+    set q_values {}
+    for {set index 0} {$index <= 100} {incr index} {
+        set time [expr {$index * 1e-9}]
+        set sign [expr {$time < 50e-9 ? 1.0 : -1.0}]
+        lappend times $time
+        lappend i_values [expr {$sign * 0.16 * cos($phase * $pi / 180.0)}]
+        lappend q_values [expr {$sign * 0.16 * sin($phase * $pi / 180.0)}]
+    }
+    return [list $times $i_values $q_values]
+}
+
+test arm-phase-1 {Q ahead of I by 35 degrees reads 35, either data sign} -body {
+    lassign [fixed_arms 35.0] t i q
+    list [near [meas::arm_phase $t $i $q 20e-9] 35.0 1e-6] [near [meas::arm_phase $t $i $q 80e-9] 35.0 1e-6]
+} -result {1 1}
+
+test arm-phase-2 {Q behind I by 35 degrees reads -35} -body {
+    lassign [fixed_arms -35.0] t i q
+    near [meas::arm_phase $t $i $q 20e-9] -35.0 1e-6
+} -result 1
+
+test arm-phase-3 {a phase of 120 degrees folds to -60} -body {
+    lassign [fixed_arms 120.0] t i q
+    near [meas::arm_phase $t $i $q 20e-9] -60.0 1e-6
+} -result 1
+
+test arm-phase-4 {arms without signal fail} -body {
+    lassign [fixed_arms 35.0] t i q
+    meas::arm_phase $t [lmap v $i {expr {$v * 1e-3}}] [lmap v $q {expr {$v * 1e-3}}] 20e-9
+} -returnCodes error -match glob -result {*no signal*}
+
+test arm-phase-5 {a time outside the waveform fails} -body {
+    lassign [fixed_arms 35.0] t i q
+    meas::arm_phase $t $i $q 200e-9
+} -returnCodes error -match glob -result {*outside the waveform*}
+
 # ----------------------------------------------------------------------------
 # Phase margin
 # ----------------------------------------------------------------------------

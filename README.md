@@ -79,15 +79,16 @@ With eight burst runs at once (the first wave of run B), the long 760 ns transie
 
 ## Use
 
-Two commands do all the set-up and work. Both need the chip machine's tools: ngspice 45, Magic, Tcl with tcltest, and `signoff` with the IHP SG13G2 kit under `$PDK_ROOT`.
+Two commands do all the set-up and work. Both need the chip machine's tools: ngspice 45, OpenVAF, Icarus Verilog, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, Tcl with tcltest, and `signoff` with the IHP SG13G2 kit under `$PDK_ROOT`.
 
-    make demo     # one burst at typical through the whole core, with the recovered bits and figures
-    make check    # the measurement tests, the VCO core's layout, signoff run on
-                  # signoff/vco_core.toml and signoff/sikloop.toml, then the pending list
+    make demo     # compiles the loop model, then one burst at typical through the whole core,
+                  # with the recovered bits and figures
+    make check    # the measurement and logic tests, the VCO core's layout, the loop model,
+                  # signoff run on signoff/vco_core.toml and signoff/sikloop.toml, then the pending list
 
 `signoff` is the project's sign-off command and is required. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs what it needs, runs `make check` and prints the pending list.
 
-Three more targets run outside CI. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed.
+More targets run outside CI. `make model` compiles `model/sikloop_loop.va` into `build/osdi/`, `make logic` runs bist's Icarus bench, and `make flow` runs the stock OpenROAD flow on bist with its slack figures; `signoff run` runs all three itself. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed. `make plots` runs vco_band, loop_gain and a typical burst into `build/plots/` and draws the datasheet's PNGs with `doc/plots.py`; it makes a Python virtual environment in `build/venv` and installs matplotlib into it from the Python package index, so it needs `python3-venv` and a network connection.
 
 The burst rows place the carrier 4 MHz from the centre of a band. The band centres lie about 100 MHz apart and move with the corner, so the radio must choose BAND, and its own frequency plan, so that the carrier falls within a few MHz of a band centre. The loop does not pull in from further away.
 
@@ -96,9 +97,12 @@ The layout of the project is as follows:
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell per file, and `sikloop_core.spice`, which only wires them |
-| `benches/` | ngspice decks and the Tcl burst and loop-gain benches |
+| `benches/` | ngspice decks and the Tcl command benches (burst, loop gain, model, test mode, logic) |
+| `model/` | the Verilog-A model of the loop |
+| `rtl/` | the BIST logic in SystemVerilog |
+| `flow/` | the script and constraints that run the stock OpenROAD flow on bist |
 | `layout/` | the Magic script of the VCO core and its plot script |
 | `meas/` | Tcl measurements used by the benches |
-| `tests/` | tcltest tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review, design notes, the mismatch and crossing tables and their generator |
+| `tests/` | tcltest tests of the measurements and the logic, the Icarus bench in `tests/logic/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, the configurations and the pending list |
+| `doc/` | datasheet, design review, design notes, the mismatch and crossing tables and their generator, the plot script and its PNGs |
