@@ -39,8 +39,9 @@ The findings are listed in the table below.
      - ``burst`` at every corner. ``loop_gain`` prints fc_mhz and pm_deg from
        block runs at each corner, judged by ``loop_stability`` and the
        project row ``loop_crossover``. Still open: the crossover spreads from
-       7.5 MHz (slow_hot) to 18 MHz (fast_cold), because A and the
-       multiplier's gain fall at the slow corners (WC2, WC3, WC4).
+       7.2 MHz (slow_hot) to 13.1 MHz (fast_cold) (``signoff sim
+       loop_gain``, schematic), because the multiplier's gain falls at
+       slow_hot and K_v rises at slow_cold (WC2, WC4).
    * - DR2
      - The filter's offset and charge left on C at release move the VCO's
        start frequency by several MHz on top of the 4 MHz offset.
@@ -61,14 +62,19 @@ The findings are listed in the table below.
      - ``meas::lock_time`` samples atan(Q/I) every 1 ns and interpolates the
        20 degree crossing.
      - tcltest ``lock-1`` and ``lock-2`` (crossing between samples, two
-       known times). ``model_agreement`` is pending with the loop model.
+       known times). ``burst`` runs the loop model from the core's RELEASE
+       time and arm phase and prints model_lock_ns and lock_error_pct from
+       the same procedure, judged by ``model_agreement``, which stands in
+       ``signoff/pending`` (design note 28).
    * - DR4
      - bist aligns polarity before lock.
      - serious
      - Plan: 8-bit wait, then polarity on the first compared bit, latency L.
      - ``logic_bench`` (random and inverted data during the wait, wrong
        first compared bit) and the planted fault
-       ``bist_polarity_before_wait``. ``test_mode`` is pending.
+       ``bist_polarity_before_wait``. ``test_mode`` (loop model, transistor
+       comparator and bist under d_cosim) judged by ``test_pass`` and
+       ``test_bits``.
    * - DR5
      - A zero-seeded PRBS-7 passes while checking nothing.
      - moderate
@@ -111,7 +117,8 @@ The findings are listed in the table below.
        RELEASE (design note 20, three attempts).
      - ``bias_start`` (release_ns, replica_settle_ns), ``burst``
        (centre_drift_mhz, release_error_mv), project row
-       ``release_drift``, which stays pending: 2.4 to 2.7 MHz at typ.
+       ``release_drift``, which stays pending: 3.3 to 3.6 MHz at typ since
+       the front-end rework (``signoff sim burst``, schematic).
    * - DR11
      - FLIP high switched the carrier onto an AC-grounded gate. (R2)
      - serious
@@ -133,7 +140,8 @@ The findings are listed in the table below.
      - moderate
      - ``meas::lock_time`` counts only samples whose magnitude exceeds half
        its settled value.
-     - tcltest ``lock-3``. ``model_agreement`` is pending.
+     - tcltest ``lock-3``. ``model_agreement`` takes both lock times from
+       ``meas::lock_time``.
    * - DR14
      - The 80 degree start was slow for one sign of offset only. (R5)
      - moderate
@@ -189,8 +197,8 @@ listed in the table below with their outcome.
      - READY releases the loop while the VCO is hundreds of MHz off.
      - still open, listed
      - DR10. RELEASE comes two delay stages after READY, but the burst
-       bench at typical (whole CI run of commit c8b2fce, schematic) reads
-       the VCO 2.36 MHz from its centre over the 8 ns
+       bench at typical (``signoff sim burst --corner typ``, commit c182fb9,
+       schematic) reads the VCO 3.3 to 3.4 MHz from its centre over the 8 ns
        before RELEASE, against 1.5 MHz. The project row ``release_drift``
        holds it and stands in ``signoff/pending``.
    * - R2
@@ -242,7 +250,9 @@ listed in the table below with the fix made or the reason for none.
      - The loop crossover at the slow corners is about half the window: 6.4
        MHz at slow_cold and 7.3 MHz at slow_hot from the cell figures.
      - serious
-     - Open. It follows WC3 and WC4.
+     - In part. With the front end reworked (WC3) and R2 at 1.82 kohm,
+       ``loop_gain`` reads 11.9 MHz at slow_cold but 7.2 MHz at slow_hot,
+       where K_d is 6.2 uA/rad against 12.1 at typ.
      - ``loop_gain`` (fc_mhz) and the project row ``loop_crossover``, both in
        ``signoff/pending``.
    * - WC3
@@ -261,8 +271,8 @@ listed in the table below with the fix made or the reason for none.
        K_v/f0 is 0.56 per volt there against 0.26 at typ.
      - moderate
      - None yet. The VCO core is being drawn with the present sizes.
-     - ``loop_gain`` prints kv_mhz_per_v (547 MHz/V at typ, 1019 at
-       slow_cold).
+     - ``loop_gain`` prints kv_mhz_per_v (583 MHz/V at typ, 944 at
+       slow_cold; ``signoff sim loop_gain``, schematic).
    * - WC5
      - The loop's phase margin at typ is about 43 degrees by hand, because the
        filter amplifier lags 12 degrees and the multiplier 11.7 degrees at

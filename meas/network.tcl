@@ -18,18 +18,11 @@ proc meas::amplifier_gain {frequencies real imaginary} {
     if {$gain <= 1.0} {
         error "meas: amplifier gain is $gain at the lowest frequency"
     }
-    for {set index 1} {$index < $count} {incr index} {
-        set m0 [lindex $magnitudes [expr {$index - 1}]]
-        set m1 [lindex $magnitudes $index]
-        if {$m0 > 1.0 && $m1 <= 1.0} {
-            set f0 [lindex $frequencies [expr {$index - 1}]]
-            set f1 [lindex $frequencies $index]
-            set fraction [expr {log($m0) / (log($m0) - log($m1))}]
-            set unity [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
-            return [dict create gain $gain unity_hz $unity]
-        }
+    set crossing [meas::unity_crossing $frequencies $magnitudes]
+    if {$crossing eq ""} {
+        error "meas: amplifier gain never falls through 1"
     }
-    error "meas: amplifier gain never falls through 1"
+    return [dict create gain $gain unity_hz [lindex $crossing 2]]
 }
 
 # R and C of a series RC in the feedback of an inverting amplifier, from

@@ -49,7 +49,23 @@ proc meas::phase_margin {frequencies real imaginary {integrators 0}} {
         error "meas: loop gain at the lowest frequency is not negative feedback"
     }
 
-    for {set index 1} {$index < $count} {incr index} {
+    set crossing [meas::unity_crossing $frequencies $magnitudes]
+    if {$crossing eq ""} {
+        error "meas: loop gain never falls through 1"
+    }
+    lassign $crossing index fraction unity
+    set p0 [lindex $phases [expr {$index - 1}]]
+    set p1 [lindex $phases $index]
+    set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+    return [dict create unity_hz $unity pm_deg [expr {180.0 + $phase}]]
+}
+
+# First fall of a magnitude through 1 between rising frequencies,
+# interpolated on log scales. Returns the index of the sample after the
+# crossing, the fraction of the way from the one before, and the frequency;
+# or an empty list when the magnitude never falls through 1.
+proc meas::unity_crossing {frequencies magnitudes} {
+    for {set index 1} {$index < [llength $magnitudes]} {incr index} {
         set m0 [lindex $magnitudes [expr {$index - 1}]]
         set m1 [lindex $magnitudes $index]
         if {$m0 > 1.0 && $m1 <= 1.0} {
@@ -57,13 +73,10 @@ proc meas::phase_margin {frequencies real imaginary {integrators 0}} {
             set f1 [lindex $frequencies $index]
             set fraction [expr {log($m0) / (log($m0) - log($m1))}]
             set unity [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
-            set p0 [lindex $phases [expr {$index - 1}]]
-            set p1 [lindex $phases $index]
-            set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
-            return [dict create unity_hz $unity pm_deg [expr {180.0 + $phase}]]
+            return [list $index $fraction $unity]
         }
     }
-    error "meas: loop gain never falls through 1"
+    return {}
 }
 
 # Open-loop gain of the Costas loop from the filter's transimpedance Z (V/A,
