@@ -512,3 +512,19 @@ measure.
 
 **State.** ``model_agreement`` stands in ``signoff/pending`` with the
 figures of attempt 2, which the bench now runs.
+
+29. Burst time-out in CI
+========================
+
+**Seen.** In a ``.ci/run`` on a clean clone of commit 93a21dc, the typ and
+slow_cold burst runs were stopped by the bench's 30-minute time-out 38 ns
+before the end of their 760 ns transient (722 ns reached), with the
+extracted VCO core's four vco_band runs and twelve burst runs sharing eight
+cores. The run was stopped there.
+
+**Cause.** Each burst run is now three band-search runs, the long transient
+and the loop model's block runs. Under that load the searches took 11
+minutes and the transient 19.
+
+**Fix.** The burst and flip_burst time-outs are 50 minutes in
+``signoff/sikloop.toml``. No figure or limit changed.
