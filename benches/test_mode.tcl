@@ -76,7 +76,9 @@ cdata   data 0 20f
 aadc    \[bitclk rst_n test data\] \[bitclk_d rst_n_d test_d data_d\] adc_model
 .model  adc_model adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 abist   \[bitclk_d rst_n_d test_d data_d\] \[flip_d pass_d done_d\] bist_model
-.model  bist_model d_cosim simulation="ivlng" sim_args=\["$vvp"\] delay=1p
+* ngspice lower-cases the netlist, sim_args too, so bist.vvp is named from
+* the run folder, where ngspice runs, and never by its absolute path.
+.model  bist_model d_cosim simulation="ivlng" sim_args=\["./bist.vvp"\] delay=1p
 adac    \[flip_d pass_d done_d\] \[flip pass done\] dac_model
 .model  dac_model dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 

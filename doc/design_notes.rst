@@ -480,6 +480,14 @@ start, which is no falling edge, and the asynchronous reset never ran.
 it low before a test, then rises with TEST and EN. The logic itself is
 unchanged; ``logic_bench`` holds its reset test.
 
+**Seen again in CI.** In a ``.ci/run`` on a clean clone in ``/tmp/ciF``
+(commit eab3ea7), ``test_mode`` failed at every corner with the bench's own
+error: d_cosim reported "Unable to open" for ``/tmp/cif/.../bist.vvp``.
+ngspice lower-cases the netlist, the string in ``sim_args`` too, so an
+absolute path with a capital letter names a file that does not exist. The
+deck now names ``./bist.vvp``, relative to the run folder in which ngspice
+runs; a small deck in a folder with a capital letter ran bist that way.
+
 28. Model lock time against the core
 ====================================
 
