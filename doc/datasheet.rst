@@ -91,3 +91,272 @@ radio must choose BAND, and its own frequency plan, so that the carrier falls
 within a few MHz of a band centre. The loop does not pull in from further
 away. Offsets are untrimmed, and the data is recovered up to one polarity per
 burst.
+
+4. Electrical characteristics
+=============================
+
+Every figure in this section was made by ``signoff run
+signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit eab3ea7
+(run F), on the schematic of every cell with estimated wire loads, unless a
+row says otherwise. The circuits and benches of later commits are the same;
+run F ended in SIGNOFF FAIL because its ``test_mode`` deck named bist by a
+path that ngspice lower-cased (design note 27), which a later commit mends.
+The corners are those of section 3.
+
+4.1 Acquisition and tracking
+----------------------------
+
+Each burst is 100 mV of 25 Mb/s PRBS-7 BPSK, 4 MHz above or below the
+centre of the band that the bench's own search chose, with the arm phase at
+RELEASE set to +80 degrees at +4 MHz and -80 degrees at -4 MHz, the slower
+side. first_bit_ns counts from the burst's start to the first correct bit
+that only correct bits follow, and bits_after counts those bits in the
+760 ns window. The figures of ``burst`` are given in the table below, as
++4 MHz / -4 MHz.
+
+====================  ============  =============  =============  =============  ===============
+Figure                typ           slow_cold      slow_hot       fast_cold      Limit
+====================  ============  =============  =============  =============  ===============
+first_bit_ns          108.4 / 28.4  28.8 / 28.9    188.7 / 108.7  28.3 / 68.3    at most 250 ns
+bits_after            16 / 18       18 / 18        14 / 16        18 / 17        at least 8
+lock_ns               190.3 / 137.3 113.2 / 132.2  294.4 / 276.7  54.4 / 108.1   none
+power_mw              8.24 / 8.22   7.96 / 7.93    6.80 / 6.77    12.58 / 12.56  at most 10 mW (typ)
+phase_error_deg       9.08 / 9.11   7.45 / 7.35    9.70 / 9.09    9.97 / 9.95    none
+band chosen           1             7              5              0              none
+band centre (MHz)     1903.0        2045.0         2022.2         2287.1         none
+release_ns            37.7          43.1           56.7           23.6           none
+centre_drift_mhz      3.29 / 3.45   3.52 / 2.57    1.95 / 2.65    2.00 / 2.02    at most 1.5 MHz
+====================  ============  =============  =============  =============  ===============
+
+lock_ns is the time after which atan(Q/I) stays within 20 degrees, from
+samples whose magnitude is above half the settled one. The bits come out
+with one polarity per burst, which the radio resolves. No row limits the
+power at fast_cold, where the core draws 12.6 mW at 1.32 V. centre_drift_mhz
+is the VCO's distance from its free-running centre over the 8 ns before
+RELEASE, the figure of the project row ``release_drift``, which is not met
+(section 8).
+
+The figure below shows the +4 MHz burst at typ: the I and Q arms, vctrl
+against VMID, BITCLK and DATA (``doc/burst_acquisition.png``, drawn by
+``doc/plots.py`` from ``make plots``, whose burst run repeats run F's typ
++4 MHz figures: first correct bit at 108.4 ns).
+
+.. image:: burst_acquisition.png
+   :width: 100%
+
+In test mode, where FLIP modulates an unmodulated carrier through the test
+modulator, ``flip_burst`` gave the figures in the table below at typ
+(+4 MHz).
+
+==================  =====  ==============
+Figure              typ    Limit
+==================  =====  ==============
+first_bit_ns        108.4  at most 250 ns
+bits_after          16     at least 8
+lock_ns             190.6  none
+power_mw            8.24   none
+phase_error_deg     9.10   none
+==================  =====  ==============
+
+4.2 Blocks
+----------
+
+The block benches gave the figures in the table below. band_cover's margin
+is how far the chosen band reaches past 1.95 and 2.05 GHz at both control
+limits; vco_start is judged at -40 C, so its slow_cold and slow_hot runs are
+the same corner.
+
+=================================  ======  =========  ========  =========  ==============
+Figure                             typ     slow_cold  slow_hot  fast_cold  Limit
+=================================  ======  =========  ========  =========  ==============
+vco_band cover_margin_mhz          87.3    148.4      105.3     129.1      at least 0 MHz
+vco_band K_v at VMID (MHz/V)       583     944        518       543        none
+vco_start start_ns (-40 C)         3.59    1.52       1.52      2.91       at most 10 ns
+vco_start sleep_ua (-40 C)         320.7   184.0      184.0     524.3      none
+bias_start settle_ns               8.75    15.01      15.68     5.05       at most 30 ns
+bias_start ramp_current_pct        100.0   100.0      100.0     100.0      at least 90 %
+bias_start release_ns              41.96   51.65      64.48     25.60      none
+pi_filter pm_deg                   77.2    81.1       85.7      64.8       at least 60 deg
+loop_gain pm_deg                   50.08   45.43      51.85     55.03      at least 45 deg
+loop_gain fc_mhz                   11.69   11.90      7.17      13.07      11.5 to 14 MHz
+loop_gain kd_ua_per_rad            12.11   9.50       6.18      20.19      none
+arm arm_mv                         170.0   161.9      148.1     168.3      140.8 to 179.2
+arm rx_gain at 2 GHz               1.67    1.68       1.58      1.61       none
+arm arm_pole_mhz (Q arm)           30.2    30.3       20.7      48.5       none
+comparator decision_ns             0.47    0.96       0.81      0.31       none
+comparator kickback_mv             1.72    1.24       1.15      2.59       at most 5 mV
+=================================  ======  =========  ========  =========  ==============
+
+The band curves of the VCO at the four corners and the loop gain T of the
+linearised loop are shown below (``doc/band_curves.png`` and
+``doc/loop_gain.png``, drawn by ``doc/plots.py`` from the ``make plots``
+runs of ``vco_band`` with three interior control voltages and of
+``loop_gain``, whose figures are those of run F).
+
+.. image:: band_curves.png
+   :width: 100%
+
+.. image:: loop_gain.png
+   :width: 100%
+
+4.3 Mismatch
+------------
+
+Four fixed-seed mismatch samples of the burst at typ, +4 MHz, gave the
+figures in the table below (rows ``acquire_mismatch`` and the stretch row
+``static_phase``).
+
+======  ============  ==========  ===============  =======  ================  ===============
+Sample  first_bit_ns  bits_after  phase_error_deg  lock_ns  centre_drift_mhz  release_step_mv
+======  ============  ==========  ===============  =======  ================  ===============
+1       28.4          18          13.37            107.6    1.50              13.39
+2       68.4          17          21.22            625.5    0.98              6.53
+3       28.4          18          15.19            113.3    1.69              12.33
+4       108.4         16          4.38             537.8    9.22              16.78
+======  ============  ==========  ===============  =======  ================  ===============
+
+All four samples deliver correct bits within 250 ns. The static phase error
+exceeds 10 degrees in three of them, so the stretch row ``static_phase`` is
+missed; samples 2 and 4 settle slowly after their first correct bits
+(lock_ns above 500 ns). ``make mismatch`` runs 30 samples outside CI; it
+has not been run on this design (section 8).
+
+5. Test mode
+============
+
+In test mode the tester sends an unmodulated carrier, and bist modulates it
+on chip through FLIP. bist's sequence is that of ``rtl/bist.sv``:
+
+1. RST_N low loads the PRBS-7 generator (x^7 + x^6 + 1) with the seed
+   1011001 and clears the bit counter, the error counter and DONE.
+2. With RST_N and TEST high, bist launches its sequence on FLIP at each
+   falling edge of BITCLK, so the comparator latches each bit near its
+   middle on the next rising edge.
+3. bist waits 8 bits, while the loop acquires, then takes the polarity of
+   DATA on the first compared bit and compares DATA with its own sequence
+   delayed by L = 1 bit.
+4. After 127 compared bits DONE rises, and PASS with it when no bit was
+   wrong. The result holds until RST_N falls.
+
+The figures of the test mode are given in the table below.
+
+@TESTMODE@
+
+FLIP makes 64 transitions in each 127-bit period of the sequence, which
+``logic_bench`` checks. The flow constrains FLIP to leave within 15 ns of
+the falling edge (``flow/constraint.sdc``), so the arm has 15 ns to settle
+before the comparator samples it.
+
+6. Loop model
+=============
+
+``model/sikloop_loop.va`` is a baseband model of the loop for OpenVAF,
+continuous-time only. It takes the data as a +1/-1 envelope with 2 ns
+transitions, so no 2 GHz waveform is simulated, and holds the carrier's
+phase against the LO I, theta, on an internal node. Its equations are:
+
+.. code-block:: text
+
+   arm_i + (1 / 2 pi f_i) d arm_i/dt = A d(t) cos(theta)
+   arm_q + (1 / 2 pi f_q) d arm_q/dt = A d(t) sin(theta)
+   i_err = K tanh(arm_i / v_lim) arm_q + i_offset
+   R2 C d v_c/dt = R2 i_err                    (C held empty until RELEASE)
+   v_ctrl - VMID = amplifier(R2 i_err + v_c)   (gain and one pole)
+   d theta/dt = 2 pi (f_carrier - f0 - K_v (v_ctrl - VMID))
+
+K and v_lim follow from K_d at A and from the limiting ratio (K_d at A/2
+over K_d at A). Every parameter comes from block runs at the same corner,
+run by each bench that uses the model and never cached: K_d, its limiting
+and its offset from the ``multiplier`` cell, f0 and K_v from ``vco_core``
+in the chosen band, A and the two arm poles from the front end and the
+mixers, and R2, C and the amplifier's gain and unity frequency from
+``loop_filter``. ``benches/blocks.tcl`` holds these runs.
+
+``model_prbs`` runs 32-bit PRBS bursts at 25 Mb/s over carrier offsets of
+-4 to +4 MHz in 1 MHz steps and start phases in 10 degree steps, 324 bursts
+a corner, each from the next 32 bits of the PRBS-7 pattern, and counts the
+wrong bits after lock in every burst. Its figures in run F are given in the
+table below.
+
+=======================  =====  =========  ========  =========  ===========
+Figure                   typ    slow_cold  slow_hot  fast_cold  typ 50 Mb/s
+=======================  =====  =========  ========  =========  ===========
+bursts                   324    324        324       324        324
+bursts not locked        0      0          0         0          0
+bits judged after lock   10184  10258      9766      10293      9781
+errors                   0      0          0         0          0
+latest lock (ns)         111.6  103.2      477.7     73.8       140.2
+K_d (uA/rad)             12.11  9.50       6.18      20.19      12.11
+K_v (MHz/V)              510    950        547       546        510
+=======================  =====  =========  ========  =========  ===========
+
+The rows ``model_decode`` (every corner) and the stretch row
+``model_50mbps`` (typ) are met. At slow_hot, where K_d is lowest, the latest
+burst locks after 478 ns of its 1280 ns.
+
+The ``burst`` bench runs the model on its own burst from the core's
+RELEASE time and arm phase, with the VCO held at the band search's start
+error until RELEASE, and takes both lock times from the same procedure. The
+model's lock time against the core's is given in the table below, as
++4 MHz / -4 MHz (run F).
+
+====================  =============  =============  =============  ============
+Figure                typ            slow_cold      slow_hot       fast_cold
+====================  =============  =============  =============  ============
+core lock_ns          190.3 / 137.3  113.2 / 132.2  294.4 / 276.7  54.4 / 108.1
+model_lock_ns         132.4 / 111.3  126.4 / 103.2  none / 180.8   69.5 / 100.8
+lock_error_pct        30.4 / 19.0    11.7 / 21.9    none / 34.7    27.8 / 6.7
+====================  =============  =============  =============  ============
+
+The row ``model_agreement`` (at most 25 %) is not met at four of the eight
+runs. At slow_hot +4 MHz the model did not lock within the 760 ns window,
+where the core locked at 294 ns. Design note 28 records the attempts.
+
+7. Layout of the VCO core
+=========================
+
+The VCO core is drawn in Magic by ``layout/vco_core.tcl`` from the kit's
+device generators: the four ring stages alike in devices, wiring and load,
+and the band and tuning current sources matched where their ratios set
+K_v/f0. Every port is labelled on metal in the top cell. The layout is
+shown below (``doc/vco_core_layout.png``, drawn by ``layout/plot.py`` from
+``make layout``).
+
+.. image:: vco_core_layout.png
+   :width: 60%
+
+``signoff run signoff/vco_core.toml`` in run F gave the results in the
+table below.
+
+=====================  ======================================================
+Check                  Result
+=====================  ======================================================
+DRC                    no violation (density and antenna rules not run)
+LVS                    76 devices and 13 ports match
+Extraction             1943 fF of wiring capacitance, no resistance
+Area                   14224 um2
+Planted fault          ``pctl_strap`` caught by LVS
+=====================  ======================================================
+
+On the extracted core, with the undrawn bias cell simulated from its
+schematic, ``vco_band`` gave the cover margins in the table below. signoff
+holds the row ``band_cover`` of ``signoff/vco_core.toml`` to the schematic
+because the bias is not drawn, so it stands open there.
+
+=====================  =====  =========  ========  =========
+Figure                 typ    slow_cold  slow_hot  fast_cold
+=====================  =====  =========  ========  =========
+cover_margin_mhz       46.7   194.5      114.9     96.2
+K_v at VMID (MHz/V)    615    987        574       570
+band chosen            2      7          5         0
+=====================  =====  =========  ========  =========
+
+The whole-core benches of ``signoff/sikloop.toml`` still simulate the VCO
+core's schematic with estimated wire loads: the extracted core, simulated
+finger by finger, took about an hour for the four vco_band runs in run F,
+and the burst runs on it would not fit the CI time.
+
+8. Rows still open
+==================
+
+@OPEN@
