@@ -359,4 +359,34 @@ and the burst runs on it would not fit the CI time.
 8. Rows still open
 ==================
 
-@OPEN@
+The rows below are not met, or not yet judged on the drawn design. Each
+stands in ``signoff/pending`` with its reason, which CI prints; none of
+their limits was eased.
+
+=============================  ==============================================  ==================================
+Row                            Best figure (run)                               Reason
+=============================  ==============================================  ==================================
+model_agreement                6.7 to 34.7 %, no model lock at slow_hot        the model locks faster than the
+                               +4 MHz; 30.4 / 19.0 % at typ (run F)            core at typ and slower at slow_hot;
+                                                                               the in-core K_d is the next thing
+                                                                               to measure (design note 28)
+loop_crossover (project)       7.17 MHz at slow_hot, 11.69 to 13.07 MHz        K_d is 6.2 uA/rad at slow_hot
+                               elsewhere (run F)                               against 12.1 at typ
+release_drift (project)        1.95 to 3.52 MHz (run F)                        VCO drift before RELEASE; three
+                                                                               attempts in design note 20
+crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    crossed corners outside the locked
+                               tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
+vco_core_layout                the drawn core passes DRC and LVS (run F)       the whole-core runs still simulate
+                                                                               the VCO's schematic
+band_cover (vco_core.toml)     46.7 to 194.5 MHz on the extracted core with    held to the schematic while the
+                               the schematic bias (run F)                      bias is not drawn
+=============================  ==============================================  ==================================
+
+The stretch row ``static_phase`` is missed (4.38 to 21.22 degrees over the
+four mismatch samples, run F) and gates nothing. ``make mismatch``, the
+30-sample record of the burst under mismatch, has not been run on this
+design. The K_v that the loop-gain and model benches take differs with the
+band each chooses: ``vco_band`` and ``loop_gain`` take the band that covers
+1.95 to 2.05 GHz over the control range (band 2 at typ, 583 MHz/V), while
+``burst`` and the model take the band whose free-running centre lies
+nearest 2.00 GHz (band 1 at typ, 510 MHz/V).

@@ -52,9 +52,10 @@ The findings are listed in the table below.
        (1.2 mV, 1 sigma), because the input capacitance on sum sets its
        second pole (design note 18).
      - ``burst`` prints release_error_mv and centre_drift_mhz.
-       ``acquire_mismatch`` (four samples), ``pi_filter``. Still open:
-       mismatch sample 4 stepped vctrl by -17 mV at RELEASE and missed
-       250 ns.
+       ``acquire_mismatch`` (four samples), ``pi_filter``. In run F (the
+       ``.ci/run`` of commit eab3ea7, schematic) the four samples gave their
+       first correct bit at 28.4 to 108.4 ns, with release steps of 6.5 to
+       16.8 mV.
    * - DR3
      - lock_ns quantised to 40 ns by bit sampling, and the model started
        elsewhere than the transistors.

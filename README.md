@@ -31,51 +31,41 @@ The ports of `sikloop_core` are listed in the table below.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/sikloop.toml`, run by `.ci/run` on a clean clone of commit c8b2fce (run B), on the schematic with estimated wire loads. No block is drawn or extracted yet, and the loop model and the BIST logic are not built, so the rows that need them stand in `signoff/pending`. Corners are those of the locked limits: typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). Burst rows give the worse of the +4 MHz and -4 MHz runs.
+The figures below were made by `signoff run signoff/sikloop.toml` and `signoff run signoff/vco_core.toml` in a `.ci/run` on a clean clone of commit eab3ea7 (run F, 86 minutes on 8 cores), on the schematic of every cell with estimated wire loads unless a row says extracted. Run F ended in SIGNOFF OPEN for `signoff/vco_core.toml` and in SIGNOFF FAIL for `signoff/sikloop.toml`, only because its `test_mode` deck named bist by an absolute path, which ngspice lower-cased (design note 27); the commit after it mends the deck, and a `signoff sim` run of `test_mode` at typ in a folder with a capital letter then met test_pass and test_bits. The circuits and benches are otherwise those of run F. `doc/datasheet.rst` gives the same figures with the rest of each bench's output. Burst rows give the worse of the +4 MHz and -4 MHz runs.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
-| acquire_typical | burst.first_bit_ns | at most 250 ns | 68.3 | | | | met |
-| acquire | burst.first_bit_ns | at most 250 ns | 68.3 | 68.6 | 228.8 | 28.2 | met on the schematic, extraction pending |
-| track | burst.bits_after | at least 8 | 17 | 17 | 13 | 18 | met on the schematic |
-| power | burst.power_mw | at most 10 mW | 6.81 | | | | met |
-| acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 28.4, 28.4, 68.3, 588.4 | | | | pending: sample 4 misses |
-| static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 8.25, 15.24, 15.03, 82.67 | | | | missed (stretch, gates nothing) |
-| band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 84.4 | 145.4 | 105.9 | 123.1 | met on the schematic |
+| acquire_typical | burst.first_bit_ns | at most 250 ns | 108.4 | | | | met |
+| acquire | burst.first_bit_ns | at most 250 ns | 108.4 | 28.9 | 188.7 | 68.3 | met on the schematic; the extracted VCO core is not in these runs |
+| track | burst.bits_after | at least 8 | 16 | 18 | 14 | 17 | met on the schematic |
+| power | burst.power_mw | at most 10 mW | 8.24 | | | | met |
+| acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 28.4, 68.4, 28.4, 108.4 | | | | met |
+| static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 13.37, 21.22, 15.19, 4.38 | | | | missed (stretch, gates nothing) |
+| band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 87.3 | 148.4 | 105.3 | 129.1 | met on the schematic |
+| band_cover, extracted core (signoff/vco_core.toml) | vco_band.cover_margin_mhz | at least 0 MHz | 46.7 | 194.5 | 114.9 | 96.2 | open: the bias in the same deck is not drawn, so signoff holds the row to the schematic |
 | vco_start | vco_start.start_ns at -40 C | at most 10 ns | 3.59 | 1.52 | 1.52 | 2.91 | met on the schematic |
-| filter_stability | pi_filter.pm_deg | at least 60 deg | 76.6 | 82.3 | 81.0 | 71.2 | met |
-| bias_start | bias_start.settle_ns | at most 30 ns | 10.95 | 29.09 | 21.27 | 16.12 | met |
+| filter_stability | pi_filter.pm_deg | at least 60 deg | 77.2 | 81.1 | 85.7 | 64.8 | met |
+| loop_stability | loop_gain.pm_deg | at least 45 deg | 50.08 | 45.43 | 51.85 | 55.03 | met |
+| bias_start | bias_start.settle_ns | at most 30 ns | 8.75 | 15.01 | 15.68 | 5.05 | met |
 | bias_power_up | bias_start.ramp_current_pct | at least 90 % | 100.0 | 100.0 | 100.0 | 100.0 | met |
-| release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 2.36 | 2.84 | 1.67 | 7.90 | pending |
-| flip_acquire (project) | flip_burst.first_bit_ns | at most 250 ns | 68.4 | | | | met |
-| flip_track (project) | flip_burst.bits_after | at least 8 | 17 | | | | met |
-| loop_stability | loop_gain.pm_deg | at least 45 deg | | | | | pending, bench not built |
-| model_agreement, model_decode, model_50mbps | loop model | | | | | | pending, model not built |
-| test_pass, test_bits, logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | bist | | | | | | pending, logic not built |
+| model_agreement | burst.lock_error_pct | at most 25 % | 30.4 | 21.9 | no model lock at +4 MHz; 34.7 | 27.8 | pending (design note 28) |
+| model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model) |
+| model_50mbps (stretch) | model_prbs.errors at 50 Mb/s | 0 | 0 | | | | met (model) |
+| test_pass | test_mode.pass | 1 | 1 | | | | met at typ in `signoff sim` (model with logic and the transistor comparator); run F gave no value |
+| test_bits | test_mode.checked_bits | 127 | 127 | | | | as test_pass |
+| logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus) |
+| logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.209 ns, 0.188 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
+| arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met |
+| comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.72 | 1.24 | 1.15 | 2.59 | met |
+| loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 11.69 | 11.90 | 7.17 | 13.07 | pending: missed at slow_hot |
+| release_drift (project) | burst.centre_drift_mhz | at most 1.5 MHz | 3.45 | 3.52 | 2.65 | 2.02 | pending: three attempts in design note 20 |
+| flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | 108.4, 16 | | | | met |
 
-Other figures of the same run are given in the table below, for the +4 MHz burst unless noted.
+The four planted faults were caught in run F: `bias_startup_gate` by bias_start, `multiplier_mirror_half` by model_decode, `bist_polarity_before_wait` by logic_bench, and `pctl_strap` by LVS of the drawn VCO core. DRC of the drawn core found no violation and LVS matched 76 devices and 13 ports.
 
-| Figure | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| lock_ns (+4 / -4 MHz) | 150.7 / 84.7 | 208.5 / 195.4 | 445.1 / 243.3 | 43.5 / 80.1 |
-| phase_error_deg | 9.66 | 11.83 | 12.32 | 9.22 |
-| power_mw | 6.81 | 5.95 | 5.76 | 10.27 |
-| release_ns | 39.3 | 53.6 | 60.1 | 24.5 |
-| band centre (MHz, chosen band) | 1904.6 | 2046.3 | 2022.7 | 2289.4 |
-| VCO K_v at VMID (vco_band, MHz/V) | 580 | -919 | 520 | 541 |
+### CPU time
 
-Sample 4 of the mismatch run stepped vctrl by -17 mV when RELEASE rose (release_step_mv), about 10 MHz of start error on top of the 4 MHz offset, and did not lock within the window. The offsets of the multiplier and the loop filter under mismatch are the suspects, and the row stays pending until they are brought within the plan's 1.5 MHz start-error budget.
-
-The K_v that vco_band reads at slow_cold is negative in the band it picks, which shows a tuning curve that folds over near VMID there. It is not judged by any row and is left for the loop_gain bench. The burst at fast_cold draws 10.27 mW at 1.32 V, which no row limits.
-
-### CPU time of the burst bench
-
-With eight burst runs at once (the first wave of run B), the long 760 ns transient took 694 to 745 CPU seconds (cpu_s), 11.6 to 12.4 minutes, and the three band-search runs add about 2.5 minutes each, so the whole bench is about 19 minutes against a budget of 12. Two changes would cut it: a band search on the bias, the VCO and the mixers' LO inputs alone, with the front end's phase from one AC run, which leaves out about two thirds of the devices in the three short runs; and a leaner bias cell, whose 107 devices are 40 % of the core and are evaluated at every 4 ps step although they are static after start-up. The whole CI run took 38 minutes (2271 s) on 8 cores, above the 30 minutes that CI aims at, because the 13 burst runs fill two waves of about 19 minutes. The same two changes would bring it near 30 minutes.
-
-
-### Run C
-
-`.ci/run` on a clean clone of 1be4d24 (run C) took 56 minutes and ended in SIGNOFF OPEN for `signoff/vco_core.toml` and SIGNOFF FAIL for `signoff/sikloop.toml`. Two items failed outside the pending list: `loop_stability` read 43.8 deg at typ (50.3 to 50.7 at the other corners), and the pending row of `acquire_mismatch` had nothing left under it (samples 1 to 4: 68.4, 108.4, 108.4, 68.3 ns). Both are mended in the pending list of the next commit, which has not had its own CI run. Run C's other figures (schematic): band_cover 87.3 to 148.4 MHz, vco_start 1.5 to 3.6 ns, burst first_bit_ns 68.3 / 148.5 ns at typ (+4 / -4 MHz), 68.6 at slow_cold, 108.6 / 68.6 at slow_hot and 28.2 / 68.3 at fast_cold with 15 to 18 bits after, 7.35 mW at typ, centre_drift_mhz 0.09 to 0.96 except 3.1 at fast_cold, loop_gain fc_mhz 6.4 to 16.2. The drawn VCO core passed DRC, LVS and extraction; its band_cover on the extraction is held to the schematic because the bench runs the undrawn bias cell.
+Standalone at typ (`signoff sim signoff/sikloop.toml burst --corner typ`), the long 760 ns transient of one burst run took 684 to 688 CPU seconds; in run F, with twelve burst runs and the extracted VCO core's four vco_band runs sharing the machine's 8 cores, it took 1210 to 1463 CPU seconds (cpu_s) and a whole burst run, with its band search and the model's block runs, about 40 minutes, against a 50-minute time-out. The whole CI run took 86 minutes (5167 s), against the 30 minutes that CI aims at. Three changes would cut it most: fewer and shorter transient jobs in the vco_band deck that runs on the extracted core (about an hour for four corners); a band search on the bias, the VCO and the mixers' LO inputs alone, which leaves out about two thirds of the devices in the three search runs of every burst run; and one shared set of block runs for the model, instead of one in every burst run.
 
 ## Use
 
