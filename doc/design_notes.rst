@@ -519,7 +519,14 @@ cell's inputs from ideal sources, so the in-core K_d is the next thing to
 measure.
 
 **State.** ``model_agreement`` stands in ``signoff/pending`` with the
-figures of attempt 2, which the bench now runs.
+figures of attempt 2, which the bench now runs. In run F (``.ci/run`` of
+commit eab3ea7, schematic) it read, +4 / -4 MHz, 30.4 / 19.0 % at typ,
+11.7 / 21.9 % at slow_cold, 27.8 / 6.7 % at fast_cold and 34.7 % at slow_hot
+-4 MHz (model 180.8 against core 276.7 ns); at slow_hot +4 MHz the model did
+not lock within the window, and the core did at 294.4 ns. The model is the
+faster at -4 MHz at every corner and at +4 MHz at typ, and the slower at
++4 MHz at slow_cold, slow_hot and fast_cold, so no single K_d factor
+explains every run.
 
 29. Burst time-out in CI
 ========================
