@@ -114,19 +114,19 @@ that only correct bits follow, and bits_after counts those bits in the
 760 ns window. The figures of ``burst`` are given in the table below, as
 +4 MHz / -4 MHz.
 
-====================  ============  =============  =============  =============  ===============
-Figure                typ           slow_cold      slow_hot       fast_cold      Limit
-====================  ============  =============  =============  =============  ===============
-first_bit_ns          108.4 / 28.4  28.8 / 28.9    188.7 / 108.7  28.3 / 68.3    at most 250 ns
-bits_after            16 / 18       18 / 18        14 / 16        18 / 17        at least 8
-lock_ns               190.3 / 137.3 113.2 / 132.2  294.4 / 276.7  54.4 / 108.1   none
-power_mw              8.24 / 8.22   7.96 / 7.93    6.80 / 6.77    12.58 / 12.56  at most 10 mW (typ)
-phase_error_deg       9.08 / 9.11   7.45 / 7.35    9.70 / 9.09    9.97 / 9.95    none
-band chosen           1             7              5              0              none
-band centre (MHz)     1903.0        2045.0         2022.2         2287.1         none
-release_ns            37.7          43.1           56.7           23.6           none
-centre_drift_mhz      3.29 / 3.45   3.52 / 2.57    1.95 / 2.65    2.00 / 2.02    at most 1.5 MHz
-====================  ============  =============  =============  =============  ===============
+=================  =============  =============  =============  =============  ===================
+Figure             typ            slow_cold      slow_hot       fast_cold      Limit
+=================  =============  =============  =============  =============  ===================
+first_bit_ns       108.4 / 28.4   28.8 / 28.9    188.7 / 108.7  28.3 / 68.3    at most 250 ns
+bits_after         16 / 18        18 / 18        14 / 16        18 / 17        at least 8
+lock_ns            190.3 / 137.3  113.2 / 132.2  294.4 / 276.7  54.4 / 108.1   none
+power_mw           8.24 / 8.22    7.96 / 7.93    6.80 / 6.77    12.58 / 12.56  at most 10 mW (typ)
+phase_error_deg    9.08 / 9.11    7.45 / 7.35    9.70 / 9.09    9.97 / 9.95    none
+band chosen        1              7              5              0              none
+band centre (MHz)  1903.0         2045.0         2022.2         2287.1         none
+release_ns         37.7           43.1           56.7           23.6           none
+centre_drift_mhz   3.29 / 3.45    3.52 / 2.57    1.95 / 2.65    2.00 / 2.02    at most 1.5 MHz
+=================  =============  =============  =============  =============  ===================
 
 lock_ns is the time after which atan(Q/I) stays within 20 degrees, from
 samples whose magnitude is above half the settled one. The bits come out
@@ -144,9 +144,9 @@ against VMID, BITCLK and DATA (``doc/burst_acquisition.png``, drawn by
 .. image:: burst_acquisition.png
    :width: 100%
 
-In test mode, where FLIP modulates an unmodulated carrier through the test
-modulator, ``flip_burst`` gave the figures in the table below at typ
-(+4 MHz).
+With an unmodulated carrier and the PRBS-7 pattern on FLIP from a source
+with real edges, as in test mode, ``flip_burst`` gave the figures in the
+table below at typ (+4 MHz).
 
 ==================  =====  ==============
 Figure              typ    Limit
@@ -180,7 +180,7 @@ pi_filter pm_deg                   77.2    81.1       85.7      64.8       at le
 loop_gain pm_deg                   50.08   45.43      51.85     55.03      at least 45 deg
 loop_gain fc_mhz                   11.69   11.90      7.17      13.07      11.5 to 14 MHz
 loop_gain kd_ua_per_rad            12.11   9.50       6.18      20.19      none
-arm arm_mv                         170.0   161.9      148.1     168.3      140.8 to 179.2
+arm arm_mv                         170.0   161.9      148.1     168.3      140.8 to 179.2 mV
 arm rx_gain at 2 GHz               1.67    1.68       1.58      1.61       none
 arm arm_pole_mhz (Q arm)           30.2    30.3       20.7      48.5       none
 comparator decision_ns             0.47    0.96       0.81      0.31       none

@@ -460,7 +460,7 @@ network lowers the I arm's pole to 26.6 MHz at typ, while the Q arm stays
 at 30.2 MHz, and ``arm_pole_mhz`` is now the Q arm's.
 
 27. bist under d_cosim
-=====================
+======================
 
 **Seen.** The first two ``test_mode`` runs at typ (``signoff sim
 signoff/sikloop.toml test_mode --corner typ``) showed FLIP at 0 V over the
