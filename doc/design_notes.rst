@@ -543,3 +543,27 @@ minutes and the transient 19.
 
 **Fix.** The burst and flip_burst time-outs are 50 minutes in
 ``signoff/sikloop.toml``. No figure or limit changed.
+
+30. Test mode at slow_hot
+=========================
+
+**Seen.** In run G (``.ci/run`` on a clean clone of commit 70a3bc7,
+``test_mode``, loop model with bist under d_cosim and the transistor
+comparator) PASS was 1 with 127 compared bits at typ, slow_cold and
+fast_cold, but 0 at slow_hot. Reading DATA against FLIP at every BITCLK
+edge of that run, 32 of the 127 compared bits were wrong, every one of them
+at a bit where FLIP had changed (32 of the 64 such bits); the loop itself
+was locked, with the I arm at 124 to 148 mV from about 200 ns on.
+
+**Cause.** bist launches FLIP on BITCLK's falling edge, so the arm has
+20 ns until the comparator samples on the next rising edge, against 28 ns
+from a bit boundary in a normal burst. At slow_hot the I arm's pole is
+19.2 MHz (8.3 ns), and the comparator's input network of 20 kohm and
+0.5 pF (10 ns at typ, more with rsil and cmim at wcs) follows it, so after
+a change the latch input has not crossed zero when it is sampled.
+
+**Fix.** None made yet, and the row stands in ``signoff/pending``. The
+candidates are a shorter input network in the comparator, whose kickback
+(1.15 to 2.59 mV) leaves room under 5 mV, or launching FLIP earlier in the
+bit; either needs the comparator, burst and test-mode runs at every corner
+again.
