@@ -563,7 +563,7 @@ from a bit boundary in a normal burst. At slow_hot the I arm's pole is
 a change the latch input has not crossed zero when it is sampled.
 
 **Fix.** None made yet, and the row stands in ``signoff/pending``. The
-candidates are a shorter input network in the comparator, whose kickback
-(1.15 to 2.59 mV) leaves room under 5 mV, or launching FLIP earlier in the
-bit; either needs the comparator, burst and test-mode runs at every corner
-again.
+candidate is a shorter input network in the comparator, whose kickback
+(1.15 to 2.59 mV) leaves room under 5 mV; FLIP stays on the falling edge,
+as the logic's specification has it. The change needs the comparator,
+burst and test-mode runs at every corner again.
