@@ -240,7 +240,26 @@ on chip through FLIP. bist's sequence is that of ``rtl/bist.sv``:
 
 The figures of the test mode are given in the table below.
 
-@TESTMODE@
+``test_mode`` runs the loop model in place of the analog path up to the
+arms, the transistor comparator, the bias cell for RELEASE and bist in
+Icarus under d_cosim, with EN, TEST and RST_N rising together at 2 ns, a
+carrier 4 MHz from the band centre and the arm phase at 80 degrees. Its
+figures in run G (``.ci/run`` on a clean clone of commit 70a3bc7) are given
+in the table below.
+
+==================  =====  =========  ========  =========  =========
+Figure              typ    slow_cold  slow_hot  fast_cold  Limit
+==================  =====  =========  ========  =========  =========
+pass                1      1          0         1          1
+checked_bits        127    127        127       127        127
+FLIP edges          71     71         71        71         none
+release_ns          35.96  40.31      53.85     22.44      none
+==================  =====  =========  ========  =========  =========
+
+At slow_hot the loop locks, but 32 of the 127 compared bits read wrong, each
+at a change of FLIP: FLIP leaves on BITCLK's falling edge, 20 ns before the
+next sample, and the I arm's pole with the comparator's input network has
+not settled by then (design note 30). The row ``test_pass`` stands open.
 
 FLIP makes 64 transitions in each 127-bit period of the sequence, which
 ``logic_bench`` checks. The flow constrains FLIP to leave within 15 ns of
@@ -366,6 +385,9 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
+test_pass                      PASS 0 at slow_hot, 1 elsewhere (run G)         FLIP's changes reach the latch
+                                                                               too late at slow_hot (design
+                                                                               note 30)
 model_agreement                6.7 to 34.7 %, no model lock at slow_hot        the model locks faster than the
                                +4 MHz; 30.4 / 19.0 % at typ (run F)            core at typ and slower at slow_hot;
                                                                                the in-core K_d is the next thing

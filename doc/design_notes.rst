@@ -566,4 +566,9 @@ a change the latch input has not crossed zero when it is sampled.
 candidate is a shorter input network in the comparator, whose kickback
 (1.15 to 2.59 mV) leaves room under 5 mV; FLIP stays on the falling edge,
 as the logic's specification has it. The change needs the comparator,
-burst and test-mode runs at every corner again.
+burst and test-mode runs at every corner again. On a copy with the two
+input resistors halved to 10 kohm (l=730u), not applied to the design,
+``signoff sim signoff/sikloop.toml test_mode --corner slow_hot`` gave PASS
+1 with 127 bits, and ``comparator`` at the four corners read kickback_mv
+2.21 to 4.76 mV (4.76 at fast_cold), close to the 5 mV row, so a value
+between the two is the next attempt.

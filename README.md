@@ -53,8 +53,8 @@ The figures below were made by `signoff run signoff/sikloop.toml` and `signoff r
 | model_agreement | burst.lock_error_pct | at most 25 % | 30.4 | 21.9 | no model lock at +4 MHz; 34.7 | 27.8 | pending (design note 28) |
 | model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model) |
 | model_50mbps (stretch) | model_prbs.errors at 50 Mb/s | 0 | 0 | | | | met (model) |
-| test_pass | test_mode.pass | 1 | 1 | | | | met at typ in `signoff sim` (model with logic and the transistor comparator); run F gave no value |
-| test_bits | test_mode.checked_bits | 127 | 127 | | | | as test_pass |
+| test_pass | test_mode.pass | 1 | 1 | 1 | 0 | 1 | pending: at slow_hot FLIP's changes reach the latch too late (design note 30); run G (model with logic and the transistor comparator) |
+| test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met, run G |
 | logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus) |
 | logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.209 ns, 0.188 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
 | arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met |
