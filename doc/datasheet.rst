@@ -101,7 +101,9 @@ signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit eab3ea7
 row says otherwise. The circuits and benches of later commits are the same;
 run F ended in SIGNOFF FAIL because its ``test_mode`` deck named bist by a
 path that ngspice lower-cased (design note 27), which a later commit mends.
-The corners are those of section 3.
+A second ``.ci/run`` on a clean clone of commit 70a3bc7 (run G) gave the
+same figures for every row of run F and ran ``test_mode`` (section 5). The
+corners are those of section 3.
 
 4.1 Acquisition and tracking
 ----------------------------

@@ -33,7 +33,7 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/sikloop.toml` and `signoff run signoff/vco_core.toml` in a `.ci/run` on a clean clone of commit eab3ea7 (run F, 86 minutes on 8 cores), on the schematic of every cell with estimated wire loads unless a row says extracted. Run F ended in SIGNOFF OPEN for `signoff/vco_core.toml` and in SIGNOFF FAIL for `signoff/sikloop.toml`, only because its `test_mode` deck named bist by an absolute path, which ngspice lower-cased (design note 27); the commit after it mends the deck, and a `signoff sim` run of `test_mode` at typ in a folder with a capital letter then met test_pass and test_bits. The circuits and benches are otherwise those of run F. `doc/datasheet.rst` gives the same figures with the rest of each bench's output. Burst rows give the worse of the +4 MHz and -4 MHz runs.
+The figures below were made by `signoff run signoff/sikloop.toml` and `signoff run signoff/vco_core.toml` in a `.ci/run` on a clean clone of commit eab3ea7 (run F, 86 minutes on 8 cores), on the schematic of every cell with estimated wire loads unless a row says extracted. Run F ended in SIGNOFF OPEN for `signoff/vco_core.toml` and in SIGNOFF FAIL for `signoff/sikloop.toml`, only because its `test_mode` deck named bist by an absolute path, which ngspice lower-cased (design note 27); the commit after it mends the deck. A second `.ci/run` on a clean clone of commit 70a3bc7 (run G, same circuits) gave the same figures, ran `test_mode` at every corner, and ended in SIGNOFF OPEN for `signoff/vco_core.toml` and SIGNOFF FAIL for `signoff/sikloop.toml` on one item, test_pass at slow_hot (design note 30), which now stands in `signoff/pending`; no whole CI run of the later commits, which change only that list and the documents, was made. `doc/datasheet.rst` gives the same figures with the rest of each bench's output. Burst rows give the worse of the +4 MHz and -4 MHz runs.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
