@@ -67,7 +67,7 @@ The four planted faults were caught in run F: `bias_startup_gate` by bias_start,
 
 ### CPU time
 
-Standalone at typ (`signoff sim signoff/sikloop.toml burst --corner typ`), the long 760 ns transient of one burst run took 684 to 688 CPU seconds; in run F, with twelve burst runs and the extracted VCO core's four vco_band runs sharing the machine's 8 cores, it took 1210 to 1463 CPU seconds (cpu_s) and a whole burst run, with its band search and the model's block runs, about 40 minutes, against a 50-minute time-out. The whole CI run took 86 minutes (5167 s), against the 30 minutes that CI aims at. Three changes would cut it most: fewer and shorter transient jobs in the vco_band deck that runs on the extracted core (about an hour for four corners); a band search on the bias, the VCO and the mixers' LO inputs alone, which leaves out about two thirds of the devices in the three search runs of every burst run; and one shared set of block runs for the model, instead of one in every burst run.
+Standalone at typ (`signoff sim signoff/sikloop.toml burst --corner typ`), the long 760 ns transient of one burst run took 684 to 688 CPU seconds; in run F, with twelve burst runs and the extracted VCO core's four vco_band runs sharing the machine's 8 cores, it took 1210 to 1463 CPU seconds (cpu_s) and a whole burst run, with its band search and the model's block runs, about 40 minutes, against a 50-minute time-out. The whole CI run took 86 minutes (5167 s) in run F and 74 minutes (4434 s) in run G, against the 30 minutes that CI aims at. Three changes would cut it most: fewer and shorter transient jobs in the vco_band deck that runs on the extracted core (about an hour for four corners); a band search on the bias, the VCO and the mixers' LO inputs alone, which leaves out about two thirds of the devices in the three search runs of every burst run; and one shared set of block runs for the model, instead of one in every burst run.
 
 ## Use
 
