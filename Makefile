@@ -65,12 +65,12 @@ layout:
 # the target.
 mismatch: model
 	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 30 --out build/mismatch
-	tclsh doc/tabulate.tcl build/mismatch "Burst under mismatch at typical" \
+	tclsh doc/tabulate.tcl build/mismatch "Burst under mismatch at typical, schematic" \
 	    burst:first_bit_ns,bits_after,phase_error_deg,release_step_mv,centre_drift_mhz,lock_ns > doc/mismatch.rst
 
 crossings:
 	-signoff sim signoff/crossings.toml bias_start vco_start vco_band pi_filter arm multiplier comparator --out build/crossings
-	tclsh doc/tabulate.tcl build/crossings "Block benches at crossed corners" \
+	tclsh doc/tabulate.tcl build/crossings "Block benches at crossed corners, schematic" \
 	    bias_start:settle_ns,ramp_current_pct vco_start:start_ns vco_band:cover_margin_mhz,kv_mhz_per_v \
 	    pi_filter:pm_deg arm:arm_mv,rx_gain,arm_pole_mhz multiplier:kd_ua_per_rad,offset_ua,limit_ratio \
 	    comparator:decision_ns > doc/crossings.rst

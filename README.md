@@ -67,7 +67,7 @@ The four planted faults were caught in run F: `bias_startup_gate` by bias_start,
 
 ### CPU time
 
-Standalone at typ (`signoff sim signoff/sikloop.toml burst --corner typ`), the long 760 ns transient of one burst run took 684 to 688 CPU seconds; in run F, with twelve burst runs and the extracted VCO core's four vco_band runs sharing the machine's 8 cores, it took 1210 to 1463 CPU seconds (cpu_s) and a whole burst run, with its band search and the model's block runs, about 40 minutes, against a 50-minute time-out. The whole CI run took 86 minutes (5167 s) in run F and 74 minutes (4434 s) in run G, against the 30 minutes that CI aims at. Three changes would cut it most: fewer and shorter transient jobs in the vco_band deck that runs on the extracted core (about an hour for four corners); a band search on the bias, the VCO and the mixers' LO inputs alone, which leaves out about two thirds of the devices in the three search runs of every burst run; and one shared set of block runs for the model, instead of one in every burst run.
+Standalone at typ (`signoff sim signoff/sikloop.toml burst --corner typ`, commit c182fb9, schematic), the long 760 ns transient of one burst run took 684 to 688 CPU seconds; in run F, with twelve burst runs and the extracted VCO core's four vco_band runs sharing the machine's 8 cores, it took 1210 to 1463 CPU seconds (cpu_s) and a whole burst run, with its band search and the model's block runs, about 40 minutes, against a 50-minute time-out. The whole CI run took 86 minutes (5167 s) in run F and 74 minutes (4434 s) in run G, against the 30 minutes that CI aims at. Three changes would cut it most: fewer and shorter transient jobs in the vco_band deck that runs on the extracted core (about an hour for four corners); a band search on the bias, the VCO and the mixers' LO inputs alone, which leaves out about two thirds of the devices in the three search runs of every burst run; and one shared set of block runs for the model, instead of one in every burst run.
 
 ## Use
 
@@ -80,7 +80,7 @@ Two commands do all the set-up and work. Both need the chip machine's tools: ngs
 
 `signoff` is the project's sign-off command and is required. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs what it needs, runs `make check` and prints the pending list.
 
-More targets run outside CI. `make model` compiles `model/sikloop_loop.va` into `build/osdi/`, `make logic` runs bist's Icarus bench, and `make flow` runs the stock OpenROAD flow on bist with its slack figures; `signoff run` runs all three itself. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed. `make plots` runs vco_band, loop_gain and a typical burst into `build/plots/` and draws the datasheet's PNGs with `doc/plots.py`; it makes a Python virtual environment in `build/venv` and installs matplotlib into it from the Python package index, so it needs `python3-venv` and a network connection.
+More targets run outside CI. `make model` compiles `model/sikloop_loop.va` into `build/osdi/`, `make logic` runs bist's Icarus bench, and `make flow` runs the stock OpenROAD flow on bist with its slack figures; `make check` builds the model first, and signoff's logic_bench and logic_flow benches run the other two. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed. `make plots` runs vco_band, loop_gain and a typical burst into `build/plots/` and draws the datasheet's PNGs with `doc/plots.py`; it makes a Python virtual environment in `build/venv` and installs matplotlib into it from the Python package index, so it needs `python3-venv` and a network connection.
 
 The burst rows place the carrier 4 MHz from the centre of a band. The band centres lie about 100 MHz apart and move with the corner, so the radio must choose BAND, and its own frequency plan, so that the carrier falls within a few MHz of a band centre. The loop does not pull in from further away.
 
@@ -97,4 +97,4 @@ The layout of the project is as follows:
 | `meas/` | Tcl measurements used by the benches |
 | `tests/` | tcltest tests of the measurements and the logic, the Icarus bench in `tests/logic/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configurations and the pending list |
-| `doc/` | datasheet, design review, design notes, the mismatch and crossing tables and their generator, the plot script and its PNGs |
+| `doc/` | datasheet, design review, design notes, the crossing table and its generator (which also writes the mismatch table once `make mismatch` has run), the plot script and its PNGs |
