@@ -4,12 +4,28 @@
 
 CONFIG  := signoff/sikloop.toml
 OFFSET  ?= 4
+JOBS    ?= $(shell nproc)
 
 .PHONY: demo check test signoff pending prbs mismatch crossings layout model logic flow plots
 
-demo: model
-	signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 0 --out build/demo
-	@grep -h "^bits \|^polarity" build/demo/spec/burst/*/command.log
+# signoff sim exits non-zero when a row is missed, which is not a failed
+# run, so the figures are printed whenever the run printed them.
+DEMO_FIGURES := band centre_mhz centre_drift_mhz release_ns polarity first_bit_ns bits_after \
+                power_mw phase_error_deg lock_ns model_lock_ns lock_error_pct search_s cpu_s model_blocks_s
+
+demo: layout model
+	@echo "demo: one burst at typical, $(OFFSET) MHz from band centre, through the whole core"
+	@echo "demo: with the extracted VCO core; about DEMO_MINUTES minutes on one core"
+	mkdir -p build
+	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 0 --out build/demo \
+	    > build/demo.log 2>&1
+	@cat build/demo.log
+	@log=$$(ls build/demo/spec/burst/*/command.log 2>/dev/null | head -n 1); \
+	if [ -z "$$log" ] || ! grep -q '^bits received ' "$$log" || ! grep -q '^first_bit_ns = ' "$$log"; then \
+	    echo "demo: the burst run printed no recovered bits; see build/demo.log"; exit 1; \
+	fi; \
+	echo; grep -h '^bits ' "$$log"; \
+	for name in $(DEMO_FIGURES); do grep -h "^$$name = " "$$log" || true; done
 
 check: test signoff pending
 
@@ -17,15 +33,12 @@ test:
 	mkdir -p build
 	tclsh tests/all.tcl
 
-# The drawn VCO core and the whole core are signed off side by side,
-# because the extracted core's vco_band runs take about 45 minutes. A
-# verdict other than PASS or OPEN fails.
+# The drawn VCO core first, then the whole core, each on every core of the
+# machine. A verdict other than PASS or OPEN fails.
 signoff: layout model
 	mkdir -p build
-	signoff run signoff/vco_core.toml -j 4 > build/signoff_vco_core.log 2>&1 & \
-	signoff run $(CONFIG) 2>&1 | tee build/signoff_sikloop.log; \
-	wait
-	@cat build/signoff_vco_core.log
+	signoff run signoff/vco_core.toml -j $(JOBS) 2>&1 | tee build/signoff_vco_core.log
+	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff_sikloop.log
 	@for log in build/signoff_vco_core.log build/signoff_sikloop.log; do \
 	    verdict=$$(grep -E '^SIGNOFF ' $$log | tail -n 1); \
 	    echo "$$log: $$verdict"; \
@@ -63,7 +76,7 @@ layout:
 # ----------------------------------------------------------------------------
 # A run that fails still goes into the table, so signoff sim may not stop
 # the target.
-mismatch: model
+mismatch: layout model
 	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 30 --out build/mismatch
 	tclsh doc/tabulate.tcl build/mismatch "Burst under mismatch at typical, schematic" \
 	    burst:first_bit_ns,bits_after,phase_error_deg,release_step_mv,centre_drift_mhz,lock_ns > doc/mismatch.rst
@@ -82,7 +95,7 @@ crossings:
 # run that left its data missing or garbled.
 PLOT_PYTHON := build/venv/bin/python
 
-plots: $(PLOT_PYTHON)
+plots: layout model $(PLOT_PYTHON)
 	-signoff sim $(CONFIG) vco_band --at sweep_points=3 -j 2 --out build/plots/vco_band
 	-signoff sim $(CONFIG) loop_gain -j 2 --out build/plots/loop_gain
 	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=4 --samples 0 --out build/plots/burst

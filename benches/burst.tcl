@@ -29,8 +29,7 @@ set clock_point 0.7         ;# BITCLK rises at 70% of each bit
 set amplitude   0.1         ;# at the 50 ohm source
 set max_step    4e-12       ;# same in every run, so the step's frequency error cancels
 set target_deg  [expr {$offset_mhz >= 0 ? 80.0 : -80.0}]
-set probe_hz    [expr {2.0e9 + $offset_mhz * 1e6}]
-set search_time 100e-9
+set search_time 90e-9       ;# RELEASE plus the 16 ns centre window at slow_hot, with margin
 
 # I mixer gates (inside the gilbert cell, after the coupling capacitors)
 set lo_gate_p   xcore.xmix_i.lo_gp
@@ -78,7 +77,7 @@ proc flip_source {bits start bit_time} {
     return "vflip   flip_src 0 pwl([join $points " "])\nrflip   flip_src flip 300"
 }
 
-proc core_deck {name band carrier_hz phase_deg bits stop saves {flip_bits {}}} {
+proc core_deck {name band carrier_hz phase_deg bits stop saves {flip_bits {}} {gate 1}} {
     global burst_start bit_time clock_point amplitude max_step window
     set clock_delay [expr {$burst_start + $clock_point * $bit_time - 50e-12}]
     set wave [spice::envelope $bits $burst_start $bit_time]
@@ -101,7 +100,7 @@ rclk    clk_src bitclk 200
 
 * burst from a 50 ohm source
 venv    envelope 0 pwl([join $wave " "])
-brf     rf_src 0 v = $amplitude * v(envelope) * sin(2 * pi * [format %.9e $carrier_hz] * (time - [format %.6e $burst_start]) + [format %.9f [expr {$phase_deg * acos(-1) / 180.0}]])
+brf     rf_src 0 v = $amplitude * $gate * v(envelope) * sin(2 * pi * [format %.9e $carrier_hz] * (time - [format %.6e $burst_start]) + [format %.9f [expr {$phase_deg * acos(-1) / 180.0}]])
 rrf     rf_src rfin 50
 
 xcore   vdd 0 rfin en band2 band1 band0 bitclk data flip sikloop_core
@@ -125,10 +124,14 @@ set search_lets [join [list \
     "let release = v(xcore.release)" \
     "let ready = v(xcore.ready)"] "\n"]
 
-proc search_run {band} {
-    global search_saves search_lets search_time probe_hz run_folder supply burst_start
+# The probe carrier stops as RELEASE rises, so the freed loop has nothing
+# to follow and the VCO runs free over the centre's window.
+proc search_run {band probe_hz} {
+    global search_saves search_lets search_time run_folder supply burst_start
     set bits [lrepeat 3 1]
-    set body [core_deck search_$band $band $probe_hz 0.0 $bits $search_time "$search_saves v(xcore.vctrl) v(xcore.vmid)"]
+    set gate [format "0.5 * (1 - tanh(40 * (v(xcore.release) - %.4f)))" [expr {$supply / 2.0}]]
+    set body [core_deck search_$band $band $probe_hz 0.0 $bits $search_time \
+        "$search_saves v(xcore.vctrl) v(xcore.vmid)" {} $gate]
     append body "$search_lets\nlet control = v(xcore.vctrl) - v(xcore.vmid)\n"
     append body "wrdata search_$band.txt lo carrier source release ready control\n.endc\n"
     spice::run $run_folder search_$band $body
@@ -142,9 +145,7 @@ proc search_run {band} {
     }
     set release [lindex $release 0]
     set ready [lindex $ready 0]
-    # The band centre is the free-running frequency after RELEASE, where the
-    # probe carrier sits a band step away and the loop hardly moves the VCO.
-    # The drift is how far the VCO still was from it over the 8 ns before
+    # The band centre is the free-running frequency after RELEASE. The drift is how far the VCO still was from it over the 8 ns before
     # RELEASE.
     if {$release - 8e-9 < $ready} {
         error "burst: RELEASE follows READY too closely to measure the drift"
@@ -158,14 +159,24 @@ proc search_run {band} {
     set before [meas::frequency $times $lo [expr {$release - 8e-9}] $release]
     set lo_phase [meas::phase_at $times $lo $release]
     set path [meas::phase_difference $times [meas::column $table source] \
-        $times [meas::column $table carrier] [expr {$release - 8e-9}] $release]
+        $times [meas::column $table carrier] [expr {$release - 8.5e-9}] [expr {$release - 0.5e-9}]]
     return [dict create band $band centre $centre control $control drift [expr {$before - $centre}] \
         release $release ready $ready lo_phase $lo_phase path $path]
 }
 
-# band nearest 2.00 GHz
-set search [blocks::nearest_band search_run]
-set chosen [dict get $search band]
+# Band nearest 2.00 GHz from VCO-alone runs at VMID, then the centre, the
+# drift and the LO phase at RELEASE from one whole-core run of that band.
+# The centre is taken in the core, since the VCO-alone runs read it some
+# MHz away, about half of the 4 MHz offset.
+set search_started [clock milliseconds]
+set found [blocks::nearest_band [list apply {{folder band} {
+    dict create band $band centre [blocks::vco_frequency $folder $band 0]
+}} $run_folder]]
+set chosen [dict get $found band]
+# The probe carrier gives the front end's phase at RELEASE, at about the
+# burst's own carrier frequency.
+set search [search_run $chosen [expr {[dict get $found centre] + $offset_mhz * 1e6}]]
+set search_seconds [expr {([clock milliseconds] - $search_started) / 1000.0}]
 set centre [dict get $search centre]
 set release [dict get $search release]
 set carrier_hz [expr {$centre + $offset_mhz * 1e6}]
@@ -247,6 +258,7 @@ set release_error_mv [expr {1e3 * [meas::value_at $times $control $ready_time]}]
 set release_step_mv [expr {1e3 * [meas::value_at $times $control [expr {$release + 2e-9}]]}]
 
 puts "band = $chosen"
+puts [format "vco_alone_mhz = %.3f" [expr {[dict get $found centre] / 1e6}]]
 puts [format "centre_mhz = %.3f" [expr {$centre / 1e6}]]
 puts [format "centre_drift_mhz = %.3f" [expr {abs([dict get $search drift]) / 1e6}]]
 puts [format "release_ns = %.2f" [expr {($release - $burst_start) * 1e9}]]
@@ -267,6 +279,7 @@ if {[catch {meas::lock_time $times [meas::column $table arm_i] [meas::column $ta
     set lock $message
     puts [format "lock_ns = %.1f" [expr {($lock - $burst_start) * 1e9}]]
 }
+puts [format "search_s = %.1f" $search_seconds]
 puts [format "cpu_s = %.1f" $cpu]
 
 # ----------------------------------------------------------------------------
