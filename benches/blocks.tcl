@@ -10,7 +10,10 @@ namespace eval blocks {}
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-# A bench deck without its title line and .end, to run after the header
+# A bench deck without its title line, .include lines and .end, to run
+# after the header. The deck's own includes are cells, which the signoff
+# netlist already holds, and their relative paths would not resolve from
+# the run folder.
 proc blocks::deck_body {name} {
     set path [file join [pwd] benches $name.sp]
     if {![file readable $path]} {
@@ -23,6 +26,9 @@ proc blocks::deck_body {name} {
     foreach line [lrange $lines 1 end] {
         if {[string trim [string tolower $line]] eq ".end"} {
             break
+        }
+        if {[regexp -nocase {^\s*\.inc} $line]} {
+            continue
         }
         lappend body $line
     }

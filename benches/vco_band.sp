@@ -1,4 +1,4 @@
-vco_band: VCO core band sweep at both control limits
+vco_band: VCO core band search at both control limits
 * ============================================================================
 * vco_band.sp          band frequencies, tuning gain and core power
 * ============================================================================
@@ -20,6 +20,8 @@ Vsup   sup   0    {vdd}
 Vcore  sup   core 0
 
 * bias cell, enabled from the start so the operating point holds it
+* Where bias is a listed cell, signoff drops this copy and supplies its own.
+.include ../spice/bias.spice
 Xbias  sup 0 sup nb pb mid vbrf lob vbin ready release bias
 
 * ----------------------------------------------------------------------------
@@ -69,8 +71,9 @@ XLqn lo_qn 0 lob mixer_lo
 .control
 * Every result vector is made here, before the first run, because vectors
 * made later belong to one run's plot and vanish with it.
-let flo     = vector(8)
-let fhi     = vector(8)
+let flo     = 0*vector(8)
+let fhi     = 0*vector(8)
+let ran     = 0*vector(8)
 let fnear   = vector(3)
 let tune    = vector(2)
 let tune[0] = 0.3
@@ -79,116 +82,229 @@ let dvkv    = 0.05
 let best    = 0
 let bestm   = -1e6
 let cover   = -1e6
+let margin  = 0
 let kv      = 0
 let kvspan  = 0
 let fcentre = 0
 let power   = 0
 let band    = 0
-let side    = 0
 let vt      = 0
 let fnow    = 0
-let job     = 0
-let jobs    = 19 + 8*npoints
+let stage   = 0
+let kind    = 0
+let runs    = 0
+let k       = 0
+let lo      = 0
+let hi      = 8
+let sweep   = 0
+let rising  = 1
+let prev    = -1
+let missing = 0
 let n       = 0
 
 * ----------------------------------------------------------------------------
-* Runs
+* Band search
 * ----------------------------------------------------------------------------
-* Jobs 0 to 15 are each band at both control limits. Jobs 16 to 18 are the
-* chosen band at VMID - dvkv, VMID and VMID + dvkv. With sweep_points above
-* 0, the jobs after them run every band at that many control voltages
-* evenly spaced between the limits, for the plots only.
-while job < jobs
-  if job < 16
-    let band = floor(job/2)
-    let side = job - 2*band
-    let vt   = tune[side]
+* The cover margin of a band is min(1950 - f_lo, f_hi - 2050) MHz. Both
+* f_lo and f_hi rise with the band, so the first term falls and the second
+* rises: the margin rises up to the first band c whose f_hi - 2050 is at
+* least its 1950 - f_lo and falls beyond it. The best band is therefore c
+* or c - 1, and the bisection for c runs the ends of both, so the choice
+* among the bands run equals the choice among all eight. Bands that are
+* out of order or did not oscillate void that argument: the search then
+* runs the ends of every band, as it does for the plots (sweep_points).
+*
+* stage 0  bisection for c on both control limits
+* stage 1  both limits of every band not yet run
+* stage 2  order check and choice of the band, no run
+* stage 3  chosen band at VMID - dvkv, VMID and VMID + dvkv
+* stage 4  every band at sweep_points interior voltages, for the plots
+if npoints > 0
+  let stage = 1
+end
+
+while stage < 5
+  let runs = 0
+
+* next band and its runs
+  if stage = 4
+    if sweep < 8
+      let band = sweep
+      let kind = 2
+      let runs = npoints
+    else
+      let stage = 5
+    end
   end
-  if job >= 19
-    let band = floor((job - 19)/npoints)
-    let vt   = tune[0] + (job - 19 - band*npoints + 1)*(tune[1] - tune[0])/(npoints + 1)
+  if stage = 3
+    let band = best
+    let kind = 1
+    let runs = 3
   end
-  if job >= 16 and job < 19
-    if job = 16
+  if stage = 2
+    let rising  = 1
+    let prev    = -1
+    let missing = 0
+    let n       = 0
+    while n < 8
+      if ran[n] = 0
+        let missing = missing + 1
+      end
+      if ran[n] = 1
+        if flo[n] <= 0 or fhi[n] <= 0
+          let rising = 0
+        end
+        if prev >= 0
+          if flo[n] <= flo[prev] or fhi[n] <= fhi[prev]
+            let rising = 0
+          end
+        end
+        let prev = n
+      end
+      let n = n + 1
+    end
+    if rising = 0 and missing > 0
+      echo "band search: bands out of order or silent, every band runs"
+      let stage = 1
+    else
       let n = 0
       while n < 8
-        let margin = 1950 - flo[n]
-        if fhi[n] - 2050 < margin
-          let margin = fhi[n] - 2050
-        end
-        if margin > bestm
-          let bestm = margin
-          let best  = n
+        if ran[n] = 1
+          let margin = 1950 - flo[n]
+          if fhi[n] - 2050 < margin
+            let margin = fhi[n] - 2050
+          end
+          if margin > bestm
+            let bestm = margin
+            let best  = n
+          end
         end
         let n = n + 1
       end
       let cover = bestm
+      let stage = 3
     end
-    let band = best
-    let vt   = vddc/2 + (job - 17)*dvkv
   end
-  let bit2 = floor(band/4)
-  let bit1 = floor((band - 4*bit2)/2)
-  let bit0 = band - 4*bit2 - 2*bit1
-  alterparam bit2  = $&bit2
-  alterparam bit1  = $&bit1
-  alterparam bit0  = $&bit0
-  alterparam vtune = $&vt
-  reset
-  run
+  if stage = 1
+    let band = 0
+    while band < 7 and ran[band] = 1
+      let band = band + 1
+    end
+    if ran[band] = 0
+      let kind = 0
+      let runs = 2
+    else
+      let stage = 2
+    end
+  end
+  if stage = 0
+    if lo < hi
+      let band = floor((lo + hi)/2)
+      let kind = 0
+      let runs = 2
+    else
+      let stage = 2
+    end
+  end
+
+* transient runs of the band
+  let k = 0
+  while k < runs
+    if kind = 0
+      let vt = tune[k]
+    end
+    if kind = 1
+      let vt = vddc/2 + (k - 1)*dvkv
+    end
+    if kind = 2
+      let vt = tune[0] + (k + 1)*(tune[1] - tune[0])/(npoints + 1)
+    end
+    let bit2 = floor(band/4)
+    let bit1 = floor((band - 4*bit2)/2)
+    let bit0 = band - 4*bit2 - 2*bit1
+    alterparam bit2  = $&bit2
+    alterparam bit1  = $&bit1
+    alterparam bit0  = $&bit0
+    alterparam vtune = $&vt
+    reset
+    run
 
 * rising zero crossings of the LO I pair after start-up
 * A run without three crossings or with under 0.2 V of swing reads 0 MHz.
-  let vdiff  = v(lo_ip) - v(lo_in)
-  let tv     = time
-  let npts   = length(tv)
-  let i      = 0
-  let ncross = 0
-  let tfirst = 0
-  let tlast  = 0
-  let vhi    = -10
-  let vlo    = 10
-  while i < npts - 1
-    if tv[i] >= tmeas
-      if vdiff[i] > vhi
-        let vhi = vdiff[i]
-      end
-      if vdiff[i] < vlo
-        let vlo = vdiff[i]
-      end
-      if vdiff[i] < 0 and vdiff[i+1] >= 0
-        let tc = tv[i] - vdiff[i]*(tv[i+1] - tv[i])/(vdiff[i+1] - vdiff[i])
-        if ncross = 0
-          let tfirst = tc
+    let vdiff  = v(lo_ip) - v(lo_in)
+    let tv     = time
+    let npts   = length(tv)
+    let i      = 0
+    let ncross = 0
+    let tfirst = 0
+    let tlast  = 0
+    let vhi    = -10
+    let vlo    = 10
+    while i < npts - 1
+      if tv[i] >= tmeas
+        if vdiff[i] > vhi
+          let vhi = vdiff[i]
         end
-        let tlast  = tc
-        let ncross = ncross + 1
+        if vdiff[i] < vlo
+          let vlo = vdiff[i]
+        end
+        if vdiff[i] < 0 and vdiff[i+1] >= 0
+          let tc = tv[i] - vdiff[i]*(tv[i+1] - tv[i])/(vdiff[i+1] - vdiff[i])
+          if ncross = 0
+            let tfirst = tc
+          end
+          let tlast  = tc
+          let ncross = ncross + 1
+        end
+      end
+      let i = i + 1
+    end
+    let fnow = 0
+    if ncross >= 3 and vhi - vlo > 0.2
+      let fnow = (ncross - 1)/(tlast - tfirst)/1e6
+    end
+
+    if kind = 0
+      if k = 0
+        let flo[band] = fnow
+      else
+        let fhi[band] = fnow
       end
     end
-    let i = i + 1
-  end
-  let fnow = 0
-  if ncross >= 3 and vhi - vlo > 0.2
-    let fnow = (ncross - 1)/(tlast - tfirst)/1e6
+    if kind = 1
+      let fnear[k] = fnow
+      if k = 1
+        let tend = tv[npts-1]
+        meas tran icore avg i(Vcore) from=$&tmeas to=$&tend
+        let power = icore*vddc*1e3
+      end
+    end
+    echo "band $&band vctrl $&vt f $&fnow"
+    let k = k + 1
   end
 
-  if job < 16
-    if side = 0
-      let flo[band] = fnow
-    else
-      let fhi[band] = fnow
+* search state after the runs
+  if runs > 0
+    if kind = 0
+      let ran[band] = 1
+      if stage = 0
+        if fhi[band] - 2050 >= 1950 - flo[band]
+          let hi = band
+        else
+          let lo = band + 1
+        end
+      end
+    end
+    if kind = 1
+      let stage = 4
+      if npoints <= 0
+        let stage = 5
+      end
+    end
+    if kind = 2
+      let sweep = sweep + 1
     end
   end
-  if job >= 16 and job < 19
-    let fnear[job - 16] = fnow
-  end
-  if job = 17
-    let tend = tv[npts-1]
-    meas tran icore avg i(Vcore) from=$&tmeas to=$&tend
-    let power = icore*vddc*1e3
-  end
-  echo "band $&band vctrl $&vt f $&fnow"
-  let job = job + 1
 end
 
 let fcentre = fnear[1]
@@ -198,38 +314,17 @@ let kvspan  = (fhi[best] - flo[best])/(vddc - 0.6)
 * ----------------------------------------------------------------------------
 * Results
 * ----------------------------------------------------------------------------
-let x = flo[0]
-echo "f_b0_lo_mhz = $&x"
-let x = fhi[0]
-echo "f_b0_hi_mhz = $&x"
-let x = flo[1]
-echo "f_b1_lo_mhz = $&x"
-let x = fhi[1]
-echo "f_b1_hi_mhz = $&x"
-let x = flo[2]
-echo "f_b2_lo_mhz = $&x"
-let x = fhi[2]
-echo "f_b2_hi_mhz = $&x"
-let x = flo[3]
-echo "f_b3_lo_mhz = $&x"
-let x = fhi[3]
-echo "f_b3_hi_mhz = $&x"
-let x = flo[4]
-echo "f_b4_lo_mhz = $&x"
-let x = fhi[4]
-echo "f_b4_hi_mhz = $&x"
-let x = flo[5]
-echo "f_b5_lo_mhz = $&x"
-let x = fhi[5]
-echo "f_b5_hi_mhz = $&x"
-let x = flo[6]
-echo "f_b6_lo_mhz = $&x"
-let x = fhi[6]
-echo "f_b6_hi_mhz = $&x"
-let x = flo[7]
-echo "f_b7_lo_mhz = $&x"
-let x = fhi[7]
-echo "f_b7_hi_mhz = $&x"
+* Only the bands that ran print their limits.
+let n = 0
+while n < 8
+  if ran[n] = 1
+    let x = flo[n]
+    echo "f_b{$&n}_lo_mhz = $&x"
+    let x = fhi[n]
+    echo "f_b{$&n}_hi_mhz = $&x"
+  end
+  let n = n + 1
+end
 echo "best_band = $&best"
 echo "f_centre_mhz = $&fcentre"
 echo "kv_mhz_per_v = $&kv"
