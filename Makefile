@@ -17,8 +17,7 @@ test:
 	mkdir -p build
 	tclsh tests/all.tcl
 
-# The drawn VCO core and the whole core are signed off side by side,
-# because the extracted core's vco_band runs take about 45 minutes. A
+# The drawn VCO core and the whole core are signed off side by side. A
 # verdict other than PASS or OPEN fails.
 signoff: layout model
 	mkdir -p build

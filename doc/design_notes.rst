@@ -572,3 +572,29 @@ input resistors halved to 10 kohm (l=730u), not applied to the design,
 1 with 127 bits, and ``comparator`` at the four corners read kickback_mv
 2.21 to 4.76 mV (4.76 at fast_cold), close to the 5 mV row, so a value
 between the two is the next attempt.
+
+31. band_cover held to the schematic
+====================================
+
+**Seen.** In run F, ``signoff run signoff/vco_core.toml`` judged the row
+``band_cover`` on the schematic, and it stood in ``signoff/pending``, although
+the extracted core read 46.7 to 194.5 MHz of margin at the four corners. The
+row's 19 transients of 20 ns took about 10 minutes a corner on the extracted
+core under KLU.
+
+**Cause.** The ``vco_band`` deck runs the bias cell, which is not drawn. It
+was listed in the configuration with no layout, so signoff held every row of
+that bench to the schematic. The deck ran both control limits of all eight
+bands, although only the best band and its neighbour set the margin.
+
+**Fix.** bias is no longer listed in ``signoff/vco_core.toml``. The deck
+includes ``spice/bias.spice`` as part of its fixture, and where bias is a
+listed cell (``signoff/sikloop.toml``) signoff drops that copy and simulates
+its own. The deck finds the band by bisection on both control limits, which
+runs 9 to 11 transients. ``signoff sim signoff/vco_core.toml vco_band
+--corner typ`` (extracted) read the same cover_margin_mhz (46.679),
+best_band (2), f_centre_mhz (2328.7) and kv_mhz_per_v (615.26) with the
+former deck and with the search, in 603 and 280 CPU seconds. ``signoff run
+signoff/vco_core.toml -j 2`` at commit bd67f50 ended in SIGNOFF PASS, with
+46.68 MHz at typ, 194.53 at slow_cold, 114.92 at slow_hot and 96.24 at
+fast_cold (extracted), and took 13 minutes.

@@ -44,7 +44,7 @@ The figures below were made by `signoff run signoff/sikloop.toml` and `signoff r
 | acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 28.4, 68.4, 28.4, 108.4 | | | | met |
 | static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 13.37, 21.22, 15.19, 4.38 | | | | missed (stretch, gates nothing) |
 | band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 87.3 | 148.4 | 105.3 | 129.1 | met on the schematic |
-| band_cover, extracted core (signoff/vco_core.toml) | vco_band.cover_margin_mhz | at least 0 MHz | 46.7 | 194.5 | 114.9 | 96.2 | open: the bias in the same deck is not drawn, so signoff holds the row to the schematic |
+| band_cover, extracted core (signoff/vco_core.toml) | vco_band.cover_margin_mhz | at least 0 MHz | 46.7 | 194.5 | 114.9 | 96.2 | met on the extracted core, with the bias from its schematic as the deck's fixture (`signoff run signoff/vco_core.toml -j 2` at commit bd67f50) |
 | vco_start | vco_start.start_ns at -40 C | at most 10 ns | 3.59 | 1.52 | 1.52 | 2.91 | met on the schematic |
 | filter_stability | pi_filter.pm_deg | at least 60 deg | 77.2 | 81.1 | 85.7 | 64.8 | met |
 | loop_stability | loop_gain.pm_deg | at least 45 deg | 50.08 | 45.43 | 51.85 | 55.03 | met |
@@ -67,7 +67,7 @@ The four planted faults were caught in run F: `bias_startup_gate` by bias_start,
 
 ### CPU time
 
-Standalone at typ (`signoff sim signoff/sikloop.toml burst --corner typ`, commit c182fb9, schematic), the long 760 ns transient of one burst run took 684 to 688 CPU seconds; in run F, with twelve burst runs and the extracted VCO core's four vco_band runs sharing the machine's 8 cores, it took 1210 to 1463 CPU seconds (cpu_s) and a whole burst run, with its band search and the model's block runs, about 40 minutes, against a 50-minute time-out. The whole CI run took 86 minutes (5167 s) in run F and 74 minutes (4434 s) in run G, against the 30 minutes that CI aims at. Three changes would cut it most: fewer and shorter transient jobs in the vco_band deck that runs on the extracted core (about an hour for four corners); a band search on the bias, the VCO and the mixers' LO inputs alone, which leaves out about two thirds of the devices in the three search runs of every burst run; and one shared set of block runs for the model, instead of one in every burst run.
+Standalone at typ (`signoff sim signoff/sikloop.toml burst --corner typ`, commit c182fb9, schematic), the long 760 ns transient of one burst run took 684 to 688 CPU seconds; in run F, with twelve burst runs and the extracted VCO core's four vco_band runs sharing the machine's 8 cores, it took 1210 to 1463 CPU seconds (cpu_s) and a whole burst run, with its band search and the model's block runs, about 40 minutes, against a 50-minute time-out. The whole CI run took 86 minutes (5167 s) in run F and 74 minutes (4434 s) in run G, against the 30 minutes that CI aims at. The vco_band deck now finds its band by bisection and runs 9 to 11 transients instead of 19: at typ on the extracted core it took 280 CPU seconds against 603 for all 19, with the same figures, and `signoff run signoff/vco_core.toml -j 2` took 13 minutes in all (commit bd67f50). Two changes would cut the rest most: a band search on the bias, the VCO and the mixers' LO inputs alone, which leaves out about two thirds of the devices in the three search runs of every burst run; and one shared set of block runs for the model, instead of one in every burst run.
 
 ## Use
 
