@@ -110,9 +110,9 @@ let n       = 0
 * rises: the margin rises up to the first band c whose f_hi - 2050 is at
 * least its 1950 - f_lo and falls beyond it. The best band is therefore c
 * or c - 1, and the bisection for c runs the ends of both, so the choice
-* among the bands run equals the choice among all eight. Bands that are
-* out of order or did not oscillate void that argument: the search then
-* runs the ends of every band, as it does for the plots (sweep_points).
+* among the bands run equals the choice among all eight. When the bands
+* run are out of order or one did not oscillate, that argument fails, so
+* the ends of every band are run, as they are for the plots (sweep_points).
 *
 * stage 0  bisection for c on both control limits
 * stage 1  both limits of every band not yet run
