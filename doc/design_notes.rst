@@ -598,3 +598,40 @@ former deck and with the search, in 603 and 280 CPU seconds. ``signoff run
 signoff/vco_core.toml -j 2`` at commit bd67f50 ended in SIGNOFF PASS, with
 46.68 MHz at typ, 194.53 at slow_cold, 114.92 at slow_hot and 96.24 at
 fast_cold (extracted), and took 13 minutes.
+
+32. Sparse solver on the extracted core
+=======================================
+
+**Seen.** A 100 ns whole-core run with the extracted VCO core took 838 s,
+489 s of it in matrix factoring, against 157 s with the VCO's schematic.
+
+**Cause.** ngspice factors with Sparse 1.3 by default, which scales badly
+with the extraction's 1348 capacitors and 311 fingers.
+
+**Fix.** ``.options klu`` in ``[spice] options`` of both configurations.
+``signoff sim signoff/sikloop.toml vco_start --corner typ`` (commit 208e628,
+schematic) printed final_mhz 1040.3, final_swing_v 1.4164, start_ns 3.5912
+and sleep_ua 320.71 under Sparse and under KLU alike, so no figure changed.
+
+33. Band centre pulled by the probe carrier
+===========================================
+
+**Seen.** With the band chosen from VCO-alone runs and one whole-core run
+for the centre, a probe carrier 50 MHz above the band's VCO-alone centre
+read centre_mhz 2059.21 and centre_drift_mhz 4.40 at typ, band 1 (``signoff
+sim signoff/sikloop.toml burst --corner typ --at offset_mhz=4 --samples 0
+--schematic``, commit 4750e32 less the gate below). The former search, with
+its probe at 2004 MHz, read 3.45 MHz of drift at typ in run F.
+
+**Cause.** After RELEASE the loop follows the probe carrier. 50 MHz away it
+cannot lock, but it pulls the VCO's mean frequency towards the probe by
+about 3 MHz, so the centre, the 4 MHz offset of the burst and the drift all
+carried that error. The former search had the same error, downwards.
+
+**Fix.** The probe sits at the burst's own carrier frequency (the VCO-alone
+centre plus the offset), so the front end's phase is measured where the
+burst runs, and it is gated off as RELEASE rises. The freed loop then has
+nothing to follow, and the VCO runs free over the centre's window. The same
+run at commit 4750e32 read centre_mhz 2056.20, centre_drift_mhz 1.35,
+first_bit_ns 28.4 (68.4 with the pulled centre), bits_after 18 and
+lock_error_pct 39.29 (30.16 before), schematic.
