@@ -18,15 +18,15 @@ XMenpp   enp      enb      vdd      vdd  sg13_lv_pmos w=1u   l=0.13u   $ 2x the 
 * The core runs at half the unit current on its own small nodes. pbias and
 * nbias are copies outside its positive loop, so the pin loads do not slow
 * the loop.
+* A bank of units is one kit device with m=N. m repeats the unit exactly,
+* junctions included, where ng would share drains and change their
+* capacitance, and the kit scales mismatch with m*w*l as for N copies.
 * half units, 10 uA
 XMcorep1 pcore    pcore    vdd      vdd  sg13_lv_pmos w=2u   l=0.5u    $ half unit at 10 uA, long for matching
 XMcorep2 ncore    pcore    vdd      vdd  sg13_lv_pmos w=2u   l=0.5u    $ matches XMcorep1, 1:1 mirror
 XMcoren1 ncore    ncore    vss      vss  sg13_lv_nmos w=1u   l=0.5u    $ half-unit diode
 * four half units in parallel, K = 4
-XMcoren2 pcore    ncore    degen    vss  sg13_lv_nmos w=1u   l=0.5u    $ one of four: K = 4 sets the beta-multiplier ratio
-XMcoren3 pcore    ncore    degen    vss  sg13_lv_nmos w=1u   l=0.5u    $ as XMcoren2
-XMcoren4 pcore    ncore    degen    vss  sg13_lv_nmos w=1u   l=0.5u    $ as XMcoren2
-XMcoren5 pcore    ncore    degen    vss  sg13_lv_nmos w=1u   l=0.5u    $ as XMcoren2
+XMcoren2 pcore    ncore    degen    vss  sg13_lv_nmos w=1u   l=0.5u m=4 $ four half units as m=4: K = 4 exactly, each unit's geometry kept
 * 11 kohm, sets the unit copies to 20 uA at typical
 XRcore   degen    vss      vss  rsil w=0.5u l=830u                     $ 11 kohm: 20 uA unit copies at typical
 
@@ -50,34 +50,12 @@ XMinject pcore    start    enb      vss  sg13_lv_nmos w=0.5u l=0.13u   $ small: 
 * kicked nbias by about a mV, which took the VCO 6.8 MHz off its centre at
 * RELEASE while it settled again.
 * pbias: five unit copies of the core into five unit diodes
-XMdistn1 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ unit copy of the core, 20 uA
-XMdistn2 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMdistn1
-XMdistn3 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMdistn1
-XMdistn4 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMdistn1
-XMdistn5 pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMdistn1
-XMdistp1 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ unit PMOS diode, 5 uA/um for pbias
-XMdistp2 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMdistp1
-XMdistp3 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMdistp1
-XMdistp4 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMdistp1
-XMdistp5 pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMdistp1
+XMdistn  pbias    ncore    vss      vss  sg13_lv_nmos w=2u   l=0.5u m=5 $ five unit copies of the core, 100 uA
+XMdistp  pbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u m=5 $ five unit PMOS diodes, 5 uA/um for pbias
 
 * nbias: eight unit sources into eight unit diodes
-XMoutp1  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ unit source for nbias
-XMoutp2  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
-XMoutp3  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
-XMoutp4  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
-XMoutp5  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
-XMoutp6  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
-XMoutp7  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
-XMoutp8  nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u    $ as XMoutp1
-XMoutn1  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ unit nMOS diode, 2u/0.5u per 20 uA as in every nbias mirror
-XMoutn2  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
-XMoutn3  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
-XMoutn4  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
-XMoutn5  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
-XMoutn6  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
-XMoutn7  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
-XMoutn8  nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u    $ as XMoutn1
+XMoutp   nbias    pbias    vdd      vdd  sg13_lv_pmos w=4u   l=0.5u m=8 $ eight unit sources for nbias
+XMoutn   nbias    nbias    vss      vss  sg13_lv_nmos w=2u   l=0.5u m=8 $ eight unit diodes, 2u/0.5u per 20 uA as in every nbias mirror
 
 * ----------------------------------------------------------------------------
 * Replica bias voltages
