@@ -1,37 +1,55 @@
-vco_start: VCO core start-up from enable, band 0 at low control
+vco_start: VCO start from READY over bands, control ends and re-enables
 * ============================================================================
-* vco_start.sp         VCO start time after enable
+* vco_start.sp         VCO start time from the bias's READY
 * ============================================================================
 
-.param tedge  = 50p
-.param ten    = 5n
-.param tstop  = 25n
+.include ../spice/bias.spice
+
+.param bit2   = 0
+.param bit1   = 0
+.param bit0   = 0
 .param vtune  = 0.3
+.param tedge  = 50p
+
+* EN steps at their 50% points: settled, 5 ns low, settled, 50 ns low,
+* settled
+.param ton1   = 2n
+.param toff1  = 36n
+.param ton2   = 41n
+.param toff2  = 67n
+.param ton3   = 117n
+.param tstop  = 143n
 
 * ----------------------------------------------------------------------------
-* Supply and bias
+* Supply, enable and bias
 * ----------------------------------------------------------------------------
 Vsup   sup   0    {vdd}
 Vcore  sup   core 0
+Ven    ensrc 0    pwl(0 0 {ton1-tedge/2} 0 {ton1+tedge/2} {vdd}
++                     {toff1-tedge/2} {vdd} {toff1+tedge/2} 0
++                     {ton2-tedge/2} 0 {ton2+tedge/2} {vdd}
++                     {toff2-tedge/2} {vdd} {toff2+tedge/2} 0
++                     {ton3-tedge/2} 0 {ton3+tedge/2} {vdd})
+Ren    ensrc en   100
 
-* bias cell, enabled from the start so the operating point holds it
-Xbias  sup 0 sup nb pb mid vbrf lob vbin ready release bias
+Xbias  sup 0 en nb pb mid vbrf lob vbin ready release bias
 
 * ----------------------------------------------------------------------------
-* Control, band pins and enable
+* Control and band pins
 * ----------------------------------------------------------------------------
 Vtune  tunesrc 0  {vtune}
 Rtune  tunesrc ctl 1k
-Rb2    b2    0    300
-Rb1    b1    0    300
-Rb0    b0    0    300
-Ven    ensrc 0    pulse(0 {vdd} {ten} {tedge} {tedge} 1 2)
-Ren    ensrc en   100
+Vb2    b2src 0    {bit2*vdd}
+Rb2    b2src b2   300
+Vb1    b1src 0    {bit1*vdd}
+Rb1    b1src b1   300
+Vb0    b0src 0    {bit0*vdd}
+Rb0    b0src b0   300
 
 * ----------------------------------------------------------------------------
-* Core under test
+* Core under test, enabled by READY as in sikloop_core
 * ----------------------------------------------------------------------------
-Xvco core 0 en b2 b1 b0 ctl mid nb lo_ip lo_in lo_qp lo_qn vco_core
+Xvco core 0 ready b2 b1 b0 ctl mid nb lo_ip lo_in lo_qp lo_qn vco_core
 
 * ----------------------------------------------------------------------------
 * Mixer LO inputs and wiring
@@ -49,96 +67,280 @@ XLin lo_in 0 lob mixer_lo
 XLqp lo_qp 0 lob mixer_lo
 XLqn lo_qn 0 lob mixer_lo
 
-.csparam tenable = {ten}
-.csparam tend    = {tstop}
-
-.tran 4p {tstop} 0 4p
-.save v(lo_ip) v(lo_in) i(vcore)
+.csparam vddc   = {vdd}
+.csparam ton1c  = {ton1}
+.csparam toff1c = {toff1}
+.csparam ton2c  = {ton2}
+.csparam toff2c = {toff2}
+.csparam ton3c  = {ton3}
+.csparam tstopc = {tstop}
 
 .control
-let tcross = vector(400)
-let cswing = vector(400)
-let ncross = 0
-let tfinal = 0
-let swing  = 0
-let start  = (tend - tenable)*1e9
-let found  = 0
-let k      = 0
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ready) i(Vcore)
 
-run
-let vdiff = v(lo_ip) - v(lo_in)
-let tv    = time
-let npts  = length(tv)
+* Every vector that outlives a run is made here, before the first run,
+* because vectors made later belong to one run's plot and vanish with it.
+* vector(n) counts up from 0, so zeros are made as vector(n)*0.
+let tsearch  = 24n
+let twindow  = 6n
+let target   = 2000
+let fband    = vector(8)*0
+let ran      = vector(8)*0
+let low      = 0
+let high     = 7
+let best     = 0
+let phase    = 0
+let kind     = 0
+let band     = 0
+let vt       = 0
+let ncase    = 0
+let icase    = 0
+let bands    = vector(6)*0
+let tons     = vector(3)
+let toffs    = vector(3)
+let tons[0]  = ton1c
+let tons[1]  = ton2c
+let tons[2]  = ton3c
+let toffs[0] = toff1c
+let toffs[1] = toff2c
+let toffs[2] = tstopc
+let worst    = 0
+let sleepmax = 0
 
 * ----------------------------------------------------------------------------
-* Rising crossings after enable, with the swing of the cycle each one ends
+* Runs
 * ----------------------------------------------------------------------------
-let i    = 0
-let chi  = -10
-let clo  = 10
-while i < npts - 1
-  if tv[i] >= tenable
-    if vdiff[i] > chi
-      let chi = vdiff[i]
-    end
-    if vdiff[i] < clo
-      let clo = vdiff[i]
-    end
-    if vdiff[i] < 0 and vdiff[i+1] >= 0 and ncross < 400
-      let tcross[ncross] = tv[i] - vdiff[i]*(tv[i+1] - tv[i])/(vdiff[i+1] - vdiff[i])
-      let cswing[ncross] = chi - clo
-      let ncross = ncross + 1
-      let chi = -10
-      let clo = 10
+* Phase 0 finds the band nearest 2 GHz at VMID by bisection on short runs,
+* as the burst bench does, and phase 1 runs the cases over the whole EN
+* pattern. A run's kind is 0 for a bisection step, 1 for an end band of the
+* bisection and 2 for a case.
+* The maximum step is 5 ps. Against a 4 ps run of band 7 at slow_cold, an
+* 8 ps run scattered the period by 0.05% cycle to cycle and moved each
+* start by less than one cycle, while the criterion is 1%.
+while phase < 2
+
+* next run
+  if phase = 0
+    if high - low > 1
+      let band = floor((low + high + 1)/2)
+      let kind = 0
+    else
+      if ran[low] = 0
+        let band = low
+        let kind = 1
+      else
+        if ran[high] = 0
+          let band = high
+          let kind = 1
+        else
+          let best = low
+          if abs(fband[high] - target) < abs(fband[low] - target)
+            let best = high
+          end
+          let bands[0] = 0
+          let bands[1] = 0
+          let bands[2] = 7
+          let bands[3] = 7
+          let bands[4] = best
+          let bands[5] = best
+          let ncase = 4
+          if best > 0 and best < 7
+            let ncase = 6
+          end
+          let phase = 1
+        end
+      end
     end
   end
-  let i = i + 1
-end
-
-* ----------------------------------------------------------------------------
-* Final period and swing over the last 6 ns
-* ----------------------------------------------------------------------------
-* Fewer than six crossings leave tfinal at 0, and no cycle can then pass.
-let tail = tend - 6e-9
-meas tran vfmax max vdiff from=$&tail to=$&tend
-meas tran vfmin min vdiff from=$&tail to=$&tend
-let swing = vfmax - vfmin
-if ncross >= 6
-  let tfinal = (tcross[ncross-1] - tcross[ncross-5])/4
-end
-
-* ----------------------------------------------------------------------------
-* First good cycle after enable
-* ----------------------------------------------------------------------------
-* cswing[k+1] is the swing of the cycle from tcross[k] to tcross[k+1].
-let k = 0
-while k < ncross - 1 and found = 0 and tfinal > 0
-  let period = tcross[k+1] - tcross[k]
-  if cswing[k+1] >= 0.8*swing and abs(period - tfinal) <= 0.1*tfinal
-    let start = (tcross[k] - tenable)*1e9
-    let found = 1
+  if phase = 1
+    if icase < ncase
+      let band = bands[icase]
+      let vt = 0.3
+      set side = lo
+      if icase - 2*floor(icase/2) = 1
+        let vt = vddc - 0.3
+        set side = hi
+      end
+      let kind = 2
+    else
+      let phase = 2
+    end
   end
-  let k = k + 1
+
+  if phase < 2
+    let b2 = floor(band/4)
+    let b1 = floor((band - 4*b2)/2)
+    let b0 = band - 4*b2 - 2*b1
+    if kind < 2
+      let vt = vddc/2
+    end
+    alterparam bit2  = $&b2
+    alterparam bit1  = $&b1
+    alterparam bit0  = $&b0
+    alterparam vtune = $&vt
+    reset
+    if kind < 2
+      tran 5p $&tsearch 0 5p
+    else
+      tran 5p $&tstopc 0 5p
+    end
+
+* rising zero crossings of LO I (ci) and LO Q (cq), in time order
+* sortorder puts the interpolated crossings first, and every other sample
+* reads 1 s.
+    let tv  = time
+    let n   = length(tv)
+    let ta  = tv[0,n-2]
+    let tb  = tv[1,n-1]
+    let sig = v(lo_ip) - v(lo_in)
+    let sa  = sig[0,n-2]
+    let sb  = sig[1,n-1]
+    let up  = (sa lt 0)*(sb ge 0)
+    let tup = up*(ta - sa*(tb - ta)/(sb - sa + (sb eq sa))) + (1 - up)
+    let ni  = floor(mean(up)*length(up) + 0.5)
+    let order = sortorder(tup)
+    let ci  = vector(ni + 1)
+    let k = 0
+    while k < ni
+      let ci[k] = tup[order[k]]
+      let k = k + 1
+    end
+    let sig = v(lo_qp) - v(lo_qn)
+    let sa  = sig[0,n-2]
+    let sb  = sig[1,n-1]
+    let up  = (sa lt 0)*(sb ge 0)
+    let tup = up*(ta - sa*(tb - ta)/(sb - sa + (sb eq sa))) + (1 - up)
+    let nq  = floor(mean(up)*length(up) + 0.5)
+    let order = sortorder(tup)
+    let cq  = vector(nq + 1)
+    let k = 0
+    while k < nq
+      let cq[k] = tup[order[k]]
+      let k = k + 1
+    end
+
+* frequency over the last cycles before tend, 0 with fewer than 3 crossings
+    let tend = tsearch
+    if kind = 2
+      let tend = toffs[0]
+    end
+    let first = -1
+    let last  = -1
+    let k = 0
+    while k < ni
+      if ci[k] >= tend - twindow and ci[k] <= tend
+        if first < 0
+          let first = k
+        end
+        let last = k
+      end
+      let k = k + 1
+    end
+    let pfinal = 0
+    let fnow   = 0
+    if first >= 0 and last - first >= 2
+      let pfinal = (ci[last] - ci[first])/(last - first)
+      let fnow   = 1e-6/pfinal
+    end
+
+* band search
+    if kind < 2
+      let fband[band] = fnow
+      let ran[band] = 1
+      if kind = 0
+        if fnow > target
+          let high = band
+        else
+          let low = band
+        end
+      end
+      echo "search: band $&band at VMID, $&fnow MHz"
+    end
+
+* case: start of each enable against the first enable's final period
+* A cycle is good within 1% of the final period, with LO Q's rising
+* crossing 70 to 110 degrees after LO I's. Start is READY's rise to the
+* first cycle of the good run that lasts until EN falls. An enable without
+* READY, or whose last cycle is bad, reads its whole wait.
+    if kind = 2
+      let caseworst = 0
+      let e = 0
+      while e < 3
+        let ton   = tons[e]
+        let toff  = toffs[e]
+        let above = (v(ready) gt vddc/2)*(tv gt ton)*(tv lt toff)
+        let tready = vecmin(tv*above + (1 - above))
+        let start = (toff - ton)*1e9
+        if tready < 1 and pfinal > 0
+          let start = (toff - tready)*1e9
+          let runstart = -1
+          let qp = 0
+          let k = 0
+          while k < ni - 1
+            if ci[k] >= tready and ci[k+1] <= toff
+              let period = ci[k+1] - ci[k]
+              while qp < nq and cq[qp] < ci[k]
+                let qp = qp + 1
+              end
+              let lag = 1000
+              if qp < nq
+                let lag = 360*(cq[qp] - ci[k])/period
+              end
+              if abs(period/pfinal - 1) <= 0.01 and abs(lag - 90) <= 20
+                if runstart < 0
+                  let runstart = ci[k]
+                end
+              else
+                let runstart = -1
+              end
+            end
+            let k = k + 1
+          end
+          if runstart >= 0
+            let start = (runstart - tready)*1e9
+          end
+        end
+        let enable = e + 1
+        echo -n start_b$&band
+        echo -n _$side
+        echo -n _en$&enable
+        echo _ns = $&start
+        if start > caseworst
+          let caseworst = start
+        end
+        let e = e + 1
+      end
+      if caseworst > worst
+        let worst = caseworst
+      end
+      echo -n start_b$&band
+      echo -n _$side
+      echo _ns = $&caseworst
+      echo -n f_b$&band
+      echo -n _$side
+      echo _mhz = $&fnow
+
+* VCO core current over the last 30 ns of the long sleep
+      let sfrom = toffs[1] + 20n
+      let sto   = tons[2] - 1n
+      meas tran isleep avg i(Vcore) from=$&sfrom to=$&sto
+      let sleepua = isleep*1e6
+      if sleepua > sleepmax
+        let sleepmax = sleepua
+      end
+      let icase = icase + 1
+    end
+  end
 end
 
-let fstart = 0
-if tfinal > 0
-  let fstart = 1e-6/tfinal
-end
-echo "final_mhz = $&fstart"
-echo "final_swing_v = $&swing"
-echo "start_ns = $&start"
-
 * ----------------------------------------------------------------------------
-* Core current in sleep
+* Results
 * ----------------------------------------------------------------------------
-* Taken from the transient before enable, since a failed operating point
-* would pass for one silently.
-let sleep_from = tenable - 4e-9
-let sleep_to = tenable - 0.5e-9
-meas tran isleep avg i(vcore) from=$&sleep_from to=$&sleep_to
-let sleep_ua = isleep*1e6
-echo "sleep_ua = $&sleep_ua"
+let fbest = fband[best]
+echo "band_2g = $&best"
+echo "f_band_2g_mhz = $&fbest"
+echo "start_ns = $&worst"
+echo "sleep_ua = $&sleepmax"
 .endc
 
 .end
