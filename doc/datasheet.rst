@@ -166,15 +166,17 @@ phase_error_deg     9.10   none
 The block benches gave the figures in the table below. band_cover's margin
 is how far the chosen band reaches past 1.95 and 2.05 GHz at both control
 limits; vco_start is judged at -40 C, so its slow_cold and slow_hot runs are
-the same corner.
+the same corner. vco_start times each start from READY with the bias started
+by EN, and sleep_ua is the VCO core's current with the bias off (design note
+31).
 
 =================================  ======  =========  ========  =========  ==============
 Figure                             typ     slow_cold  slow_hot  fast_cold  Limit
 =================================  ======  =========  ========  =========  ==============
 vco_band cover_margin_mhz          87.3    148.4      105.3     129.1      at least 0 MHz
 vco_band K_v at VMID (MHz/V)       583     944        518       543        none
-vco_start start_ns (-40 C)         3.59    1.52       1.52      2.91       at most 10 ns
-vco_start sleep_ua (-40 C)         320.7   184.0      184.0     524.3      none
+vco_start start_ns (-40 C)         12.31   22.78      22.78     8.95       at most 10 ns
+vco_start sleep_ua (-40 C)         172.6   94.6       94.6      292.4      none
 bias_start settle_ns               8.75    15.01      15.68     5.05       at most 30 ns
 bias_start ramp_current_pct        100.0   100.0      100.0     100.0      at least 90 %
 bias_start release_ns              41.96   51.65      64.48     25.60      none

@@ -572,3 +572,73 @@ input resistors halved to 10 kohm (l=730u), not applied to the design,
 1 with 127 bits, and ``comparator`` at the four corners read kickback_mv
 2.21 to 4.76 mV (4.76 at fast_cold), close to the 5 mV row, so a value
 between the two is the next attempt.
+
+31. VCO start from READY
+========================
+
+**Seen.** ``vco_start`` now starts the bias from its own EN step, enables
+the VCO with READY and times each start from READY's rise to the first
+cycle after which the frequency stays within 1% of its final value with LO
+Q lagging LO I by 70 to 110 degrees. ``signoff sim signoff/sikloop.toml
+vco_start --corner C`` at commit 542f19f (schematic, -40 C) gave the worst
+of three enables in each case as listed in the table below. slow_hot at
+-40 C is the slow_cold corner and read the same figures. One corner took
+228 to 341 CPU seconds, most at typ with six cases and four search runs.
+
+==========================  ======  =========  =========
+Case, start_ns              typ     slow_cold  fast_cold
+==========================  ======  =========  =========
+band 0, 0.30 V              12.31   15.91      8.95
+band 0, VDD - 0.30 V        10.50   22.78      7.72
+band 7, 0.30 V              8.01    9.92       6.45
+band 7, VDD - 0.30 V        6.98    9.05       5.57
+2 GHz band, 0.30 V          10.10   as band 7  as band 0
+2 GHz band, VDD - 0.30 V    9.29    as band 7  as band 0
+==========================  ======  =========  =========
+
+The 2 GHz band was band 1 at typ, band 7 at slow_cold and band 0 at
+fast_cold. The slow_cold cases were also traced cycle by cycle in copies
+of the deck run in ngspice with signoff's header. Apart from the restart
+of note 32, the ring ran in the intended rotation from its second cycle,
+with LO Q 88 to 100 degrees behind LO I, and up to 24% fast at first.
+Band 7 showed no slow mode, also in a copy of the case at vctrl 0.59 V,
+which settled at 2082.5 MHz as in note 19 and started in 9.6 ns.
+
+**Cause.** Two slow settlings add up. In this deck READY rises 3.1 ns
+after EN, since nbias carries only the VCO's gates, and nbias is then
+20 mV above its final 0.5015 V at slow_cold and takes about 10 ns to
+settle. The band current follows it. With the bias enabled 28 ns ahead of
+the VCO in a copy of the deck (band 0 at 0.30 V, slow_cold), the ring
+still began 13% fast and took 10.8 ns to come within 1%, while pctl rose
+by 10 mV from where the kick capacitor had left it. At band 0 with low
+control the diode current that recharges pctl is the smallest.
+
+**Fix.** None made yet, and the row stands in ``signoff/pending``. The
+candidates are READY raised closer to the final current, a kick
+capacitor sized for band 0 at -40 C, and a faster pctl node. In the core,
+nbias carries every block's gates, so READY and the settling after it
+differ from this deck, which carries the VCO and the mixers' LO inputs
+only.
+
+32. Restart after a short sleep
+===============================
+
+**Seen.** In the slow_cold run of note 31, band 0 at VDD - 0.30 V came
+back from 5 ns of sleep with periods between 640 and 1210 MHz and LO Q 5
+to 140 degrees behind LO I, and stayed so for the whole 23 ns of that
+enable (start_b0_hi_en2_ns 22.78, the whole wait). A copy at a 4 ps
+maximum step showed the same disorder for 8.8 ns, after which the ring
+took the intended rotation (8.76 ns). The first and third enables of the
+case started in 13.4 and 13.1 ns.
+
+**Cause.** Only stage 1 is preset in sleep (DR23). After 5 ns the other
+stages still hold charge from the moment EN fell, so the ring restarts
+from a mix of two rotations, and how long it stays there depends on the
+state at shutdown and on the step. The preset also fights the ring in
+sleep (WC7): the operating point with EN low does not converge and
+ngspice's transient fallback gives the start, and sleep_ua, now taken with
+the bias off, reads 172.6 uA at typ, 94.6 uA at slow_cold and 292.4 uA at
+fast_cold.
+
+**Fix.** None made here. Presets on every stage in sleep, to one state of
+the intended rotation, are being added to the VCO core.

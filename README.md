@@ -45,7 +45,7 @@ The figures below were made by `signoff run signoff/sikloop.toml` and `signoff r
 | static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 13.37, 21.22, 15.19, 4.38 | | | | missed (stretch, gates nothing) |
 | band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 87.3 | 148.4 | 105.3 | 129.1 | met on the schematic |
 | band_cover, extracted core (signoff/vco_core.toml) | vco_band.cover_margin_mhz | at least 0 MHz | 46.7 | 194.5 | 114.9 | 96.2 | open: the bias in the same deck is not drawn, so signoff holds the row to the schematic |
-| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 3.59 | 1.52 | 1.52 | 2.91 | met on the schematic |
+| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 12.31 | 22.78 | 22.78 | 8.95 | missed on the schematic: the band current settles slowly after READY, and a restart after 5 ns of sleep can begin in a mixed mode (design notes 31 and 32) |
 | filter_stability | pi_filter.pm_deg | at least 60 deg | 77.2 | 81.1 | 85.7 | 64.8 | met |
 | loop_stability | loop_gain.pm_deg | at least 45 deg | 50.08 | 45.43 | 51.85 | 55.03 | met |
 | bias_start | bias_start.settle_ns | at most 30 ns | 8.75 | 15.01 | 15.68 | 5.05 | met |
