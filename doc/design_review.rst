@@ -298,9 +298,10 @@ listed in the table below with the fix made or the reason for none.
      - moderate
      - Open. The state can be set by pull-downs alone, which changes the
        drawn core, and that change has not been made.
-     - ``vco_start`` prints sleep_ua, the VCO core's supply current before
-       enable with the bias running: 320 uA at typ and 524 uA at fast_cold,
-       both at -40 C (``signoff sim``, schematic). No row judges it.
+     - ``vco_start`` prints sleep_ua, the VCO core's supply current in a
+       50 ns sleep with the bias off: 172.6 uA at typ, 94.6 uA at
+       slow_cold and 292.4 uA at fast_cold, all at -40 C (``signoff sim``
+       at commit 542f19f, schematic, design note 32). No row judges it.
    * - WC8
      - The band centres sit 19 to 470 MHz from 2.000 GHz, far outside the
        loop's pull-in.
