@@ -15,7 +15,7 @@ DEMO_FIGURES := band centre_mhz centre_drift_mhz release_ns polarity first_bit_n
 
 demo: layout model
 	@echo "demo: one burst at typical, $(OFFSET) MHz from band centre, through the whole core"
-	@echo "demo: with the extracted VCO core; about DEMO_MINUTES minutes on one core"
+	@echo "demo: with the extracted VCO core; about 21 minutes on one core"
 	mkdir -p build
 	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 0 --out build/demo \
 	    > build/demo.log 2>&1
