@@ -7,11 +7,12 @@ sikloop design review
 
 The plan was reviewed before any circuit existed, by reading it against the
 specification and working concrete cases through it. A second reading added
-DR10 to DR18, and a third added five cases (R1 to R5) that restate DR10 to
-DR14 from the plan's earlier text, and a review of the netlists at the worst
-corners added WC1 to WC13 (section 4). No limit was eased for any finding. Each
-row below gives the failing case in short, its severity, the fix, where the
-design or bench holds it, and the test or run that covers it. A run named
+DR10 to DR18, and a reading of the landed core added DR23 and DR24 on the
+drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
+earlier text, and a review of the netlists at the worst corners added WC1 to
+WC13 (section 4). No limit was eased for any finding. Each row below gives
+the failing case in short, its severity, the fix, where the design or bench
+holds it, and the test or run that covers it. A run named
 "pending" is not built yet and stands in ``signoff/pending``.
 
 2. Findings
@@ -178,6 +179,26 @@ The findings are listed in the table below.
        3.6 GHz at typical.
      - ``vco_band`` at every corner. At slow_cold the ring can run for about
        10 ns in a slower mode after enable (design note 19).
+   * - DR23
+     - ``vco_start`` ran band 0 at vctrl 0.30 V from a DC operating point, so
+       the slow start of band 7 at slow_cold and a restart after a short
+       sleep were never judged.
+     - serious
+     - ``vco_start`` starts the bias from EN, enables the VCO with READY and
+       runs band 0, band 7 and the corner's 2 GHz band at both control
+       limits, with EN low for 5 ns and for 50 ns. Every ring stage is
+       preset in sleep to one state of the rotation, and READY is held a
+       few ns after the current comparison (design notes 34 to 36).
+     - ``vco_start`` at every corner on the extracted VCO core (run H).
+   * - DR24
+     - The extracted VCO core made a burst run five times slower than the
+       schematic, so the bursts were left on the schematic.
+     - serious
+     - KLU, 164 fingers in the layout against 311, the bias banks as one
+       kit device each (61 MOS against 86), the band chosen from VCO-alone
+       runs with one whole-core centre run, and ``vco_band`` searching for
+       its best band (design notes 31 to 33).
+     - The burst's CPU seconds and the whole CI time in the README (run H).
 
 3. Cases R1 to R5
 =================
