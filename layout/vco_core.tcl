@@ -179,14 +179,16 @@ drc off
 set TP 1.2
 set DZ [expr {7 * ($TP - 0.8)}]
 proc up {y} { return [expr {$y + $::DZ}] }
-set S(pye)   [up 11.3] ;# top edge of the PMOS diffusions (gates above)
-set S(nye)   -4.8     ;# bottom edge of the NMOS diffusions (gates below)
+# The PMOS row grows up and the NMOS row down from the edges that face the
+# middle zone, so the drain stripes keep their length whatever the fingers.
+set S(pbot)  [up 7.3]  ;# bottom edge of the PMOS diffusions (gates above)
+set S(ntop)  -0.8     ;# top edge of the NMOS diffusions (gates below)
 set S(zbot)  -0.5     ;# middle zone: stripes run between these
 set S(ztop)   [up 6.6]
-set S(railtap) [up 12.1] ;# rail well tap
-set S(rail)  [list [up 12.9] [up 14.1]]
-set S(vsstap) -5.75   ;# substrate tap
-set S(vss)   {-6.5 -5.45}
+set S(railtap) [up 16.1] ;# rail well tap
+set S(rail)  [list [up 16.9] [up 18.1]]
+set S(vsstap) -9.75   ;# substrate tap
+set S(vss)   {-10.5 -9.45}
 set S(half)   7.9     ;# half width of the straps
 
 # stripes of the stage: x and the stage port that it carries
@@ -198,42 +200,47 @@ proc stage_half {sgn pdrain ndrain pgate ngate xgate} {
     global S STRIPES
     set tag [expr {$sgn < 0 ? "L" : "R"}]
     set big  [expr {$sgn * 5.01}]
-    set small [expr {$sgn * 1.66}]
-    # inverter pair: PMOS 8 x 4u, NMOS 4 x 4u, drains facing the middle
-    mos p_inv$tag sg13_lv_pmos $big $S(pye) 4 0.13 8 top 1
-    mos n_inv$tag sg13_lv_nmos $big $S(nye) 4 0.13 4 bot 1
-    # cross-coupled pair: PMOS 2 x 3u, NMOS 1 x 4u; the NMOS drain column
-    # lies under the outer PMOS drain column
-    mos p_x$tag sg13_lv_pmos $small $S(pye) 3 0.13 2 top 1
-    mos n_x$tag sg13_lv_nmos [expr {$small + $sgn * 0.255}] $S(nye) 4 0.13 1 bot [expr {-$sgn}]
-    # PMOS columns: sources up to the rail; drains joined by an M1 bar under
+    set small [expr {$sgn * 1.915}]
+    # inverter pair: PMOS 4 x 8u, NMOS 2 x 8u; the NMOS drains lie under the
+    # two inner PMOS drain columns
+    mos p_inv$tag sg13_lv_pmos $big [expr {$S(pbot) + 8}] 8 0.13 4 top 1
+    mos n_inv$tag sg13_lv_nmos [expr {$big - $sgn * 0.51}] [expr {$S(ntop) - 8}] 8 0.13 2 bot 1
+    # cross-coupled pair: PMOS 1 x 6u over NMOS 1 x 4u, drains on the outer
+    # column
+    mos p_x$tag sg13_lv_pmos $small [expr {$S(pbot) + 6}] 6 0.13 1 top [expr {-$sgn}]
+    mos n_x$tag sg13_lv_nmos $small [expr {$S(ntop) - 4}] 4 0.13 1 bot [expr {-$sgn}]
+    # inverter PMOS: sources up to the rail; drains joined by an M1 bar under
     # the device, and those over an NMOS drain carried down through the zone
-    foreach d [list p_inv$tag p_x$tag] through [list {2 4 6} [expr {$sgn < 0 ? 0 : 2}]] {
-        lassign $::MOS($d) - - nf yc hw
-        set yb [expr {$yc - $hw}]
-        hw m1 [expr {[colx $d 0] - 0.13}] [expr {[colx $d $nf] + 0.13}] [expr {$yb - 0.25}] 0.2
-        for {set k 0} {$k <= $nf} {incr k} {
-            if {$k % 2 == 0} {
-                vw m1 [colx $d $k] [expr {$yb + 0.1}] [expr {$yb - 0.25}] 0.26
-                if {$k in $through} {
-                    stub $d $k $S(zbot)
-                    lappend STRIPES [colx $d $k] $pdrain
-                }
-            } else {
-                stub $d $k [lindex $S(rail) 1]
-                via 1 [colx $d $k] [expr {$S(railtap) + 0.08}]
+    set d p_inv$tag
+    set through [expr {$sgn < 0 ? {2 4} : {0 2}}]
+    set yb $S(pbot)
+    hw m1 [expr {[colx $d 0] - 0.13}] [expr {[colx $d 4] + 0.13}] [expr {$yb - 0.25}] 0.2
+    for {set k 0} {$k <= 4} {incr k} {
+        if {$k % 2 == 0} {
+            vw m1 [colx $d $k] [expr {$yb + 0.1}] [expr {$yb - 0.25}] 0.26
+            if {$k in $through} {
+                stub $d $k $S(zbot)
+                lappend STRIPES [colx $d $k] $pdrain
             }
+        } else {
+            stub $d $k [lindex $S(rail) 1]
+            via 1 [colx $d $k] [expr {$S(railtap) + 0.08}]
         }
     }
+    # cross-coupled PMOS: drain down through the zone, source to the rail
+    set kd [expr {$sgn < 0 ? 0 : 1}]
+    stub p_x$tag $kd $S(zbot)
+    lappend STRIPES [colx p_x$tag $kd] $pdrain
+    stub p_x$tag [expr {1 - $kd}] [lindex $S(rail) 1]
+    via 1 [colx p_x$tag [expr {1 - $kd}]] [expr {$S(railtap) + 0.08}]
     # NMOS columns: drains up into the zone (under a PMOS drain stripe),
     # sources down to vss
-    for {set k 0} {$k <= 4} {incr k} {
+    for {set k 0} {$k <= 2} {incr k} {
         if {$k % 2 == 0} { stub n_inv$tag $k 0.0 } else {
             stub n_inv$tag $k [lindex $S(vss) 0]
             via 1 [colx n_inv$tag $k] [expr {$S(vsstap) + 0.08}]
         }
     }
-    set kd [expr {$sgn < 0 ? 0 : 1}]
     stub n_x$tag $kd 0.0
     stub n_x$tag [expr {1 - $kd}] [lindex $S(vss) 0]
     via 1 [colx n_x$tag [expr {1 - $kd}]] [expr {$S(vsstap) + 0.08}]
@@ -254,7 +261,7 @@ stage_half -1 out_n out_n skew_p in_p out_p
 stage_half  1 out_p out_p skew_n in_n out_n
 
 # rail: well, its tap, and the M2 strap that the sources and XMR drains meet
-rect nwell -$S(half) [up 6.99] $S(half) [up 12.7]
+rect nwell -$S(half) [up 6.99] $S(half) [up 16.7]
 ntap [expr {-$S(half) + 0.6}] [expr {$S(half) - 0.6}] $S(railtap)
 rect m2 -$S(half) [lindex $S(rail) 0] $S(half) [lindex $S(rail) 1]
 # vss: substrate tap and M2 strap
@@ -268,8 +275,7 @@ load vco_core
 set XM {9 27 45 63}                 ;# stage centres, one XMR over each
 set RX1 0.6                         ;# straps of the ring block span RX1..RX2
 set RX2 71.4
-# Ring tracks span the stages' outer stripes; the lo_i pair reaches further
-# left to XMSP and XMSN.
+# Ring tracks span the stages' outer stripes.
 set TX1 [expr {[lindex $XM 0] - 7.85}]
 set TX2 [expr {[lindex $XM end] + 7.85}]
 # Ring tracks in phase order, 45 degrees apart, so that neighbours couple
@@ -295,53 +301,61 @@ foreach xm $XM nets $RING n {1 2 3 4} {
     }
 }
 foreach net $TRACKS {
-    set x1 [expr {$net in {lo_i_p lo_i_n} ? -2.2 : $TX1}]
-    hw m3 $x1 $TX2 [tracky $net] 0.3
+    hw m3 $TX1 $TX2 [tracky $net] 0.3
 }
 
-# rail sources XMR1..4, 32 x 5u: drains down to the rail strap, sources up
-# to the vdd strap, gates on one M1 bar (pctl)
+# rail sources XMR1..4, 13 x 12.31u: drains down to the rail strap, sources
+# up to the vdd strap, gates on one M1 bar (pctl)
+set YR [up 19.0]                    ;# bottom edge of the rail sources
+set YE [expr {$YR + 12.31}]         ;# their top edge
 foreach xm $XM n {1 2 3 4} {
-    mos XMR$n sg13_lv_pmos $xm [up 20.0] 5 0.13 32 top
-    for {set k 0} {$k <= 32} {incr k} {
-        if {$k % 2 == 0} { stub XMR$n $k [up 13.0] } else {
-            stub XMR$n $k [up 21.8]
-            via 1 [colx XMR$n $k] [up 20.68]
+    mos XMR$n sg13_lv_pmos $xm $YE 12.31 0.13 13 top
+    for {set k 0} {$k <= 13} {incr k} {
+        if {$k % 2 == 0} { stub XMR$n $k [up 17.0] } else {
+            stub XMR$n $k [expr {$YE + 1.8}]
+            via 1 [colx XMR$n $k] [expr {$YE + 0.68}]
         }
     }
 }
-rect nwell 0.3 [up 14.69] 71.7 [up 21.2]
-ntap 0.8 71.2 [up 20.6]
-rect m2 $RX1 [up 12.9] $RX2 [up 14.1]                  ;# rail
-rect m2 -3.5 [up 20.5] $RX2 [up 21.8]                  ;# vdd
-rect m2 -3.5 -6.5 $RX2 -5.45                           ;# vss
-hw m1 0.0 [colx XMR4 32] [gatey XMR1] 0.16             ;# pctl
-vw m1 0.0 [up 18.0] [expr {[gatey XMR1] + 0.08}] 0.3
-stack 1 3 0.0 [up 18.0]
-hw m3 -3.5 0.0 [up 18.0] 0.3
+rect nwell 0.3 [expr {$YR - 0.31}] 71.7 [expr {$YE + 1.2}]
+ntap 0.8 71.2 [expr {$YE + 0.6}]
+rect m2 $RX1 [up 16.9] $RX2 [up 18.1]                  ;# rail
+rect m2 -3.5 [expr {$YE + 0.5}] $RX2 [expr {$YE + 1.8}] ;# vdd
+rect m2 -3.5 -10.5 $RX2 -9.45                          ;# vss
+hw m1 0.0 [colx XMR4 13] [gatey XMR1] 0.16             ;# pctl
+vw m1 0.0 30.0 [expr {[gatey XMR1] + 0.08}] 0.3
+stack 1 3 0.0 30.0
 
-# sleep state: XMSN pulls lo_i_n low, XMSP pulls lo_i_p high
-mos XMSN sg13_lv_nmos -1.6 $S(nye) 1 0.13 1 bot
-stub XMSN 1 [expr {[tracky lo_i_n] + 0.15}]
-via2s [colx XMSN 1] [tracky lo_i_n]
-stub XMSN 0 -6.5
-ptap -2.8 0.6 $S(vsstap)
-via 1 [colx XMSN 0] [expr {$S(vsstap) + 0.08}]
-gatestrip XMSN -2.4 -2.85
-via2s -2.4 -3.0
-hw m3 -3.5 -2.4 -3.0 0.3                               ;# en_b
+# sleep state, the same on every stage
+# XMSP pulls out_p high from the rail sources' well and XMSN pulls out_n
+# low from below the stage, each through an M4 drop to the ring track at
+# 5.5 um from the stage's centre. XMSP1 has its gate on vdd: lo_i_p is held
+# low in sleep by X1's own pull-down, whose gate is ring4_p.
+foreach xm $XM nets $RING n {1 2 3 4} {
+    set xd [expr {$xm + 5.5}]
+    mos XMSP$n sg13_lv_pmos [expr {$xd + 0.255}] 25.0 1 0.13 1 top
+    stub XMSP$n 1 [expr {$YE + 1.8}]
+    stack 2 4 $xd 24.5
+    vw m4 $xd [tracky [lindex $nets 4]] 24.5 0.3
+    via 3 $xd [tracky [lindex $nets 4]]
+    if {$n == 1} {
+        gatestrip XMSP$n [expr {$xd + 1.0}] [expr {$YE + 1.8}]
+    } else {
+        gatestrip XMSP$n [expr {$xd + 1.0}] 22.85
+        via2s [expr {$xd + 1.0}] 23.0
+    }
 
-mos XMSP sg13_lv_pmos -2.3 $S(pye) 1 0.13 1 top
-stub XMSP 1 [expr {[tracky lo_i_p] - 0.15}]
-via2s [colx XMSP 1] [tracky lo_i_p]
-stub XMSP 0 [up 20.6]
-rect nwell -3.2 [up 9.99] -1.5 [up 12.5]
-ntap -2.8 -2.0 [up 11.95]
-via 1 [colx XMSP 0] [up 12.03]
-gatestrip XMSP -3.3 [up 8.85]
-via2s -3.3 [up 9.0]
-hw m3 -3.6 -3.3 [up 9.0] 0.3                           ;# en
-
+    set xd [expr {$xm - 5.5}]
+    mos XMSN$n sg13_lv_nmos [expr {$xd + 0.255}] -12.3 1 0.13 1 bot
+    stub XMSN$n 1 -10.0
+    stack 2 4 $xd -11.8
+    vw m4 $xd -11.8 [tracky [lindex $nets 5]] 0.3
+    via 3 $xd [tracky [lindex $nets 5]]
+    gatestrip XMSN$n [expr {$xd - 1.0}] -13.35
+    via2s [expr {$xd - 1.0}] -13.2
+}
+hw m3 [expr {[lindex $XM 1] + 6.5}] [expr {[lindex $XM end] + 6.5}] 23.0 0.3   ;# en
+hw m3 [expr {[lindex $XM 0] - 6.5}] [expr {[lindex $XM end] - 6.5}] -13.2 0.3 ;# en_b
 
 # ============================================================================
 # Risers: M4 verticals left of the ring block that join the channels, the
@@ -356,11 +370,11 @@ proc tie {net y layer x} {
     if {$layer eq "m2"} { stack 2 4 $xr $y } else { via 3 $xr $y }
     lappend ::RY($net) $y
 }
-tie pctl [up 18.0] m3 -3.5
-tie en   [up 9.0] m3 -3.6
-tie en_b -3.0 m3 -3.5
-tie vdd  [up 21.15] m2 -3.5
-tie vss  -5.975 m2 -3.5
+tie pctl 30.0 m3 0.0
+tie en   23.0 m3 [expr {[lindex $XM 1] + 6.5}]
+tie en_b -13.2 m3 [expr {[lindex $XM 0] - 6.5}]
+tie vdd  [expr {$YE + 1.15}] m2 -3.5
+tie vss  -9.975 m2 -3.5
 
 # ============================================================================
 # Control block: rows of devices, each over a channel of M3 tracks
@@ -465,24 +479,25 @@ proc channel {ch ytop nets} {
 # ----------------------------------------------------------------------------
 # Row A (PMOS, in a vdd well): tuned unit current and pctl
 # ----------------------------------------------------------------------------
-# XMPT (ptune diode) and XMPM (ntune copy) interdigitated A B B A A B B A,
-# one finger of 5u each, all the same way round, so both have their
-# centroid in the middle.
-row A -30.9 21.0 sg13_lv_pmos vdd [list \
-    [list group ptune 5 0.5 {XMPT_1 ptune} {XMPM_1 ntune} {XMPM_2 ntune} {XMPT_2 ptune} \
-                            {XMPT_3 ptune} {XMPM_3 ntune} {XMPM_4 ntune} {XMPT_4 ptune}] \
-    {mos XMD  5 4.8 0.13 pctl {pctl vdd pctl vdd pctl vdd}} \
+# The control rows take fingers up to 10 um long (12 um for XMD, which
+# copies the rail sources' fingers).
+# XMPT (ptune diode) and XMPM (ntune copy) interdigitated A B B A, one
+# finger of 10u each, all the same way round, so both have their centroid
+# in the middle.
+row A -30.9 33.0 sg13_lv_pmos vdd [list \
+    [list group ptune 10 0.5 {XMPT_1 ptune} {XMPM_1 ntune} {XMPM_2 ntune} {XMPT_2 ptune}] \
+    {mos XMD  2 12  0.13 pctl {pctl vdd pctl}} \
     {mos XMDO 1 2   0.13 en   {pctl vdd}} \
-    {mos XMEP 2 4   0.13 en   {en_b vdd en_b}}]
-rect nwell -32.2 15.69 [expr {[lindex $ROW(A) 1] + 0.5}] 22.2
-channel A 15.2 {vdd ptune ntune pctl en en_b}
+    {mos XMEP 1 8   0.13 en   {en_b vdd}}]
+rect nwell -32.2 20.69 [expr {[lindex $ROW(A) 1] + 0.5}] 34.2
+channel A 20.2 {vdd ptune ntune pctl en en_b}
 
 # ----------------------------------------------------------------------------
 # Row B (NMOS): tuning V-to-I inputs and the enable inverter
 # ----------------------------------------------------------------------------
-row B -21.9 9.8 sg13_lv_nmos vss {
-    {mos XMVA 4 5 0.5  vctrl {ptune srca ptune srca ptune}}
-    {mos XMVB 4 5 0.5  vmid  {vdd srcb vdd srcb vdd}}
+row B -21.9 14.8 sg13_lv_nmos vss {
+    {mos XMVA 2 10 0.5 vctrl {ptune srca ptune}}
+    {mos XMVB 2 10 0.5 vmid  {vdd srcb vdd}}
     {mos XMEN 1 4 0.13 en    {en_b vss}}
 }
 channel B 4.0 {vss ptune srca srcb vdd vctrl vmid en en_b}
@@ -499,12 +514,12 @@ row C -51.6 -3.6 sg13_lv_nmos vss {
                           {XMNT_2 ntune 4} {XMB0_2 dactop 3.4}}
     {group nbias 2 0.5 {XMTA_1 srca} {XMTB_1 srcb} {XMF_1 ptune} {XMF_2 ptune}
                        {XMTB_2 srcb} {XMTA_2 srca}}
-    {mos XMS1 1 5 0.5 band0 {dactop dac0}}
-    {mos XMS2 2 5 0.5 band1 {dactop dac1 dactop}}
-    {mos XMS3 4 5 0.5 band2 {dactop dac2 dactop dac2 dactop}}
-    {mos XMED 4 5 0.5 en    {pctl dactop pctl dactop pctl}}
+    {mos XMS1 1 5  0.5 band0 {dactop dac0}}
+    {mos XMS2 1 10 0.5 band1 {dactop dac1}}
+    {mos XMS3 2 10 0.5 band2 {dactop dac2 dactop}}
+    {mos XMED 2 10 0.5 en    {pctl dactop pctl}}
 }
-channel C -9.4 {vss dactop dac0 dac1 dac2 ntune nbias srca srcb ptune band0 band1 band2 en pctl}
+channel C -14.4 {vss dactop dac0 dac1 dac2 ntune nbias srca srcb ptune band0 band1 band2 en pctl}
 puts "ROWS A $ROW(A) B $ROW(B) C $ROW(C)"
 
 
@@ -533,10 +548,10 @@ proc rsil_chain {name x y n l} {
 # ----------------------------------------------------------------------------
 # XRV, 36 kohm: 44 segments of 60 um below channel C
 # ----------------------------------------------------------------------------
-lassign [rsil_chain XRV -30 -51.6 44 60] xa ya xb yb
+lassign [rsil_chain XRV -30 -56.6 44 60] xa ya xb yb
 stack 1 3 $xa $ya
-vw m3 $xa $ya -22.2 0.3
-tie srca -22.2 m3 $xa
+vw m3 $xa $ya -27.2 0.3
+tie srca -27.2 m3 $xa
 stack 1 3 $xb $yb
 tie srcb $yb m3 $xb
 
@@ -572,34 +587,34 @@ topvia 0 5.8
 via 4 0 5.8
 rect m5 -0.3 -5.45 0.3 -4.6
 stack 1 5 0 -5.3
-# XM1 and XM2 as one 2 x 4u device: every column on vss
-mos XM sg13_lv_nmos 0 -6.2 4 0.13 2 top
+# XM1, one 8u finger: every column on vss
+mos XM sg13_lv_nmos 0 -6.2 8 0.13 1 top
 vw m1 0 [gatey XM] -5.3 0.3
-ptap -0.8 0.8 -11.0
-for {set k 0} {$k <= 2} {incr k} {
-    stub XM $k -11.2
-    via 1 [colx XM $k] -10.92
+ptap -0.8 0.8 -15.0
+for {set k 0} {$k <= 1} {incr k} {
+    stub XM $k -15.2
+    via 1 [colx XM $k] -14.92
 }
-rect m2 -9.05 -11.2 8.5 -10.6
-vw m2 -8.9 -11.2 9.0 0.3               ;# up to the ring block's vss strap
+rect m2 -9.05 -15.2 8.5 -14.6
+vw m2 -8.9 -15.2 9.0 0.3               ;# up to the ring block's vss strap
 # XR1, 20 kohm: 25 segments of 58.8 um; gate end on top, vmid end below
-lassign [rsil_chain XR1 0 -41.6 25 58.8] xa ya xb yb
+lassign [rsil_chain XR1 0 -45.6 25 58.8] xa ya xb yb
 stack 1 3 $xa $ya
 vw m3 $xa $ya -5.3 0.3
 hw m3 $xa 0 -5.3 0.3
 via 1 $xb $yb
-vw m2 $xb $yb -72.15 0.3
+vw m2 $xb $yb -76.15 0.3
 
 load vco_core
 set DUMMY {ring2_p ring2_n ring4_p ring4_n}
 foreach xm $XM net $DUMMY n {1 2 3 4} {
     box values 0 0 0 0
-    getcell vco_lo_dummy child 0 0 parent $xm -14.5
+    getcell vco_lo_dummy child 0 0 parent $xm -18.5
     identify XD$n
     via 3 $xm [tracky $net]
-    vw m4 $xm -8.7 [tracky $net] 0.3
+    vw m4 $xm -12.7 [tracky $net] 0.3
 }
-tie vmid -86.5 m2 [expr {[lindex $XM end] + 8.16 + 0.15}]
+tie vmid -94.5 m2 [expr {[lindex $XM end] + 8.16 + 0.15}]
 
 # ----------------------------------------------------------------------------
 # Risers
@@ -616,8 +631,8 @@ foreach net {lo_i_p lo_i_n lo_q_p lo_q_n} {
     set y [tracky $net]
     pin $net m3 [expr {$TX2 - 0.3}] [expr {$y - 0.15}] $TX2 [expr {$y + 0.15}]
 }
-pin vdd m2 -3.5 [up 20.5] -3.0 [up 21.8]
-pin vss m2 -3.5 -6.5 -3.0 -5.45
+pin vdd m2 -3.5 [expr {$YE + 0.5}] -3.0 [expr {$YE + 1.8}]
+pin vss m2 -3.5 -10.5 -3.0 -9.45
 # inputs: a stub from the left end of their channel track
 foreach {ch net} {B vctrl B vmid B en C nbias C band0 C band1 C band2} {
     set x [expr {[lindex $ROW($ch) 0] - 1.5}]
