@@ -205,10 +205,10 @@ proc stage_half {sgn pdrain ndrain pgate ngate xgate} {
     # two inner PMOS drain columns
     mos p_inv$tag sg13_lv_pmos $big [expr {$S(pbot) + 8}] 8 0.13 4 top 1
     mos n_inv$tag sg13_lv_nmos [expr {$big - $sgn * 0.51}] [expr {$S(ntop) - 8}] 8 0.13 2 bot 1
-    # cross-coupled pair: PMOS 1 x 6u over NMOS 1 x 4u, drains on the outer
+    # cross-coupled pair: PMOS 1 x 6u over NMOS 1 x 5u, drains on the outer
     # column
     mos p_x$tag sg13_lv_pmos $small [expr {$S(pbot) + 6}] 6 0.13 1 top [expr {-$sgn}]
-    mos n_x$tag sg13_lv_nmos $small [expr {$S(ntop) - 4}] 4 0.13 1 bot [expr {-$sgn}]
+    mos n_x$tag sg13_lv_nmos $small [expr {$S(ntop) - 5}] 5 0.13 1 bot [expr {-$sgn}]
     # inverter PMOS: sources up to the rail; drains joined by an M1 bar under
     # the device, and those over an NMOS drain carried down through the zone
     set d p_inv$tag

@@ -22,10 +22,12 @@ XN2 out_p in_n   vss  vss  sg13_lv_nmos w=16u l=0.13u ng=2  $ as XN1
 
 * cross-coupled inverters
 * Weaker pairs let the skewed ring fall into a second mode with little swing.
+* An 8 um NMOS finger carries about 18% more per um than a 4 um one, so
+* XN3 is 5u to keep a quarter of the inverter's drive.
 XP3 out_n out_p  rail rail sg13_lv_pmos w=6u  l=0.13u       $ 0.19 of the inverter
-XN3 out_n out_p  vss  vss  sg13_lv_nmos w=4u  l=0.13u       $ 0.25 of the inverter
+XN3 out_n out_p  vss  vss  sg13_lv_nmos w=5u  l=0.13u       $ 0.25 of the inverter's drive
 XP4 out_p out_n  rail rail sg13_lv_pmos w=6u  l=0.13u       $ as XP3
-XN4 out_p out_n  vss  vss  sg13_lv_nmos w=4u  l=0.13u       $ as XN3
+XN4 out_p out_n  vss  vss  sg13_lv_nmos w=5u  l=0.13u       $ as XN3
 .ends vco_stage
 
 * ----------------------------------------------------------------------------
