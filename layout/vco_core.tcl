@@ -327,17 +327,16 @@ vw m1 0.0 30.0 [expr {[gatey XMR1] + 0.08}] 0.3
 stack 1 3 0.0 30.0
 
 # sleep state, the same on every stage
-# XMSP (0.5/2u) pulls out_p high from the rail sources' well and XMSN pulls out_n
+# XMSP (1/2u) pulls out_p high from the rail sources' well and XMSN pulls out_n
 # low from below the stage, each through an M4 drop to the ring track at
 # 5.5 um from the stage's centre. XMSP1 has its gate on vdd: lo_i_p is held
 # low in sleep by X1's own pull-down, whose gate is ring4_p.
 foreach xm $XM nets $RING n {1 2 3 4} {
     set xd [expr {$xm + 5.5}]
-    mos XMSP$n sg13_lv_pmos [expr {$xd + 1.19}] 25.0 0.5 2 1 top
+    mos XMSP$n sg13_lv_pmos [expr {$xd + 1.19}] 25.0 1 2 1 top
     stub XMSP$n 1 [expr {$YE + 1.8}]
-    rect m2 [expr {$xd - 0.15}] 24.45 [expr {$xd + 0.15}] 25.05
-    stack 2 4 $xd 24.75
-    vw m4 $xd [tracky [lindex $nets 4]] 24.75 0.3
+    stack 2 4 $xd 24.5
+    vw m4 $xd [tracky [lindex $nets 4]] 24.5 0.3
     via 3 $xd [tracky [lindex $nets 4]]
     if {$n == 1} {
         gatestrip XMSP$n [expr {$xd + 1.0}] [expr {$YE + 1.8}]

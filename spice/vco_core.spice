@@ -111,13 +111,13 @@ X4 rail vss lo_q_p  lo_q_n  ring2_p ring2_n ring4_p ring4_n vco_stage
 * The pull-ups are weak on purpose. An out_p held high forward-biases the
 * stage's PMOS drains into the floating rail, and the rail then feeds the
 * out_n nodes held low, so sleep current follows the pull-up's strength.
-XMSP1  lo_i_p  vdd    vdd    vdd sg13_lv_pmos w=0.5u  l=2u          $ load only, gate off
+XMSP1  lo_i_p  vdd    vdd    vdd sg13_lv_pmos w=1u    l=2u          $ load only, gate off
 XMSN1  lo_i_n  en_b   vss    vss sg13_lv_nmos w=1u    l=0.13u       $ minimum load on the ring
-XMSP2  ring2_p en     vdd    vdd sg13_lv_pmos w=0.5u  l=2u          $ a few uA: sleep current
+XMSP2  ring2_p en     vdd    vdd sg13_lv_pmos w=1u    l=2u          $ a few uA: sleep current
 XMSN2  ring2_n en_b   vss    vss sg13_lv_nmos w=1u    l=0.13u       $ as XMSN1
-XMSP3  lo_q_p  en     vdd    vdd sg13_lv_pmos w=0.5u  l=2u          $ as XMSP2
+XMSP3  lo_q_p  en     vdd    vdd sg13_lv_pmos w=1u    l=2u          $ as XMSP2
 XMSN3  lo_q_n  en_b   vss    vss sg13_lv_nmos w=1u    l=0.13u       $ as XMSN1
-XMSP4  ring4_p en     vdd    vdd sg13_lv_pmos w=0.5u  l=2u          $ as XMSP2
+XMSP4  ring4_p en     vdd    vdd sg13_lv_pmos w=1u    l=2u          $ as XMSP2
 XMSN4  ring4_n en_b   vss    vss sg13_lv_nmos w=1u    l=0.13u       $ as XMSN1
 
 * dummy LO loads
