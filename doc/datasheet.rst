@@ -346,36 +346,44 @@ shown below (``doc/vco_core_layout.png``, drawn by ``layout/plot.py`` from
 .. image:: vco_core_layout.png
    :width: 60%
 
-``signoff run signoff/vco_core.toml`` in run F gave the results in the
-table below.
+The ring inverters are drawn in 8 um fingers, short enough that the gate
+poly's RC (about 2 ps) stays small against the stage delay. Devices that
+carry only bias or slow control take longer fingers: 12.31 um for the rail
+sources and XMD, and up to 10 um elsewhere. The kit's PMOS model loses
+current per um in fingers wider than about 12.5 um (design note 31), so no
+finger is wider. In sleep every stage is held in one state of the ring's
+rotation (design note 33).
+
+``signoff run signoff/vco_core.toml -j 2`` at commit 0f60e11 gave the
+results in the table below.
 
 =====================  ======================================================
 Check                  Result
 =====================  ======================================================
 DRC                    no violation (density and antenna rules not run)
-LVS                    76 devices and 13 ports match
-Extraction             1943 fF of wiring capacitance, no resistance
-Area                   14224 um2
+LVS                    78 devices and 13 ports match
+Extraction             2003 fF of wiring capacitance, no resistance,
+                       164 MOS fingers (311 in run F)
+Area                   16692 um2
 Planted fault          ``pctl_strap`` caught by LVS
 =====================  ======================================================
 
 On the extracted core, with the undrawn bias cell simulated from its
-schematic, ``vco_band`` gave the cover margins in the table below. signoff
-holds the row ``band_cover`` of ``signoff/vco_core.toml`` to the schematic
-because the bias is not drawn, so it stands open there.
+schematic, ``vco_band`` gave the cover margins in the table below in the
+same run. signoff holds the row ``band_cover`` of ``signoff/vco_core.toml``
+to the schematic because the bias is not drawn, so it stands open there.
 
 =====================  =====  =========  ========  =========
 Figure                 typ    slow_cold  slow_hot  fast_cold
 =====================  =====  =========  ========  =========
-cover_margin_mhz       46.7   194.5      114.9     96.2
-K_v at VMID (MHz/V)    615    987        574       570
-band chosen            2      7          5         0
+cover_margin_mhz       77.6   129.5      103.0     116.9
+K_v at VMID (MHz/V)    581    873        506       546
+band chosen            2      7          6         0
 =====================  =====  =========  ========  =========
 
 The whole-core benches of ``signoff/sikloop.toml`` still simulate the VCO
-core's schematic with estimated wire loads: the extracted core, simulated
-finger by finger, took about an hour for the four vco_band runs in run F,
-and the burst runs on it would not fit the CI time.
+core's schematic. The four vco_band runs on the extraction took 15 minutes
+with two at a time, against about an hour in run F.
 
 8. Rows still open
 ==================
@@ -402,8 +410,8 @@ crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    c
                                tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
 vco_core_layout                the drawn core passes DRC and LVS (run F)       the whole-core runs still simulate
                                                                                the VCO's schematic
-band_cover (vco_core.toml)     46.7 to 194.5 MHz on the extracted core with    held to the schematic while the
-                               the schematic bias (run F)                      bias is not drawn
+band_cover (vco_core.toml)     77.6 to 129.5 MHz on the extracted core with    held to the schematic while the
+                               the schematic bias (commit 0f60e11)             bias is not drawn
 =============================  ==============================================  ==================================
 
 The stretch row ``static_phase`` is missed (4.38 to 21.22 degrees over the

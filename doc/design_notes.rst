@@ -572,3 +572,83 @@ input resistors halved to 10 kohm (l=730u), not applied to the design,
 1 with 127 bits, and ``comparator`` at the four corners read kickback_mv
 2.21 to 4.76 mV (4.76 at fast_cold), close to the 5 mV row, so a value
 between the two is the next attempt.
+
+31. Rail sources in wide fingers
+================================
+
+**Seen.** With the rail sources XMR1 to XMR4 drawn as 8 fingers of 20 um
+(160 um each, as before), a single 15 ns run of the ``vco_band`` circuit at
+slow_cold, band 7, vctrl 0.59 V (hand-run ngspice deck, schematic without
+wire estimates) settled at 1243 MHz. With their 32 fingers of 5 um and
+nothing else changed it read 2252 MHz.
+
+**Cause.** The kit's PMOS model loses drain current per um of width once a
+finger is wider than about 12.5 um. At typ, with |Vgs| = |Vds| = 0.6 V, an
+L = 0.13 um finger carries 0.99 of a 4 um finger's current per um at 12 um,
+0.87 at 16 um, 0.50 at 20 um and 0.26 at 24 um. At the four corners
+(|Vgs| = 0.62 V, |Vds| = 0.5 V) a 12.31 um finger stays within 1.1% of a
+4 um one, and a 14 um finger falls by about 3%. NMOS fingers show no such
+fall.
+
+**Fix.** XMR1 to XMR4 are 13 fingers of 12.31 um and XMD is 2 fingers of
+12 um, so the 1:26.7 ratio keeps fingers of about the same width. The other
+bias devices take fingers of 10 um at most.
+
+32. Cross-coupled drive with 8 um fingers
+=========================================
+
+**Seen.** ``signoff sim signoff/vco_core.toml vco_band --corner slow_cold``
+on the extracted core of commit 30737f5 read 0 MHz for bands 0 to 3 at
+vctrl 0.78 V. A single 20 ns run of band 0 at 0.78 V on that extraction
+showed the ring wandering between 610 and 1120 MHz for 15 ns, with LO Q
+lagging LO I by anything from 0 to 125 degrees.
+
+**Cause.** A short NMOS carries more current per um in a wide finger than in
+a narrow one: at typ, with Vgs = Vds = 0.6 V, 28.8 uA/um at 8 um against
+24.5 uA/um at 4 um. With the ring inverters' NMOS in 8 um fingers, the 4 um
+cross-coupled NMOS kept only about 0.21 of the inverter's drive instead of
+0.25, which is close to the weak pairs of design note 5.
+
+**Fix.** XN3 and XN4 are 5 um. The same 20 ns run on that extraction, with
+the two devices widened in its netlist, then held 765 MHz with LO Q lagging by 89.5 degrees from 5 ns on, and
+``vco_band`` read every band at both control limits at the four corners.
+
+33. Sleep state of every stage
+==============================
+
+**Seen.** With a 1/0.13 um pull-up on every out_p and a 1/0.13 um pull-down
+on every out_n, gated by EN, a hand-run deck of the ``vco_band`` circuit at
+slow_cold with EN low (schematic without wire estimates) held lo_i_p at
+0.04 V, and the core drew 534 uA against 227 uA at commit b672cd6. With
+the pull-up on lo_i_p off, the extraction of commit 684fdb3 still drew
+279 uA at slow_cold and 875 uA at fast_cold in sleep with nbias off,
+against 94 and 292 uA for the schematic of commit b672cd6 without wire
+estimates (one stage preset).
+
+**Cause.** The stages' NMOS are live in sleep, and only the rail is off.
+X1's pull-down on lo_i_p has ring4_p on its gate, so at the ring's closure
+a preset that holds every out_p high fights X1. Each out_p held high also
+forward-biases its stage's PMOS drains into the floating rail, and the
+rail then feeds the out_n nodes held low through the PMOS whose gates are
+low, so the sleep current is set by the pull-ups' strength.
+
+**Fix.** XMSP1 stays on lo_i_p as a load with its gate on vdd, so lo_i_p is
+held low by X1 itself, which is stage 1 part way into its next edge. The
+pull-ups are 1/2 um. The schematic then drew 35 uA at slow_cold and 72 uA
+at fast_cold in sleep with nbias off, with out_p held at 0.43 to 0.54 V.
+Pull-ups of 0.5/2 um drew 19 and 40 uA, but in ``signoff run
+signoff/vco_core.toml`` at commit 483794d every ``vco_band`` transient on
+that extraction stopped at its first time point (timestep too small at
+Vcore), so they were not kept. The same operating point started once the
+four pull-ups were put into the extraction of commit 684fdb3, so this is
+the solver's margin at the first step rather than the circuit, and it is
+worth watching on later layout changes.
+
+The slow mode of design note 19 did not show in 40 ns copies of the
+``vco_band`` run at slow_cold, band 7 (EN rising at 0.2 ns from the
+operating point): vctrl 0.59 V read 2087 MHz over the first 2 ns and
+2054 to 2060 MHz from 4 to 40 ns on the extraction of commit 684fdb3, and
+within 1% of its final value from 4 ns on at 0.30 V and 0.78 V. It did
+not show either in the same run on the extraction and on the schematic with
+wire estimates of commit b672cd6, which held 2109 to 2125 MHz and 2011 to
+2083 MHz, so the presets cannot be credited with removing it.
