@@ -381,9 +381,19 @@ K_v at VMID (MHz/V)    581    873        506       546
 band chosen            2      7          6         0
 =====================  =====  =========  ========  =========
 
+Each vco_band run on the extraction took the CPU time in the table below,
+run again by hand from the decks of the same signoff run, two at a time.
+The same deck at typ on the extraction of run F's layout (311 MOS
+fingers), run beside the typ deck, took 594 CPU seconds.
+
+=====================  =====  =========  ========  =========
+Figure                 typ    slow_cold  slow_hot  fast_cold
+=====================  =====  =========  ========  =========
+CPU time (s)           397    398        375       445
+=====================  =====  =========  ========  =========
+
 The whole-core benches of ``signoff/sikloop.toml`` still simulate the VCO
-core's schematic. The four vco_band runs on the extraction took 15 minutes
-with two at a time, against about an hour in run F.
+core's schematic.
 
 8. Rows still open
 ==================

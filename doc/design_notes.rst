@@ -646,9 +646,13 @@ worth watching on later layout changes.
 
 The slow mode of design note 19 did not show in 40 ns copies of the
 ``vco_band`` run at slow_cold, band 7 (EN rising at 0.2 ns from the
-operating point): vctrl 0.59 V read 2087 MHz over the first 2 ns and
-2054 to 2060 MHz from 4 to 40 ns on the extraction of commit 684fdb3, and
-within 1% of its final value from 4 ns on at 0.30 V and 0.78 V. It did
-not show either in the same run on the extraction and on the schematic with
+operating point). On the extraction of commit 0f60e11, vctrl 0.59 V read
+2158 MHz over the first 2 ns and 2051 to 2061 MHz from 2 to 40 ns. On the
+extraction of commit 684fdb3 it read 2054 to 2060 MHz from 4 ns on, and
+0.30 V and 0.78 V were within 1% of their final values from 4 ns on. The
+same run did not show it either on the extraction and on the schematic with
 wire estimates of commit b672cd6, which held 2109 to 2125 MHz and 2011 to
 2083 MHz, so the presets cannot be credited with removing it.
+
+The extraction of commit 0f60e11 drew the same sleep current as its
+schematic, 35 uA at slow_cold and 72 uA at fast_cold.

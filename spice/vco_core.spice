@@ -14,7 +14,7 @@
 
 * inverters
 * 8 um fingers, contacted at one end: the gate poly's RC is about 2 ps,
-* well under the 60 to 120 ps stage delay at 2 to 4 GHz.
+* well under the 30 to 60 ps stage delay at 2 to 4 GHz.
 XP1 out_n skew_p rail rail sg13_lv_pmos w=32u l=0.13u ng=4  $ 2x the NMOS: equal edges
 XN1 out_n in_p   vss  vss  sg13_lv_nmos w=16u l=0.13u ng=2  $ reaches 2.1 GHz at slow with LO load
 XP2 out_p skew_n rail rail sg13_lv_pmos w=32u l=0.13u ng=4  $ as XP1
