@@ -348,16 +348,25 @@ shown below (``doc/vco_core_layout.png``, drawn by ``layout/plot.py`` from
 .. image:: vco_core_layout.png
    :width: 60%
 
-``signoff run signoff/vco_core.toml`` in run F gave the results in the
-table below.
+The ring inverters are drawn in 8 um fingers, short enough that the gate
+poly's RC (about 2 ps) stays small against the stage delay. Devices that
+carry only bias or slow control take longer fingers: 12.31 um for the rail
+sources and XMD, and up to 10 um elsewhere. The kit's PMOS model loses
+current per um in fingers wider than about 12.5 um (design note 36), so no
+finger is wider. In sleep every stage is held in one state of the ring's
+rotation (design note 38).
+
+``signoff run signoff/vco_core.toml -j 2`` at commit 0f60e11 gave the
+results in the table below.
 
 =====================  ======================================================
 Check                  Result
 =====================  ======================================================
 DRC                    no violation (density and antenna rules not run)
-LVS                    76 devices and 13 ports match
-Extraction             1943 fF of wiring capacitance, no resistance
-Area                   14224 um2
+LVS                    78 devices and 13 ports match
+Extraction             2003 fF of wiring capacitance, no resistance,
+                       164 MOS fingers (311 in run F)
+Area                   16692 um2
 Planted fault          ``pctl_strap`` caught by LVS
 =====================  ======================================================
 
@@ -367,21 +376,30 @@ fixture, included from its schematic. The deck finds the band with the
 most cover margin by bisection on the two control limits and then measures
 that band at VMID, in 9 to 11 transients. ``signoff run
 signoff/vco_core.toml -j 2`` at commit bd67f50 met the row at every corner,
-with the figures in the table below (the same as in run F, which ran all
-eight bands).
+and at commit 0f60e11, after the layout went to fewer and wider fingers,
+it read the figures in the table below.
 
 =====================  =====  =========  ========  =========
 Figure                 typ    slow_cold  slow_hot  fast_cold
 =====================  =====  =========  ========  =========
-cover_margin_mhz       46.7   194.5      114.9     96.2
-K_v at VMID (MHz/V)    615    987        574       570
-band chosen            2      7          5         0
+cover_margin_mhz       77.6   129.5      103.0     116.9
+K_v at VMID (MHz/V)    581    873        506       546
+band chosen            2      7          6         0
+=====================  =====  =========  ========  =========
+
+Each vco_band run on the extraction took the CPU time in the table below,
+run again by hand from the decks of the same signoff run, two at a time.
+The same deck at typ on the extraction of run F's layout (311 MOS
+fingers), run beside the typ deck, took 594 CPU seconds.
+
+=====================  =====  =========  ========  =========
+Figure                 typ    slow_cold  slow_hot  fast_cold
+=====================  =====  =========  ========  =========
+CPU time (s)           397    398        375       445
 =====================  =====  =========  ========  =========
 
 The whole-core benches of ``signoff/sikloop.toml`` still simulate the VCO
-core's schematic with estimated wire loads: the extracted core, simulated
-finger by finger, took about an hour for the four vco_band runs in run F,
-and the burst runs on it would not fit the CI time.
+core's schematic.
 
 8. Rows still open
 ==================
