@@ -35,6 +35,19 @@ Ren    ensrc en   100
 Xbias  sup 0 en nb pb mid vbrf lob vbin ready release bias
 
 * ----------------------------------------------------------------------------
+* Gate loads of the other blocks on the bias pins
+* ----------------------------------------------------------------------------
+* Every gate that the core hangs on nbias, pbias and vmid outside the VCO,
+* with its own geometry, drains on the supply so that each sits in
+* saturation as in its cell. The rx_input reference is 95 um2 and carries
+* most of the nbias load.
+XGnref  sup nb  0   0   sg13_lv_nmos w=9.5u l=10u        $ rx_input XMref
+XGnmult sup nb  0   0   sg13_lv_nmos w=25u  l=0.5u ng=7  $ multiplier tails, squaring sources, XNV
+XGnfilt sup nb  0   0   sg13_lv_nmos w=32u  l=0.5u ng=16 $ loop_filter tail and output source
+XGpmult 0   pb  sup sup sg13_lv_pmos w=32u  l=0.5u ng=8  $ multiplier output sources
+XGmid   sup mid 0   0   sg13_lv_nmos w=20u  l=0.5u ng=4  $ loop_filter reference input
+
+* ----------------------------------------------------------------------------
 * Control and band pins
 * ----------------------------------------------------------------------------
 Vtune  tunesrc 0  {vtune}
