@@ -88,7 +88,7 @@ XMED   pctl   en     dactop vss sg13_lv_nmos w=20u   l=0.5u  ng=4  $ enable, low
 * enable rises, because the diode current alone would take several ns to
 * discharge the rail source gates.
 XMD    pctl   pctl   vdd    vdd sg13_lv_pmos w=24u   l=0.13u ng=5  $ 1:26.7 to the rail
-XCK    pctl   en_b   cap_cmim w=21u l=21u                          $ 0.66 pF: just short of band 0 at slow_cold
+XCK    pctl   en_b   cap_cmim w=20u l=20u                          $ 0.60 pF: lands band 0 at 0.3 V on its final pctl at slow_cold
 XMDO   pctl   en     vdd    vdd sg13_lv_pmos w=2u    l=0.13u       $ holds the sources off in sleep
 XMR1   rail   pctl   vdd    vdd sg13_lv_pmos w=160u  l=0.13u ng=32 $ one per stage, 5u fingers
 XMR2   rail   pctl   vdd    vdd sg13_lv_pmos w=160u  l=0.13u ng=32 $ as XMR1
