@@ -94,7 +94,7 @@ save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ready) i(Vcore)
 * Every vector that outlives a run is made here, before the first run,
 * because vectors made later belong to one run's plot and vanish with it.
 * vector(n) counts up from 0, so zeros are made as vector(n)*0.
-let tsearch  = 24n
+let tsearch  = 36n
 let twindow  = 6n
 let target   = 2000
 let fband    = vector(8)*0
@@ -126,7 +126,9 @@ let sleepmax = 0
 * Phase 0 finds the band nearest 2 GHz at VMID by bisection on short runs,
 * as the burst bench does, and phase 1 runs the cases over the whole EN
 * pattern. A run's kind is 0 for a bisection step, 1 for an end band of the
-* bisection and 2 for a case.
+* bisection and 2 for a case. A search run lasts as long as the first
+* enable, because READY comes up to 19 ns after EN and the frequency is
+* read over the last 6 ns.
 * The maximum step is 5 ps. Against a 4 ps run of band 7 at slow_cold, an
 * 8 ps run scattered the period by 0.05% cycle to cycle and moved each
 * start by less than one cycle, while the criterion is 1%.

@@ -111,10 +111,11 @@ XMrdyp1  rdya     shortfall vdd     vdd  sg13_lv_pmos w=2u   l=0.13u   $ series 
 XMrdyp2  rdyb     start    rdya     vdd  sg13_lv_pmos w=2u   l=0.13u   $ as XMrdyp1
 XMrdyp3  readyint enb      rdyb     vdd  sg13_lv_pmos w=2u   l=0.13u   $ as XMrdyp1
 
-* READY waits about 6 ns after the comparison. The start-up leaves nbias
-* 10 to 45 mV above its final value when the current first passes, and a
-* VCO enabled then runs up to 60% fast until nbias has settled.
-XRrdy    readyint rdyramp  vss  rsil w=0.5u l=1857u                    $ 25 kohm with XCrdy: about 6 ns
+* READY follows the comparison through one more RC ramp, 7 to 13 ns at
+* -40 C. The start-up leaves nbias 10 to 45 mV above its final value when
+* the current first passes, and a VCO enabled then runs fast until nbias
+* has settled. RELEASE starts from readyb, so it moves by the same time.
+XRrdy    readyint rdyramp  vss  rsil w=0.5u l=1857u                    $ 25 kohm with XCrdy: 7 to 13 ns at -40 C
 XCrdy    rdyramp  vss      cap_cmim w=15.3u l=15.3u                    $ 0.35 pF
 XMrstrdy rdyramp  enb      vss      vss  sg13_lv_nmos w=1u   l=0.13u   $ empties the ramp at once when EN falls
 
