@@ -175,11 +175,11 @@ Figure                             typ     slow_cold  slow_hot  fast_cold  Limit
 =================================  ======  =========  ========  =========  ==============
 vco_band cover_margin_mhz          87.3    148.4      105.3     129.1      at least 0 MHz
 vco_band K_v at VMID (MHz/V)       583     944        518       543        none
-vco_start start_ns (-40 C)         12.31   22.78      22.78     8.95       at most 10 ns
+vco_start start_ns (-40 C)         7.94    7.20       7.20      5.82       at most 10 ns
 vco_start sleep_ua (-40 C)         172.6   94.6       94.6      292.4      none
-bias_start settle_ns               8.75    15.01      15.68     5.05       at most 30 ns
+bias_start settle_ns               8.77    15.06      15.69     5.05       at most 30 ns
 bias_start ramp_current_pct        100.0   100.0      100.0     100.0      at least 90 %
-bias_start release_ns              41.96   51.65      64.48     25.60      none
+bias_start release_ns              53.18   65.66      81.69     32.54      none
 pi_filter pm_deg                   77.2    81.1       85.7      64.8       at least 60 deg
 loop_gain pm_deg                   50.08   45.43      51.85     55.03      at least 45 deg
 loop_gain fc_mhz                   11.69   11.90      7.17      13.07      11.5 to 14 MHz

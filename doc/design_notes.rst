@@ -705,3 +705,103 @@ fast_cold.
 
 **Fix.** None made here. Presets on every stage in sleep, to one state of
 the intended rotation, are being added to the VCO core.
+
+36. Bias loads in vco_start
+===========================
+
+**Seen.** ``vco_start`` hung only the VCO and the mixers' LO inputs on the
+bias pins, so READY and the settling of nbias after it were faster than in
+the core.
+
+**Fix.** The deck now carries the gates that the other blocks hang on
+nbias, pbias and vmid, each with its cell's geometry and its drain on the
+supply: the rx_input reference (9.5 x 10 um, most of the 124 um2 on
+nbias), the multiplier's tails, squaring sources and cascode reference,
+the loop filter's tail and output source, the multiplier's output sources
+on pbias and the filter's reference input on vmid. ``bias_start`` keeps
+its larger lumped 1.9 pF on nbias and remains the more pessimistic bench
+for the cell alone. In copies of the deck run in ngspice with signoff's
+header, READY then rose 5.5 ns after EN at slow_cold, with nbias 10 mV
+above its final 0.5014 V, and 2.3 ns after EN at fast_cold, with nbias
+45 mV high. ``signoff sim signoff/sikloop.toml vco_start
+--corner C --schematic`` at commit 4fa6272 gave the starts in the table
+below.
+
+==========================  ======  =========  =========
+Case, start_ns              typ     slow_cold  fast_cold
+==========================  ======  =========  =========
+band 0, 0.30 V              11.50   20.35      8.74
+band 0, VDD - 0.30 V        9.28    10.22      7.27
+band 7, 0.30 V              7.25    8.24       5.96
+band 7, VDD - 0.30 V        6.24    6.58       5.07
+2 GHz band, 0.30 V          9.50    8.43       as band 0
+2 GHz band, VDD - 0.30 V    8.37    7.37       as band 0
+==========================  ======  =========  =========
+
+The 2 GHz band was band 1 at typ, band 5 at slow_cold and band 0 at
+fast_cold. The 20.35 ns at slow_cold is the restart after 5 ns of sleep
+(note 35). The first and third enables of that case read 13.27 and
+13.13 ns.
+
+37. VCO start on a settled bias
+===============================
+
+**Seen.** Copies of the deck with the VCO enabled 28 ns after the bias
+(band 0 at 0.30 V) still took 11.65 ns at slow_cold and 6.05 ns at
+fast_cold. In that case at slow_cold the rail sources run below threshold
+at 549 MHz, so 1% of frequency is about 0.25 mV on pctl, and the kick
+capacitor left pctl 16 mV below its final value. At fast_cold it left
+pctl 60 mV low and the ring began 66% fast.
+
+**Fix.** Attempt 1 made two changes together:
+
+1. READY follows the current comparison through an RC ramp of 25 kohm
+   and 0.35 pF, reset by enb, which adds 7 to 13 ns at -40 C. nbias is
+   then within 0.2 mV of its final value when the VCO starts.
+2. The VCO's kick capacitor XCK goes from 21 x 21 um (0.66 pF) to
+   20 x 20 um (0.60 pF). With a settled bias, 19 um left pctl 14 mV high
+   at slow_cold (9.90 ns), and 20 um within 1 mV (5.31 ns at slow_cold
+   and at fast_cold).
+
+The drawn core (``layout/vco_core.tcl``, device XCK) must follow the new
+capacitor size before its extraction is judged again. ``vco_start``'s band
+search was lengthened from 24 to 36 ns with it, because the later READY
+left the ring only 3 ns of running before the search's 6 ns window ended
+and the search picked band 6 at slow_cold on an unsettled frequency.
+``signoff sim signoff/sikloop.toml vco_start --corner C --schematic`` at
+commit 3555636 (-40 C) gave the starts in the table below. slow_hot at
+-40 C is the slow_cold corner.
+
+==========================  ======  =========  =========
+Case, start_ns              typ     slow_cold  fast_cold
+==========================  ======  =========  =========
+band 0, 0.30 V              7.94    7.20       5.82
+band 0, VDD - 0.30 V        4.80    7.05       3.93
+band 7, 0.30 V              3.29    4.44       2.43
+band 7, VDD - 0.30 V        1.71    1.32       1.44
+2 GHz band, 0.30 V          6.18    4.15       as band 0
+2 GHz band, VDD - 0.30 V    3.34    1.39       as band 0
+==========================  ======  =========  =========
+
+The 2 GHz band was band 1 at typ, band 6 at slow_cold and band 0 at
+fast_cold. Every enable of every case started within the row, including
+the restart after 5 ns of sleep at slow_cold (note 35), since the VCO
+now stays off while the bias restarts and the ramp runs. The presets on
+every stage remain the fix for that restart.
+
+``signoff sim signoff/sikloop.toml bias_start --schematic`` at commit
+b673869 gave the figures in the table below. Both rows stay met, and the
+fault ``bias_startup_gate`` still applies. RELEASE moves by 6.9 to 17.2 ns,
+so slow_hot's first bit of 188.7 ns would come near 206 ns, inside the
+250 ns. READY at slow_hot is 0.3 ns past the plan's 30 ns and RELEASE
+11.7 ns past its 70 ns. The burst rows were not run again.
+
+=========================  ======  =========  ========  =========
+Figure                     typ     slow_cold  slow_hot  fast_cold
+=========================  ======  =========  ========  =========
+settle_ns                  8.77    15.06      15.69     5.05
+ramp_current_pct           100.0   100.0      100.0     100.0
+ready_ns                   18.79   27.76      30.27     11.18
+release_ns                 53.18   65.66      81.69     32.54
+release_ns before          41.96   51.65      64.48     25.60
+=========================  ======  =========  ========  =========

@@ -45,10 +45,10 @@ The figures below were made by `signoff run signoff/sikloop.toml` and `signoff r
 | static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 13.37, 21.22, 15.19, 4.38 | | | | missed (stretch, gates nothing) |
 | band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 87.3 | 148.4 | 105.3 | 129.1 | met on the schematic |
 | band_cover, extracted core (signoff/vco_core.toml) | vco_band.cover_margin_mhz | at least 0 MHz | 46.7 | 194.5 | 114.9 | 96.2 | met on the extracted core, with the bias from its schematic as the deck's fixture (`signoff run signoff/vco_core.toml -j 2` at commit bd67f50) |
-| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 12.31 | 22.78 | 22.78 | 8.95 | missed on the schematic: the band current settles slowly after READY, and a restart after 5 ns of sleep can begin in a mixed mode (design notes 34 and 35) |
+| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.94 | 7.20 | 7.20 | 5.82 | met on the schematic (`signoff sim` at commit 3555636): READY waits for a settled bias and the VCO kick capacitor is 0.60 pF (design note 37); the drawn core still has the 0.66 pF capacitor |
 | filter_stability | pi_filter.pm_deg | at least 60 deg | 77.2 | 81.1 | 85.7 | 64.8 | met |
 | loop_stability | loop_gain.pm_deg | at least 45 deg | 50.08 | 45.43 | 51.85 | 55.03 | met |
-| bias_start | bias_start.settle_ns | at most 30 ns | 8.75 | 15.01 | 15.68 | 5.05 | met |
+| bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met (`signoff sim` at commit b673869) |
 | bias_power_up | bias_start.ramp_current_pct | at least 90 % | 100.0 | 100.0 | 100.0 | 100.0 | met |
 | model_agreement | burst.lock_error_pct | at most 25 % | 30.4 | 21.9 | no model lock at +4 MHz; 34.7 | 27.8 | pending (design note 28) |
 | model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model) |
