@@ -556,9 +556,9 @@ stack 1 3 $xb $yb
 tie srcb $yb m3 $xb
 
 # ----------------------------------------------------------------------------
-# XCK, 21 x 21 MIM: top plate pctl, bottom plate en_b; left of rows A and B
+# XCK, 20 x 20 MIM: top plate pctl, bottom plate en_b; left of rows A and B
 # ----------------------------------------------------------------------------
-device XCK cap_cmim -45 10 w 21 l 21
+device XCK cap_cmim -44.5 10 w 20 l 20
 # a hook from a plate's via4 at (x, y) down or up to a channel's track
 proc hook {ch net x y} {
     set ty $::TY($ch,$net)

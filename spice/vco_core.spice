@@ -86,7 +86,7 @@ XMED   pctl   en     dactop vss sg13_lv_nmos w=20u   l=0.5u  ng=2  $ enable, low
 * enable rises, because the diode current alone would take several ns to
 * discharge the rail source gates.
 XMD    pctl   pctl   vdd    vdd sg13_lv_pmos w=24u   l=0.13u ng=2  $ 1:26.7 to the rail, 12u fingers as XMR
-XCK    pctl   en_b   cap_cmim w=21u l=21u                          $ 0.66 pF: just short of band 0 at slow_cold
+XCK    pctl   en_b   cap_cmim w=20u l=20u                          $ 0.60 pF: lands band 0 at 0.3 V on its final pctl at slow_cold
 XMDO   pctl   en     vdd    vdd sg13_lv_pmos w=2u    l=0.13u       $ holds the sources off in sleep
 * pctl carries bias only, so the fingers are long: 12.3 um gives a gate RC
 * near 4 ps. The kit's PMOS model loses drain current per um above about
