@@ -29,7 +29,7 @@ set clock_point 0.7         ;# BITCLK rises at 70% of each bit
 set amplitude   0.1         ;# at the 50 ohm source
 set max_step    4e-12       ;# same in every run, so the step's frequency error cancels
 set target_deg  [expr {$offset_mhz >= 0 ? 80.0 : -80.0}]
-set search_time 90e-9       ;# RELEASE plus the 16 ns centre window at slow_hot, with margin
+set search_time 110e-9      ;# RELEASE at slow_hot (about 84 ns) plus the 16 ns centre window
 
 # I mixer gates (inside the gilbert cell, after the coupling capacitors)
 set lo_gate_p   xcore.xmix_i.lo_gp
