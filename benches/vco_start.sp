@@ -129,9 +129,9 @@ let sleepmax = 0
 * bisection and 2 for a case. A search run lasts as long as the first
 * enable, because READY comes up to 19 ns after EN and the frequency is
 * read over the last 6 ns.
-* The maximum step is 5 ps. Against a 4 ps run of band 7 at slow_cold, an
-* 8 ps run scattered the period by 0.05% cycle to cycle and moved each
-* start by less than one cycle, while the criterion is 1%.
+* The maximum step is 4 ps, as in the burst. On the extracted core at typ,
+* band 2 stalled at EN's rise with a 5 ps step under KLU (timestep too
+* small) and ran with 4 ps.
 while phase < 2
 
 * next run
@@ -195,9 +195,9 @@ while phase < 2
     alterparam vtune = $&vt
     reset
     if kind < 2
-      tran 5p $&tsearch 0 5p
+      tran 4p $&tsearch 0 4p
     else
-      tran 5p $&tstopc 0 5p
+      tran 4p $&tstopc 0 4p
     end
 
 * rising zero crossings of LO I (ci) and LO Q (cq), in time order

@@ -887,3 +887,32 @@ ready_ns                   18.79   27.76      30.27     11.18
 release_ns                 53.18   65.66      81.69     32.54
 release_ns before          41.96   51.65      64.48     25.60
 =========================  ======  =========  ========  =========
+
+41. vco_start stalled on the extraction
+=======================================
+
+**Seen.** In run H (``.ci/run`` on a clean clone of commit f13cb0d), every
+``vco_start`` run was stopped by its 30-minute time-out. At typ the first
+search run (band 4) took 34 s and the second (band 2) never ended. A copy
+of that run with the extracted core stopped at 2.11 ns, just after EN's
+rise, with "timestep too small" once rshunt or gmin was added, and crawled
+without them.
+
+**Cause.** The deck ran with a 5 ps maximum step, which the schematic
+tolerated. With the extraction under KLU, band 2's start from sleep drove
+the step to 6e-24 s at EN's edge. The same copy ran to 2.2 ns in 3.1 s with
+a 4 ps step, and in 8.5 s under Sparse.
+
+**Fix.** The deck's maximum step is 4 ps, the burst's own.
+
+42. Band centre run past RELEASE at slow_hot
+============================================
+
+**Seen.** In run H both slow_hot burst runs stopped with "the band search
+ends before the VCO's centre is measured".
+
+**Cause.** READY now waits for a settled bias (design note 40), which moved
+RELEASE at slow_hot to about 82 ns after EN in ``bias_start``. The centre
+needs 16 ns past RELEASE, beyond the 90 ns centre run.
+
+**Fix.** The centre run lasts 110 ns.
