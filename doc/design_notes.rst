@@ -903,7 +903,21 @@ tolerated. With the extraction under KLU, band 2's start from sleep drove
 the step to 6e-24 s at EN's edge. The same copy ran to 2.2 ns in 3.1 s with
 a 4 ps step, and in 8.5 s under Sparse.
 
-**Fix.** The deck's maximum step is 4 ps, the burst's own.
+**Attempt.** The deck's maximum step went to 4 ps, the burst's own. That
+mended the one copy, but ``signoff sim signoff/sikloop.toml vco_start
+--corner C`` at commit 05c6588 (extracted) then stopped at EN's rise in
+the first search run at typ and slow_cold ("timestep too small" at 2.15
+and 2.11 ns, trouble with node vcore#branch), and crawled at fast_cold.
+Copies of the typ run to 2.6 ns with EN's edge at 100 ps, or with 200 ohm
+behind EN, stopped the same way. With ``.options sparse`` after the
+header the copy ran, in 15.9 s against 3.1 s for the KLU copy that ran at
+4 ps, so the Sparse solver would make the deck about three times as slow,
+too slow for CI.
+
+**State.** Not mended. The row ``vco_start`` stands in ``signoff/pending``
+with its schematic figure (7.94 ns at typ, design note 40). The next step
+is to find which device of the extracted core makes KLU's factorisation
+fail at EN's edge while the sleep presets hold the rail at 0.45 V.
 
 42. Band centre run past RELEASE at slow_hot
 ============================================
