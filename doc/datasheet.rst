@@ -96,14 +96,14 @@ burst.
 =============================
 
 Every figure in this section was made by ``signoff run
-signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit eab3ea7
-(run F), on the schematic of every cell with estimated wire loads, unless a
-row says otherwise. The circuits and benches of later commits are the same;
-run F ended in SIGNOFF FAIL because its ``test_mode`` deck named bist by a
-path that ngspice lower-cased (design note 27), which a later commit mends.
-A second ``.ci/run`` on a clean clone of commit 70a3bc7 (run G) gave the
-same figures for every row of run F and ran ``test_mode`` (section 5). The
-corners are those of section 3.
+signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit f13cb0d
+(run H), with the extracted VCO core in every transistor run and the other
+cells on their schematics with estimated wire loads, unless a row says
+otherwise. The slow_hot burst runs of run H stopped before their long
+transient (design note 42), and the slow_hot burst figures come from
+``signoff sim signoff/sikloop.toml burst --corner slow_hot`` at +4 and
+-4 MHz on commit 05c6588, whose circuits are those of run H. The corners
+are those of section 3.
 
 4.1 Acquisition and tracking
 ----------------------------
@@ -119,15 +119,15 @@ that only correct bits follow, and bits_after counts those bits in the
 =================  =============  =============  =============  =============  ===================
 Figure             typ            slow_cold      slow_hot       fast_cold      Limit
 =================  =============  =============  =============  =============  ===================
-first_bit_ns       108.4 / 28.4   28.8 / 28.9    188.7 / 108.7  28.3 / 68.3    at most 250 ns
-bits_after         16 / 18        18 / 18        14 / 16        18 / 17        at least 8
-lock_ns            190.3 / 137.3  113.2 / 132.2  294.4 / 276.7  54.4 / 108.1   none
-power_mw           8.24 / 8.22    7.96 / 7.93    6.80 / 6.77    12.58 / 12.56  at most 10 mW (typ)
-phase_error_deg    9.08 / 9.11    7.45 / 7.35    9.70 / 9.09    9.97 / 9.95    none
+first_bit_ns       28.4 / 68.4    28.6 / 108.7   108.6 / 108.6  28.2 / 68.2    at most 250 ns
+bits_after         18 / 17        18 / 16        16 / 16        18 / 17        at least 8
+lock_ns            104.1 / 181.4  86.8 / 188.9   283.8 / 289.6  71.0 / 113.7   none
+power_mw           8.26 / 8.24    8.03 / 8.00    6.85 / 6.83    12.63 / 12.59  at most 10 mW (typ)
+phase_error_deg    8.93 / 8.80    7.32 / 7.22    9.39 / 8.85    9.85 / 9.86    none
 band chosen        1              7              5              0              none
-band centre (MHz)  1903.0         2045.0         2022.2         2287.1         none
-release_ns         37.7           43.1           56.7           23.6           none
-centre_drift_mhz   3.29 / 3.45    3.52 / 2.57    1.95 / 2.65    2.00 / 2.02    at most 1.5 MHz
+band centre (MHz)  1878.9         2025.9         2003.2         2282.3         none
+release_ns         48.7           56.7           73.5           30.4           none
+centre_drift_mhz   0.24 / 0.90    2.42 / 0.82    2.06 / 1.75    2.41 / 0.33    at most 1.5 MHz
 =================  =============  =============  =============  =============  ===================
 
 lock_ns is the time after which atan(Q/I) stays within 20 degrees, from
@@ -140,8 +140,8 @@ RELEASE, the figure of the project row ``release_drift``, which is not met
 
 The figure below shows the +4 MHz burst at typ: the I and Q arms, vctrl
 against VMID, BITCLK and DATA (``doc/burst_acquisition.png``, drawn by
-``doc/plots.py`` from ``make plots``, whose burst run repeats run F's typ
-+4 MHz figures: first correct bit at 108.4 ns).
+``doc/plots.py`` from ``make plots`` on the schematic of run F's commit,
+first correct bit at 108.4 ns; the plot was not drawn again from run H).
 
 .. image:: burst_acquisition.png
    :width: 100%
@@ -168,21 +168,23 @@ is how far the chosen band reaches past 1.95 and 2.05 GHz at both control
 limits; vco_start is judged at -40 C, so its slow_cold and slow_hot runs are
 the same corner. vco_start times each start from READY with the bias started
 by EN, and sleep_ua is the VCO core's current with the bias off (design note
-31).
+34). vco_start's figures are those of the schematic (``signoff sim`` at
+commit 3555636), because on the extraction its runs stop at EN's rise
+(design note 41).
 
 =================================  ======  =========  ========  =========  ==============
 Figure                             typ     slow_cold  slow_hot  fast_cold  Limit
 =================================  ======  =========  ========  =========  ==============
-vco_band cover_margin_mhz          87.3    148.4      105.3     129.1      at least 0 MHz
-vco_band K_v at VMID (MHz/V)       583     944        518       543        none
+vco_band cover_margin_mhz          77.7    129.4      103.0     117.0      at least 0 MHz
+vco_band K_v at VMID (MHz/V)       580     873        505       546        none
 vco_start start_ns (-40 C)         7.94    7.20       7.20      5.82       at most 10 ns
 vco_start sleep_ua (-40 C)         172.6   94.6       94.6      292.4      none
 bias_start settle_ns               8.77    15.06      15.69     5.05       at most 30 ns
 bias_start ramp_current_pct        100.0   100.0      100.0     100.0      at least 90 %
 bias_start release_ns              53.18   65.66      81.69     32.54      none
-pi_filter pm_deg                   77.2    81.1       85.7      64.8       at least 60 deg
-loop_gain pm_deg                   50.08   45.43      51.85     55.03      at least 45 deg
-loop_gain fc_mhz                   11.69   11.90      7.17      13.07      11.5 to 14 MHz
+pi_filter pm_deg                   76.6    81.1       85.4      64.1       at least 60 deg
+loop_gain pm_deg                   50.15   46.80      52.16     54.98      at least 45 deg
+loop_gain fc_mhz                   11.65   11.13      7.02      13.14      11.5 to 14 MHz
 loop_gain kd_ua_per_rad            12.11   9.50       6.18      20.19      none
 arm arm_mv                         170.0   161.9      148.1     168.3      140.8 to 179.2 mV
 arm rx_gain at 2 GHz               1.67    1.68       1.58      1.61       none
@@ -411,25 +413,25 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
-test_pass                      PASS 0 at slow_hot, 1 elsewhere (run G)         FLIP's changes reach the latch
+vco_start                      7.94 ns at typ on the schematic (``signoff      on the extraction the deck's runs
+                               sim``, commit 3555636)                          stop at EN's rise under KLU
+                                                                               (design note 41)
+test_pass                      PASS 0 at slow_hot, 1 elsewhere (run H)         FLIP's changes reach the latch
                                                                                too late at slow_hot (design
                                                                                note 30)
-model_agreement                6.7 to 34.7 %, no model lock at slow_hot        the model locks faster than the
-                               +4 MHz; 30.4 / 19.0 % at typ (run F)            core at typ and slower at slow_hot;
-                                                                               the in-core K_d is the next thing
-                                                                               to measure (design note 28)
-loop_crossover (project)       7.17 MHz at slow_hot, 11.69 to 13.07 MHz        K_d is 6.2 uA/rad at slow_hot
-                               elsewhere (run F)                               against 12.1 at typ
-release_drift (project)        1.95 to 3.52 MHz (run F)                        VCO drift before RELEASE; three
-                                                                               attempts in design note 20
+model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run H)     the model leaves out the VCO's
+                                                                               settling and the core's own K_d
+                                                                               (design note 28)
+loop_crossover (project)       7.02 MHz at slow_hot, 11.13 at slow_cold,       K_d is 6.2 uA/rad at slow_hot
+                               11.65 to 13.14 MHz elsewhere (run H)            against 12.1 at typ
+release_drift (project)        0.24 MHz at typ, 2.06 to 2.42 MHz elsewhere     VCO drift before RELEASE (design
+                               at +4 MHz (run H)                               notes 20 and 33)
 crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    crossed corners outside the locked
                                tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
-vco_core_layout                the drawn core passes DRC and LVS (run F)       the whole-core runs still simulate
-                                                                               the VCO's schematic
 =============================  ==============================================  ==================================
 
-The stretch row ``static_phase`` is missed (4.38 to 21.22 degrees over the
-four mismatch samples, run F) and gates nothing. ``make mismatch``, the
+The stretch row ``static_phase`` is missed (0.92 to 20.05 degrees over the
+four mismatch samples, run H, extracted VCO core) and gates nothing. ``make mismatch``, the
 30-sample record of the burst under mismatch, has not been run on this
 design. The K_v that the loop-gain and model benches take differs with the
 band each chooses: ``vco_band`` and ``loop_gain`` take the band that covers

@@ -33,41 +33,40 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/sikloop.toml` and `signoff run signoff/vco_core.toml` in a `.ci/run` on a clean clone of commit eab3ea7 (run F, 86 minutes on 8 cores), on the schematic of every cell with estimated wire loads unless a row says extracted. Run F ended in SIGNOFF OPEN for `signoff/vco_core.toml` and in SIGNOFF FAIL for `signoff/sikloop.toml`, only because its `test_mode` deck named bist by an absolute path, which ngspice lower-cased (design note 27); the commit after it mends the deck. A second `.ci/run` on a clean clone of commit 70a3bc7 (run G, same circuits) gave the same figures, ran `test_mode` at every corner, and ended in SIGNOFF OPEN for `signoff/vco_core.toml` and SIGNOFF FAIL for `signoff/sikloop.toml` on one item, test_pass at slow_hot (design note 30), which now stands in `signoff/pending`; no whole CI run of the later commits, which change only that list and the documents, was made. `doc/datasheet.rst` gives the same figures with the rest of each bench's output. Burst rows give the worse of the +4 MHz and -4 MHz runs.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit f13cb0d (run H, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. `signoff/sikloop.toml` ended in SIGNOFF FAIL on two rows that were not in `signoff/pending`: `vco_start`, whose deck stalled on the extraction (design note 41), and the slow_hot burst runs, whose 90 ns centre run ended before RELEASE plus 16 ns (design note 42). The next commits run the centre for 110 ns, and `signoff sim signoff/sikloop.toml burst --corner slow_hot` at +4 and -4 MHz on commit 05c6588 (extracted) gave the slow_hot burst figures below. `vco_start` stands in `signoff/pending`. No whole CI run of those commits was made. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
-| acquire_typical | burst.first_bit_ns | at most 250 ns | 108.4 | | | | met |
-| acquire | burst.first_bit_ns | at most 250 ns | 108.4 | 28.9 | 188.7 | 68.3 | met on the schematic; the extracted VCO core is not in these runs |
-| track | burst.bits_after | at least 8 | 16 | 18 | 14 | 17 | met on the schematic |
-| power | burst.power_mw | at most 10 mW | 8.24 | | | | met |
-| acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 28.4, 68.4, 28.4, 108.4 | | | | met |
-| static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 13.37, 21.22, 15.19, 4.38 | | | | missed (stretch, gates nothing) |
-| band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 87.3 | 148.4 | 105.3 | 129.1 | met on the schematic |
-| band_cover, extracted core (signoff/vco_core.toml) | vco_band.cover_margin_mhz | at least 0 MHz | 46.7 | 194.5 | 114.9 | 96.2 | met on the extracted core, with the bias from its schematic as the deck's fixture (`signoff run signoff/vco_core.toml -j 2` at commit bd67f50) |
-| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.94 | 7.20 | 7.20 | 5.82 | met on the schematic (`signoff sim` at commit 3555636): READY waits for a settled bias and the VCO kick capacitor is 0.60 pF (design note 40) |
-| filter_stability | pi_filter.pm_deg | at least 60 deg | 77.2 | 81.1 | 85.7 | 64.8 | met |
-| loop_stability | loop_gain.pm_deg | at least 45 deg | 50.08 | 45.43 | 51.85 | 55.03 | met |
-| bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met (`signoff sim` at commit b673869) |
+| acquire_typical | burst.first_bit_ns | at most 250 ns | 68.4 | | | | met, extracted VCO core |
+| acquire | burst.first_bit_ns | at most 250 ns | 68.4 | 108.7 | 108.6 | 68.2 | met, extracted VCO core (slow_hot from `signoff sim` at 05c6588) |
+| track | burst.bits_after | at least 8 | 17 | 16 | 16 | 17 | met, extracted VCO core (slow_hot as above) |
+| power | burst.power_mw | at most 10 mW | 8.26 | | | | met, extracted VCO core |
+| acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 108.5, 108.4, 108.4, 68.4 | | | | met, extracted VCO core |
+| static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 20.05, 13.93, 0.92, 3.83 | | | | missed (stretch, gates nothing), extracted VCO core |
+| band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 77.7 | 129.4 | 103.0 | 117.0 | met on the extracted core, in both configurations |
+| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.94 | 7.20 | 7.20 | 5.82 | pending: met on the schematic (`signoff sim` at 3555636); on the extraction the deck's runs stop at EN's rise under KLU (design note 41) |
+| filter_stability | pi_filter.pm_deg | at least 60 deg | 76.6 | 81.1 | 85.4 | 64.1 | met |
+| loop_stability | loop_gain.pm_deg | at least 45 deg | 50.15 | 46.80 | 52.16 | 54.98 | met, extracted VCO core |
+| bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met |
 | bias_power_up | bias_start.ramp_current_pct | at least 90 % | 100.0 | 100.0 | 100.0 | 100.0 | met |
-| model_agreement | burst.lock_error_pct | at most 25 % | 30.4 | 21.9 | no model lock at +4 MHz; 34.7 | 27.8 | pending (design note 28) |
-| model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model) |
+| model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 27.2 / 30.5 | 59.2 / 37.6 | 56.1 / 31.6 | 40.7 / 9.1 | pending (design note 28) |
+| model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model, block runs on the extracted VCO core) |
 | model_50mbps (stretch) | model_prbs.errors at 50 Mb/s | 0 | 0 | | | | met (model) |
-| test_pass | test_mode.pass | 1 | 1 | 1 | 0 | 1 | pending: at slow_hot FLIP's changes reach the latch too late (design note 30); run G (model with logic and the transistor comparator) |
-| test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met, run G |
+| test_pass | test_mode.pass | 1 | 1 | 1 | 0 | 1 | pending: at slow_hot FLIP's changes reach the latch too late (design note 30) |
+| test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met |
 | logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus) |
 | logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.209 ns, 0.188 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
 | arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met |
 | comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.72 | 1.24 | 1.15 | 2.59 | met |
-| loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 11.69 | 11.90 | 7.17 | 13.07 | pending: missed at slow_hot |
-| release_drift (project) | burst.centre_drift_mhz | at most 1.5 MHz | 3.45 | 3.52 | 2.65 | 2.02 | pending: three attempts in design note 20 |
-| flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | 108.4, 16 | | | | met |
+| loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 11.65 | 11.13 | 7.02 | 13.14 | pending: missed at slow_cold and slow_hot |
+| release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20 and 33) |
+| flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | FLIPFIG | | | | met, extracted VCO core |
 
-The four planted faults were caught in run F: `bias_startup_gate` by bias_start, `multiplier_mirror_half` by model_decode, `bist_polarity_before_wait` by logic_bench, and `pctl_strap` by LVS of the drawn VCO core. DRC of the drawn core found no violation and LVS matched 76 devices and 13 ports.
+In run H, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. FAULTS
 
 ### CPU time
 
-Standalone at typ (`signoff sim signoff/sikloop.toml burst --corner typ`, commit c182fb9, schematic), the long 760 ns transient of one burst run took 684 to 688 CPU seconds; in run F, with twelve burst runs and the extracted VCO core's four vco_band runs sharing the machine's 8 cores, it took 1210 to 1463 CPU seconds (cpu_s) and a whole burst run, with its band search and the model's block runs, about 40 minutes, against a 50-minute time-out. The whole CI run took 86 minutes (5167 s) in run F and 74 minutes (4434 s) in run G, against the 30 minutes that CI aims at. The vco_band deck now finds its band by bisection and runs 9 to 11 transients instead of 19: at typ on the extracted core it took 280 CPU seconds against 603 for all 19, with the same figures, and `signoff run signoff/vco_core.toml -j 2` took 13 minutes in all (commit bd67f50). Two changes would cut the rest most: a band search on the bias, the VCO and the mixers' LO inputs alone, which leaves out about two thirds of the devices in the three search runs of every burst run; and one shared set of block runs for the model, instead of one in every burst run.
+One burst run at typ alone on the machine (`signoff sim signoff/sikloop.toml burst --corner typ --at offset_mhz=4 --samples 0`, the layout of commit 0f60e11, extracted VCO core) took 21 minutes: 178 s for the band choice and the centre run, 953 s for the 760 ns transient and 127 s for the model's block runs. In run H, with the machine's 8 cores shared, the same parts took 201 to 287 s, 1191 to 1566 s and 165 to 175 s. The extraction holds 164 MOS fingers, against 311 before, and the bias cell 61 MOS instances, against 86. `signoff run signoff/vco_core.toml` took 5 minutes and `signoff/sikloop.toml` CITIME. Run H also carried the four stalled `vco_start` runs to their 30-minute time-out beside the bursts, and shared the machine with other runs for about 40 minutes, so it is an upper figure. The rest of CI's 30-minute aim would take the model's block runs shared between the bursts of one corner (about a tenth of the burst time), and a cheaper long transient, since its 760 ns at a 4 ps step on about 340 MOS evaluations is most of it.
 
 ## Use
 
