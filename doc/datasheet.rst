@@ -400,8 +400,10 @@ Figure                 typ    slow_cold  slow_hot  fast_cold
 CPU time (s)           397    398        375       445
 =====================  =====  =========  ========  =========
 
-The whole-core benches of ``signoff/sikloop.toml`` still simulate the VCO
-core's schematic.
+Every transistor run of ``signoff/sikloop.toml`` simulates the VCO core's
+extraction, which holds 164 MOS fingers (311 before the fingers were
+widened). In run H the VCO core's DRC found no violation, LVS matched, and
+``band_cover`` read 77.7 to 129.4 MHz of margin in both configurations.
 
 8. Rows still open
 ==================
