@@ -153,11 +153,11 @@ table below at typ (+4 MHz).
 ==================  =====  ==============
 Figure              typ    Limit
 ==================  =====  ==============
-first_bit_ns        108.4  at most 250 ns
-bits_after          16     at least 8
-lock_ns             190.6  none
-power_mw            8.24   none
-phase_error_deg     9.10   none
+first_bit_ns        28.4   at most 250 ns
+bits_after          18     at least 8
+lock_ns             104.2  none
+power_mw            8.26   none
+phase_error_deg     8.86   none
 ==================  =====  ==============
 
 4.2 Blocks

@@ -60,7 +60,7 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.72 | 1.24 | 1.15 | 2.59 | met |
 | loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 11.65 | 11.13 | 7.02 | 13.14 | pending: missed at slow_cold and slow_hot |
 | release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20 and 33) |
-| flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | FLIPFIG | | | | met, extracted VCO core |
+| flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core |
 
 In run H, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. FAULTS
 
