@@ -62,11 +62,11 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20 and 33) |
 | flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core |
 
-In run H, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. FAULTS
+In run H, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. The three planted faults of `signoff/sikloop.toml` were caught there too: `bias_startup_gate` by bias_start, `multiplier_mirror_half` by model_decode and `bist_polarity_before_wait` by logic_bench.
 
 ### CPU time
 
-One burst run at typ alone on the machine (`signoff sim signoff/sikloop.toml burst --corner typ --at offset_mhz=4 --samples 0`, the layout of commit 0f60e11, extracted VCO core) took 21 minutes: 178 s for the band choice and the centre run, 953 s for the 760 ns transient and 127 s for the model's block runs. In run H, with the machine's 8 cores shared, the same parts took 201 to 287 s, 1191 to 1566 s and 165 to 175 s. The extraction holds 164 MOS fingers, against 311 before, and the bias cell 61 MOS instances, against 86. `signoff run signoff/vco_core.toml` took 5 minutes and `signoff/sikloop.toml` CITIME. Run H also carried the four stalled `vco_start` runs to their 30-minute time-out beside the bursts, and shared the machine with other runs for about 40 minutes, so it is an upper figure. The rest of CI's 30-minute aim would take the model's block runs shared between the bursts of one corner (about a tenth of the burst time), and a cheaper long transient, since its 760 ns at a 4 ps step on about 340 MOS evaluations is most of it.
+One burst run at typ alone on the machine (`signoff sim signoff/sikloop.toml burst --corner typ --at offset_mhz=4 --samples 0`, the layout of commit 0f60e11, extracted VCO core) took 21 minutes: 178 s for the band choice and the centre run, 953 s for the 760 ns transient and 127 s for the model's block runs. In run H, with the machine's 8 cores shared, the same parts took 201 to 287 s, 1191 to 1566 s and 165 to 175 s. The extraction holds 164 MOS fingers, against 311 before, and the bias cell 61 MOS instances, against 86. `signoff run signoff/vco_core.toml` took 5 minutes and `signoff/sikloop.toml` 88 minutes (83 minutes of benches and 7 of planted faults), and the whole `.ci/run` 95 minutes (5693 s), over 90 minutes and three times the 30 minutes that CI aims at. Run H also carried the four stalled `vco_start` runs to their 30-minute time-out beside the bursts, and shared the machine with other runs for about 40 minutes, so it is an upper figure. flip_burst started last, after the twelve burst runs, and set the end of the benches. The long transient, 760 ns at a 4 ps step on about 340 MOS evaluations, is three quarters of every burst run, so fewer evaluations in it (the other blocks' unit copies written as one kit device, as in the bias) would cut CI most; a queue in which flip_burst starts with the other bursts would take about 20 minutes off the end.
 
 ## Use
 
