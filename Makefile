@@ -78,7 +78,7 @@ layout:
 # the target.
 mismatch: layout model
 	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 30 --out build/mismatch
-	tclsh doc/tabulate.tcl build/mismatch "Burst under mismatch at typical, schematic" \
+	tclsh doc/tabulate.tcl build/mismatch "Burst under mismatch at typical, extracted VCO core" \
 	    burst:first_bit_ns,bits_after,phase_error_deg,release_step_mv,centre_drift_mhz,lock_ns > doc/mismatch.rst
 
 crossings:
