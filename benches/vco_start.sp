@@ -24,7 +24,9 @@ vco_start: VCO start from READY over bands, control ends and re-enables
 * Supply, enable and bias
 * ----------------------------------------------------------------------------
 Vsup   sup   0    {vdd}
-Vcore  sup   core 0
+* The VCO's current is read across a 1 ohm sense resistor, 4 mV when it
+* runs. A 0 V source there stopped the extracted core at EN's rise under KLU.
+Rsense sup   core 1
 Ven    ensrc 0    pwl(0 0 {ton1-tedge/2} 0 {ton1+tedge/2} {vdd}
 +                     {toff1-tedge/2} {vdd} {toff1+tedge/2} 0
 +                     {ton2-tedge/2} 0 {ton2+tedge/2} {vdd}
@@ -89,7 +91,7 @@ XLqn lo_qn 0 lob mixer_lo
 .csparam tstopc = {tstop}
 
 .control
-save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ready) i(Vcore)
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ready) v(sup) v(core)
 
 * Every vector that outlives a run is made here, before the first run,
 * because vectors made later belong to one run's plot and vanish with it.
@@ -338,8 +340,9 @@ while phase < 2
 * VCO core current over the last 30 ns of the long sleep
       let sfrom = toffs[1] + 20n
       let sto   = tons[2] - 1n
-      meas tran isleep avg i(Vcore) from=$&sfrom to=$&sto
-      let sleepua = isleep*1e6
+      meas tran vsleep avg v(sup) from=$&sfrom to=$&sto
+      meas tran vcoresleep avg v(core) from=$&sfrom to=$&sto
+      let sleepua = (vsleep - vcoresleep)*1e6
       if sleepua > sleepmax
         let sleepmax = sleepua
       end

@@ -914,10 +914,13 @@ header the copy ran, in 15.9 s against 3.1 s for the KLU copy that ran at
 4 ps, so the Sparse solver would make the deck about three times as slow,
 too slow for CI.
 
-**State.** Not mended. The row ``vco_start`` stands in ``signoff/pending``
-with its schematic figure (7.94 ns at typ, design note 40). The next step
-is to find which device of the extracted core makes KLU's factorisation
-fail at EN's edge while the sleep presets hold the rail at 0.45 V.
+**Fix.** Copies with the VCO's supply on a 1 ohm resistor in place of the
+0 V source ``Vcore`` ran under KLU, so the fault lay in that source's
+branch, not in the circuit. The deck reads the VCO's current across a 1 ohm
+sense resistor. ``signoff sim signoff/sikloop.toml vco_start --corner C``
+(extracted VCO core) then read start_ns 7.81 at typ, 8.39 at slow_cold
+(the slow_hot corner at -40 C is the same) and 5.73 at fast_cold, and
+sleep_ua 54, 36 and 74.
 
 42. Band centre run past RELEASE at slow_hot
 ============================================

@@ -33,7 +33,7 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit f13cb0d (run H, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. `signoff/sikloop.toml` ended in SIGNOFF FAIL on two rows that were not in `signoff/pending`: `vco_start`, whose deck stalled on the extraction (design note 41), and the slow_hot burst runs, whose 90 ns centre run ended before RELEASE plus 16 ns (design note 42). The next commits run the centre for 110 ns, and `signoff sim signoff/sikloop.toml burst --corner slow_hot` at +4 and -4 MHz on commit 05c6588 (extracted) gave the slow_hot burst figures below. `vco_start` stands in `signoff/pending`. No whole CI run of those commits was made. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit f13cb0d (run H, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. `signoff/sikloop.toml` ended in SIGNOFF FAIL on two rows that were not in `signoff/pending`: `vco_start`, whose deck stalled on the extraction (design note 41), and the slow_hot burst runs, whose 90 ns centre run ended before RELEASE plus 16 ns (design note 42). The next commits run the centre for 110 ns, and `signoff sim signoff/sikloop.toml burst --corner slow_hot` at +4 and -4 MHz on commit 05c6588 (extracted) gave the slow_hot burst figures below. `vco_start` then reads its 1 ohm sense resistor in place of a 0 V source, which KLU could not factor, and met its row on the extraction in `signoff sim` at every corner. No whole CI run of those commits was made. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 108.5, 108.4, 108.4, 68.4 | | | | met, extracted VCO core |
 | static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 20.05, 13.93, 0.92, 3.83 | | | | missed (stretch, gates nothing), extracted VCO core |
 | band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 77.7 | 129.4 | 103.0 | 117.0 | met on the extracted core, in both configurations |
-| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.94 | 7.20 | 7.20 | 5.82 | pending: met on the schematic (`signoff sim` at 3555636); on the extraction the deck's runs stop at EN's rise under KLU (design note 41) |
+| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.81 | 8.39 | 8.39 | 5.73 | met on the extracted VCO core (`signoff sim` after run H, design note 41) |
 | filter_stability | pi_filter.pm_deg | at least 60 deg | 76.6 | 81.1 | 85.4 | 64.1 | met |
 | loop_stability | loop_gain.pm_deg | at least 45 deg | 50.15 | 46.80 | 52.16 | 54.98 | met, extracted VCO core |
 | bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met |
