@@ -168,8 +168,8 @@ is how far the chosen band reaches past 1.95 and 2.05 GHz at both control
 limits; vco_start is judged at -40 C, so its slow_cold and slow_hot runs are
 the same corner. vco_start times each start from READY with the bias started
 by EN, and sleep_ua is the VCO core's current with the bias off (design note
-34). vco_start's figures are those of the schematic (``signoff sim`` at
-commit 3555636), because on the extraction its runs stop at EN's rise
+34). vco_start's figures were made on the extracted VCO core by ``signoff sim``
+after run H, once its deck read the VCO's current across a sense resistor
 (design note 41).
 
 =================================  ======  =========  ========  =========  ==============
@@ -177,8 +177,8 @@ Figure                             typ     slow_cold  slow_hot  fast_cold  Limit
 =================================  ======  =========  ========  =========  ==============
 vco_band cover_margin_mhz          77.7    129.4      103.0     117.0      at least 0 MHz
 vco_band K_v at VMID (MHz/V)       580     873        505       546        none
-vco_start start_ns (-40 C)         7.94    7.20       7.20      5.82       at most 10 ns
-vco_start sleep_ua (-40 C)         172.6   94.6       94.6      292.4      none
+vco_start start_ns (-40 C)         7.81    8.39       8.39      5.73       at most 10 ns
+vco_start sleep_ua (-40 C)         54      36         36        74         none
 bias_start settle_ns               8.77    15.06      15.69     5.05       at most 30 ns
 bias_start ramp_current_pct        100.0   100.0      100.0     100.0      at least 90 %
 bias_start release_ns              53.18   65.66      81.69     32.54      none
@@ -415,9 +415,6 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
-vco_start                      7.94 ns at typ on the schematic (``signoff      on the extraction the deck's runs
-                               sim``, commit 3555636)                          stop at EN's rise under KLU
-                                                                               (design note 41)
 test_pass                      PASS 0 at slow_hot, 1 elsewhere (run H)         FLIP's changes reach the latch
                                                                                too late at slow_hot (design
                                                                                note 30)
