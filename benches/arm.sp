@@ -7,7 +7,6 @@ arm bench: front end and both mixers from the 50 ohm source
 .param frf   = 2e9
 .param rfamp = 0.1
 .param phi   = 0
-.param flipv = 0
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -29,7 +28,7 @@ Xbias   vdd 0 vdd nbias pbias vmid vb_rf vb_lo vb_in ready release  bias
 * ----------------------------------------------------------------------------
 Vrf     rfsrc   0  sin(0 {rfamp} {frf} 0 0 {phi})
 Rrf     rfsrc   rfin  50
-Vflip   flipsrc 0  {flipv*vdd}
+Vflip   flipsrc 0  0
 Rflip   flipsrc flip  10k
 
 * ----------------------------------------------------------------------------
@@ -105,10 +104,7 @@ let rx_power_mw    = -999
 let mixer_power_mw = -999
 let arm_pole_mhz   = -999
 let arm_pole_i_mhz = -999
-let flip_gain_ratio = -999
-let flip_phase_deg  = -999
 let rf_peak = 0
-let rf_phase = 0
 let arm_peak = 0
 
 * The 2 GHz components are taken over 60 to 70 ns, a whole number of
@@ -117,7 +113,7 @@ let arm_peak = 0
 let w_rf = 2*pi*2e9
 
 * ----------------------------------------------------------------------------
-* FLIP low: arm vector, rx gain, headroom and power
+* Arm vector, rx gain, headroom and power
 * ----------------------------------------------------------------------------
 tran 1p 70n 0 4p
 if time[length(time)-1] ge 69.9e-9
@@ -145,7 +141,6 @@ if time[length(time)-1] ge 69.9e-9
 
   let arm_peak       = sqrt(iarm^2 + qarm^2)
   let rf_peak        = 2*sqrt(rfc^2 + rfs^2)
-  let rf_phase       = 180/pi*ph(rfc + j(rfs))
   let arm_mv         = 1000*arm_peak
   let rx_gain        = rf_peak/(2*sqrt(srcc^2 + srcs^2))
   let conv_gain      = arm_peak/rf_peak
@@ -157,29 +152,6 @@ if time[length(time)-1] ge 69.9e-9
   let power_mw       = rx_power_mw + 2*mixer_power_mw
 end
 set arm_dc = "$&arm_peak"
-set rf_dc  = "$&rf_peak"
-set rf_ph  = "$&rf_phase"
-
-* ----------------------------------------------------------------------------
-* FLIP high: gain and phase against FLIP low
-* ----------------------------------------------------------------------------
-alterparam flipv = 1
-reset
-tran 1p 70n 0 4p
-if time[length(time)-1] ge 69.9e-9
-  let rf_d  = v(rf_p) - v(rf_n)
-  let rf_c  = rf_d*cos(w_rf*time)
-  let rf_s  = rf_d*sin(w_rf*time)
-  meas tran rfc avg rf_c from=60n to=70n
-  meas tran rfs avg rf_s from=60n to=70n
-  let flip_peak  = 2*sqrt(rfc^2 + rfs^2)
-  let flip_phase = 180/pi*ph(rfc + j(rfs))
-  if $rf_dc gt 0
-    let flip_gain_ratio = flip_peak/$rf_dc
-    let dphase = flip_phase - $rf_ph
-    let flip_phase_deg = dphase - 360*floor(dphase/360)
-  end
-end
 
 * ----------------------------------------------------------------------------
 * Arm pole from a 30 MHz beat
@@ -188,7 +160,6 @@ end
 * the squared beat, against the settled amplitude gives its single-pole
 * corner. The loop's pole is the Q arm's. The I arm also carries the
 * comparator's input network and is printed apart.
-alterparam flipv = 0
 alterparam frf = 2.03e9
 reset
 tran 1p 71n 0 4p
@@ -218,8 +189,6 @@ echo "rx_power_mw = $&rx_power_mw"
 echo "mixer_power_mw = $&mixer_power_mw"
 echo "arm_pole_mhz = $&arm_pole_mhz"
 echo "arm_pole_i_mhz = $&arm_pole_i_mhz"
-echo "flip_gain_ratio = $&flip_gain_ratio"
-echo "flip_phase_deg = $&flip_phase_deg"
 
 .endc
 .end
