@@ -11,11 +11,13 @@ JOBS    ?= $(shell nproc)
 # signoff sim exits non-zero when a row is missed, which is not a failed
 # run, so the figures are printed whenever the run printed them.
 DEMO_FIGURES := band centre_mhz centre_drift_mhz release_ns polarity first_bit_ns bits_after \
-                power_mw phase_error_deg lock_ns model_lock_ns lock_error_pct search_s cpu_s model_blocks_s
+                power_mw phase_error_deg lock_ns model_lock_ns lock_error_pct search_s cpu_s model_blocks_s \
+                flip_first_bit_ns flip_bits_after flip_cpu_s
 
 demo: layout model
 	@echo "demo: one burst at typical, $(OFFSET) MHz from band centre, through the whole core"
-	@echo "demo: with the extracted VCO core; about 21 minutes on one core"
+	@echo "demo: with the extracted VCO core; about 37 minutes on one core at +4 MHz, where the"
+	@echo "demo: crossed path (pattern on FLIP) runs too, and about 21 minutes at OFFSET=-4"
 	mkdir -p build
 	-signoff sim $(CONFIG) burst --corner typ --at offset_mhz=$(OFFSET) --samples 0 --out build/demo \
 	    > build/demo.log 2>&1

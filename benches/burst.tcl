@@ -2,13 +2,6 @@
 # burst.tcl        whole-core burst acquisition on transistors
 # ============================================================================
 
-# With the argument flip, the carrier is unmodulated and the pattern drives
-# FLIP instead, so the modulator's crossed path is demodulated.
-set mode [expr {[llength $argv] > 0 ? [lindex $argv 0] : "burst"}]
-if {$mode ni {burst flip}} {
-    error "burst: mode must be burst or flip, not $mode"
-}
-
 set root [pwd]
 source [file join $root meas meas.tcl]
 source [file join $root benches spice.tcl]
@@ -21,6 +14,8 @@ source [file join $root benches model.tcl]
 set supply      [spice::environment SIGNOFF_VDD]
 set offset_mhz  [spice::environment SIGNOFF_OFFSET_MHZ]
 set run_folder  [spice::environment SIGNOFF_DIR]
+set corner      [spice::environment SIGNOFF_CORNER]
+set sample      [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 
 set burst_start 2e-9        ;# EN and the first bit start together
 set window      760e-9
@@ -186,62 +181,79 @@ set carrier_at_release [expr {360.0 * $carrier_hz * ($release - $burst_start) + 
 set phase_deg [meas::wrap [expr {$target_deg + [dict get $search lo_phase] - $carrier_at_release}] 360.0]
 
 # ----------------------------------------------------------------------------
-# Long run
+# Long runs
 # ----------------------------------------------------------------------------
-set stop [expr {$burst_start + $window}]
-set saves "$search_saves v(xcore.arm_i_p) v(xcore.arm_i_n) v(xcore.arm_q_p) v(xcore.arm_q_n) v(data) v(bitclk) v(xcore.vctrl) v(xcore.vmid) i(vsupply)"
-if {$mode eq "flip"} {
-    set body [core_deck burst $chosen $carrier_hz $phase_deg [lrepeat $bit_count 1] $stop $saves $sent]
-} else {
-    set body [core_deck burst $chosen $carrier_hz $phase_deg $sent $stop $saves]
-}
-append body "$search_lets
+# One run of the whole window on the chosen band, carrier and phase; the
+# burst's bits go on the envelope, and flip_bits, when given, on FLIP
+proc long_run {name bits flip_bits} {
+    global chosen carrier_hz phase_deg burst_start window search_saves search_lets run_folder
+    set stop [expr {$burst_start + $window}]
+    set saves "$search_saves v(xcore.arm_i_p) v(xcore.arm_i_n) v(xcore.arm_q_p) v(xcore.arm_q_n) v(data) v(bitclk) v(xcore.vctrl) v(xcore.vmid) i(vsupply)"
+    set body [core_deck $name $chosen $carrier_hz $phase_deg $bits $stop $saves $flip_bits]
+    append body "$search_lets
 let arm_i = v(xcore.arm_i_p) - v(xcore.arm_i_n)
 let arm_q = v(xcore.arm_q_p) - v(xcore.arm_q_n)
 let data = v(data)
 let bitclk = v(bitclk)
 let control = v(xcore.vctrl) - v(xcore.vmid)
 let supply_current = -i(vsupply)
-wrdata burst.txt lo carrier release ready arm_i arm_q data bitclk control supply_current
+wrdata $name.txt lo carrier release ready arm_i arm_q data bitclk control supply_current
 .endc
 "
-set log [spice::run $run_folder burst $body]
-set cpu [spice::analysis_seconds $log]
+    set log [spice::run $run_folder $name $body]
+    set table [meas::read_table [file join $run_folder $name.txt] time lo carrier release ready arm_i arm_q data bitclk control supply_current]
 
-set table [meas::read_table [file join $run_folder burst.txt] time lo carrier release ready arm_i arm_q data bitclk control supply_current]
-set times [meas::column $table time]
-set half [expr {$supply / 2.0}]
-
-# the run's last point, which rounding can put a hair before the asked stop
-if {[lindex $times end] < $stop - 10e-12} {
-    error "burst: the long run ended at [lindex $times end], before $stop"
+    # the run's last point, which rounding can put a hair before the asked stop
+    set times [meas::column $table time]
+    if {[lindex $times end] < $stop - 10e-12} {
+        error "burst: the $name run ended at [lindex $times end], before $stop"
+    }
+    return [dict create table $table cpu [spice::analysis_seconds $log]]
 }
+
+# Bits read just before the next BITCLK edge, judged against sent
+proc read_bits {table} {
+    global sent bit_count supply window burst_start
+    set times [meas::column $table time]
+    set stop [lindex $times end]
+    set edges [meas::crossings $times [meas::column $table bitclk] [expr {$supply / 2.0}] rise]
+    if {[llength $edges] != $bit_count} {
+        error "burst: [llength $edges] BITCLK edges, expected $bit_count"
+    }
+    set data [meas::column $table data]
+    set received {}
+    foreach edge $edges next [concat [lrange $edges 1 end] [list {}]] {
+        set read_time [expr {$next eq "" ? $stop : $next - 1e-9}]
+        lappend received [meas::logic_level [meas::value_at $times $data $read_time] $supply]
+    }
+    set verdict [meas::judge_bits $sent $received]
+    set first [dict get $verdict first]
+    if {$first < 0} {
+        set first_bit_ns [expr {$window * 1e9}]
+        set bits_after 0
+    } else {
+        set delay [meas::clock_to_data $edges $times $data $supply]
+        set first_bit_ns [expr {([lindex $edges $first] + $delay - $burst_start) * 1e9}]
+        set bits_after [dict get $verdict after]
+    }
+    return [dict create received $received polarity [dict get $verdict polarity] \
+        first_bit_ns $first_bit_ns bits_after $bits_after]
+}
+
+set run [long_run burst $sent {}]
+set cpu [dict get $run cpu]
+set table [dict get $run table]
+set times [meas::column $table time]
 set stop [lindex $times end]
+set half [expr {$supply / 2.0}]
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-# bits, read just before the next BITCLK edge
-set edges [meas::crossings $times [meas::column $table bitclk] $half rise]
-if {[llength $edges] != $bit_count} {
-    error "burst: [llength $edges] BITCLK edges, expected $bit_count"
-}
-set data [meas::column $table data]
-set received {}
-foreach edge $edges next [concat [lrange $edges 1 end] [list {}]] {
-    set read_time [expr {$next eq "" ? $stop : $next - 1e-9}]
-    lappend received [meas::logic_level [meas::value_at $times $data $read_time] $supply]
-}
-set verdict [meas::judge_bits $sent $received]
-set first [dict get $verdict first]
-if {$first < 0} {
-    set first_bit_ns [expr {$window * 1e9}]
-    set bits_after 0
-} else {
-    set delay [meas::clock_to_data $edges $times $data $supply]
-    set first_bit_ns [expr {([lindex $edges $first] + $delay - $burst_start) * 1e9}]
-    set bits_after [dict get $verdict after]
-}
+set bits [read_bits $table]
+set received [dict get $bits received]
+set first_bit_ns [dict get $bits first_bit_ns]
+set bits_after [dict get $bits bits_after]
 
 # last four bits
 set settle_from [expr {$stop - 4 * $bit_time}]
@@ -267,7 +279,7 @@ puts [format "release_error_mv = %.2f" $release_error_mv]
 puts [format "release_step_mv = %.2f" $release_step_mv]
 puts "bits sent     [join $sent {}]"
 puts "bits received [join $received {}]"
-puts "polarity = [dict get $verdict polarity]"
+puts "polarity = [dict get $bits polarity]"
 puts [format "first_bit_ns = %.1f" $first_bit_ns]
 puts "bits_after = $bits_after"
 puts [format "power_mw = %.3f" $power_mw]
@@ -283,10 +295,26 @@ puts [format "search_s = %.1f" $search_seconds]
 puts [format "cpu_s = %.1f" $cpu]
 
 # ----------------------------------------------------------------------------
+# Crossed path
+# ----------------------------------------------------------------------------
+# An unmodulated carrier with the pattern on FLIP, so the modulator's
+# crossed path is demodulated. Its rows (flip_acquire, flip_track) judge
+# typical at +4 MHz only, so that run alone makes it, on the same band
+# search. As a bench of its own it queued behind every other run in CI.
+if {$corner eq "typ" && $offset_mhz == 4 && !$sample} {
+    set flip [long_run flip [lrepeat $bit_count 1] $sent]
+    set flip_bits [read_bits [dict get $flip table]]
+    puts "flip bits received [join [dict get $flip_bits received] {}]"
+    puts "flip_polarity = [dict get $flip_bits polarity]"
+    puts [format "flip_first_bit_ns = %.1f" [dict get $flip_bits first_bit_ns]]
+    puts "flip_bits_after = [dict get $flip_bits bits_after]"
+    puts [format "flip_cpu_s = %.1f" [dict get $flip cpu]]
+}
+
+# ----------------------------------------------------------------------------
 # Loop model on the same burst
 # ----------------------------------------------------------------------------
-# Not in flip mode, and not in mismatch samples, which the model has no
-# figures for. The model takes its own block runs at the chosen band, the
+# Not in mismatch samples, which the model has no figures for. The model takes its own block runs at the chosen band, the
 # same burst, and this run's RELEASE time and arm phase there.
 #
 # f0 is the VCO at vctrl = VMID: the band search's centre less K_v times
@@ -298,7 +326,7 @@ puts [format "cpu_s = %.1f" $cpu]
 # still until RELEASE starts with its arms some 15 degrees further on, and
 # at +4 MHz its lock time then jumped between 135 and 173 ns for changes
 # of 0.3 degrees in the start phase.
-if {$mode ne "burst" || [info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+if {$sample} {
     exit 0
 }
 set started [clock milliseconds]
