@@ -26,6 +26,7 @@ set burst_start 2e-9        ;# EN and the first bit start together
 set window      760e-9
 set bit_time    40e-9
 set clock_point 0.7         ;# BITCLK rises at 70% of each bit
+set flip_delay  1e-9        ;# FLIP after BITCLK's rise, as bist under d_cosim in test_mode
 set amplitude   0.1         ;# at the 50 ohm source
 set max_step    4e-12       ;# same in every run, so the step's frequency error cancels
 set target_deg  [expr {$offset_mhz >= 0 ? 80.0 : -80.0}]
@@ -55,9 +56,11 @@ proc band_sources {band} {
     return [join $lines "\n"]
 }
 
-# FLIP levels per bit through 300 ohm with 100 ps edges at the bit starts
+# FLIP levels per bit through 300 ohm with 100 ps edges. As bist does, each
+# bit is launched just after the BITCLK edge that samples the bit before it,
+# so it has almost a whole bit to reach the latch.
 proc flip_source {bits start bit_time} {
-    global supply
+    global supply clock_point flip_delay
     if {[llength $bits] == 0} {
         return "rflip   flip 0 300"
     }
@@ -67,7 +70,7 @@ proc flip_source {bits start bit_time} {
     set index 0
     foreach bit $bits {
         if {$bit != $previous} {
-            set edge [expr {$start + $index * $bit_time}]
+            set edge [expr {$start + ($index - 1 + $clock_point) * $bit_time + $flip_delay}]
             lappend points [format %.6e [expr {$edge - 50e-12}]] [expr {$previous ? $high : 0}] \
                 [format %.6e [expr {$edge + 50e-12}]] [expr {$bit ? $high : 0}]
         }
