@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module bist #(
-    parameter int L = 1    // bits from the bit on FLIP back to the bit on DATA
+    parameter int L = 2    // bits from the bit on FLIP back to the bit on DATA
 ) (
     input  logic bitclk,
     input  logic rst_n,
@@ -22,7 +22,6 @@ module bist #(
 
     logic [6:0]   prbs;
     logic [L-1:0] history;
-    logic         launch;
     logic [7:0]   count;
     logic [6:0]   errors;
     logic         polarity;
@@ -39,35 +38,35 @@ module bist #(
     assign mismatch = data ^ sent ^ polarity;
 
     // ------------------------------------------------------------------------
-    // Generator, history and error counter
+    // Generator, FLIP, history and error counter
     // ------------------------------------------------------------------------
-    // TEST low before DONE restarts the run. Once DONE is set the result
-    // holds until RST_N, whatever TEST does.
+    // FLIP is launched on the rising edge, just after the comparator has
+    // sampled, so each FLIP value has a whole bit to reach the latch
+    // whatever BITCLK's duty cycle. TEST low before DONE restarts the run.
+    // Once DONE is set the result holds until RST_N, whatever TEST does.
     always_ff @(posedge bitclk or negedge rst_n) begin
         if (!rst_n) begin
             prbs     <= SEED;
             history  <= '0;
-            launch   <= 1'b0;
+            flip     <= 1'b0;
             count    <= '0;
             errors   <= '0;
             polarity <= 1'b0;
             pass     <= 1'b0;
             done     <= 1'b0;
         end else if (!test) begin
-            prbs   <= SEED;
-            launch <= 1'b0;
+            prbs <= SEED;
+            flip <= 1'b0;
             if (!done) begin
                 count  <= '0;
                 errors <= '0;
             end
         end else begin
-            launch <= 1'b1;
-            if (launch) begin
-                prbs       <= {prbs[5:0], prbs[6] ^ prbs[5]};
-                history[0] <= prbs[6];
-                for (int i = 1; i < L; i++)
-                    history[i] <= history[i-1];
-            end
+            prbs       <= {prbs[5:0], prbs[6] ^ prbs[5]};
+            flip       <= prbs[6];
+            history[0] <= prbs[6];
+            for (int i = 1; i < L; i++)
+                history[i] <= history[i-1];
 
             if (!done) begin
                 count <= count + 8'd1;
@@ -81,18 +80,6 @@ module bist #(
                 end
             end
         end
-    end
-
-    // ------------------------------------------------------------------------
-    // FLIP launch
-    // ------------------------------------------------------------------------
-    // Launched on the falling edge, so the comparator latches each bit near
-    // its middle on the next rising edge.
-    always_ff @(negedge bitclk or negedge rst_n) begin
-        if (!rst_n)
-            flip <= 1'b0;
-        else
-            flip <= test & launch & prbs[6];
     end
 
 endmodule

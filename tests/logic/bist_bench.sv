@@ -11,6 +11,7 @@ module bist_bench;
     localparam int  WAIT       = 8;
     localparam int  CHECK      = 127;
     localparam int  LAST       = WAIT + CHECK;     // edge that must raise DONE
+    localparam int  LEAST_L    = 2;                // launch, sample and compare edges
     localparam int  LONG_L     = 3;
     localparam int  DEPTH      = 8;
 
@@ -32,7 +33,7 @@ module bist_bench;
     bist #(.L(LONG_L)) long_latency  (.bitclk, .rst_n, .test, .data(data[1]),
                                       .flip(flip[1]), .pass(pass[1]), .done(done[1]));
 
-    int latency [2] = '{1, LONG_L};
+    int latency [2] = '{short_latency.L, LONG_L};
 
     // $isunknown on a concatenation is unreliable in Icarus 13, so the
     // outputs are joined in a wire and tested bit by bit.
@@ -96,10 +97,11 @@ module bist_bench;
     // Channel
     // ------------------------------------------------------------------------
     // The channel stands for the comparator. It latches FLIP on every rising
-    // edge and drives DATA_DELAY later, through L - 1 more bits of delay and
-    // with the burst's polarity. Settings of the case in progress follow. An edge number counts rising edges
-    // from TEST's rise, so the DATA that bist samples at edge n is set at
-    // edge n - 1.
+    // edge, which is the value bist launched at the edge before, and drives
+    // DATA_DELAY later, through L - 2 more bits of delay and with the burst's
+    // polarity. Settings of the case in progress follow. An edge number
+    // counts rising edges from TEST's rise, so the DATA that bist samples at
+    // edge n is set at edge n - 1.
     bit invert;            // burst polarity
     int extra;             // channel bits beyond the instance's L
     int stuck;             // -1, or DATA held at 0 or 1
@@ -119,7 +121,7 @@ module bist_bench;
             edge_number++;
         sample = edge_number + 1;
 
-        // FLIP launched at the last falling edge
+        // FLIP launched at the last rising edge
         if (test && edge_number >= 2)
             launched.push_back(flip[0]);
         if (test && edge_number >= 2 && flip[1] !== flip[0])
@@ -130,7 +132,7 @@ module bist_bench;
                 line[k][i] = line[k][i-1];
             line[k][0] = flip[k];
 
-            value = line[k][latency[k] - 1 + extra] ^ invert;
+            value = line[k][latency[k] - LEAST_L + extra] ^ invert;
             if (stuck >= 0)
                 value = stuck[0];
             if (sample == flipped)
@@ -147,28 +149,32 @@ module bist_bench;
     // Monitors
     // ------------------------------------------------------------------------
     int  done_edge [2];
-    real last_fall = 0.0;
+    real last_rise = 0.0;
     int  low_edges = 0;
 
     always @(posedge done[0]) done_edge[0] = edge_number;
     always @(posedge done[1]) done_edge[1] = edge_number;
 
-    always @(negedge bitclk) last_fall = $realtime;
+    always @(posedge bitclk) last_rise = $realtime;
 
-    // FLIP moves only on a falling edge, or low with reset
+    // FLIP moves only on a rising edge, or low with reset
     always @(flip[0] or flip[1])
-        if (rst_n === 1'b1 && $realtime != last_fall)
-            fail($sformatf("FLIP moved at %0.3f ns, away from a falling edge", $realtime));
+        if (rst_n === 1'b1 && $realtime != last_rise)
+            fail($sformatf("FLIP moved at %0.3f ns, away from a rising edge", $realtime));
 
-    // FLIP low while TEST is low, and nothing unknown once reset has acted
+    // FLIP low from the first rising edge with TEST low, and nothing unknown
+    // once reset has acted. FLIP is read at the falling edge, after the
+    // rising edge has updated it.
     always @(posedge bitclk) begin
         low_edges = test ? 0 : low_edges + 1;
-        if (low_edges >= 1 && flip !== 2'b00)
-            fail($sformatf("FLIP is %b with TEST low", flip));
         count_unknown("at a rising edge");
     end
 
-    always @(negedge bitclk) count_unknown("at a falling edge");
+    always @(negedge bitclk) begin
+        if (low_edges >= 1 && flip !== 2'b00)
+            fail($sformatf("FLIP is %b with TEST low", flip));
+        count_unknown("at a falling edge");
+    end
 
     // PASS never leads DONE
     always @(posedge bitclk)
