@@ -24,9 +24,10 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {data test rst_n}]
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
-# FLIP leaves the falling edge. The 15 ns output delay holds it within 5 ns
-# of that edge, so the arm has 15 ns to settle before the next rising edge.
-set_output_delay -clock bitclk 15.0 [get_ports flip]
+# FLIP leaves the rising edge on which the comparator samples. The 35 ns
+# output delay holds it within 5 ns of that edge, so the arm has 35 ns to
+# settle before the next rising edge.
+set_output_delay -clock bitclk 35.0 [get_ports flip]
 set_output_delay -clock bitclk 10.0 [get_ports {pass done}]
 
 set_load 0.02 [get_ports {flip pass done}]
