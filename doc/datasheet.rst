@@ -146,18 +146,21 @@ first correct bit at 108.4 ns; the plot was not drawn again from run H).
 .. image:: burst_acquisition.png
    :width: 100%
 
-With an unmodulated carrier and the PRBS-7 pattern on FLIP from a source
-with real edges, as in test mode, ``flip_burst`` gave the figures in the
-table below at typ (+4 MHz).
+With an unmodulated carrier and the PRBS-7 pattern on FLIP, ``flip_burst``
+drives FLIP through 300 ohm with 100 ps edges, each bit changing 1 ns after
+the BITCLK edge that samples the bit before it, as bist launches it. It gave
+the figures in the table below at typ and +4 MHz (``signoff sim
+signoff/sikloop.toml flip_burst --corner typ`` at commit e7e6d5f, extracted
+VCO core).
 
 ==================  =====  ==============
 Figure              typ    Limit
 ==================  =====  ==============
 first_bit_ns        28.4   at most 250 ns
 bits_after          18     at least 8
-lock_ns             104.2  none
+lock_ns             92.3   none
 power_mw            8.26   none
-phase_error_deg     8.86   none
+phase_error_deg     8.84   none
 ==================  =====  ==============
 
 4.2 Blocks
@@ -236,11 +239,13 @@ on chip through FLIP. bist's sequence is that of ``rtl/bist.sv``:
 1. RST_N low loads the PRBS-7 generator (x^7 + x^6 + 1) with the seed
    1011001 and clears the bit counter, the error counter and DONE.
 2. With RST_N and TEST high, bist launches its sequence on FLIP at each
-   falling edge of BITCLK, so the comparator latches each bit near its
-   middle on the next rising edge.
+   rising edge of BITCLK, just after the comparator has sampled, so each
+   bit has almost a whole bit time to reach the latch at the next rising
+   edge, whatever BITCLK's duty cycle.
 3. bist waits 8 bits, while the loop acquires, then takes the polarity of
    DATA on the first compared bit and compares DATA with its own sequence
-   delayed by L = 1 bit.
+   delayed by L = 2 bits (the bit launched at one edge is latched at the
+   next and read by bist at the one after).
 4. After 127 compared bits DONE rises, and PASS with it when no bit was
    wrong. The result holds until RST_N falls.
 
@@ -250,27 +255,28 @@ The figures of the test mode are given in the table below.
 arms, the transistor comparator, the bias cell for RELEASE and bist in
 Icarus under d_cosim, with EN, TEST and RST_N rising together at 2 ns, a
 carrier 4 MHz from the band centre and the arm phase at 80 degrees. Its
-figures in run G (``.ci/run`` on a clean clone of commit 70a3bc7) are given
-in the table below.
+figures from ``signoff sim signoff/sikloop.toml test_mode --corner C``
+(commit 6618de9 at typ, 5939910 at the other corners, comparator
+schematic) are given in the table below.
 
 ==================  =====  =========  ========  =========  =========
 Figure              typ    slow_cold  slow_hot  fast_cold  Limit
 ==================  =====  =========  ========  =========  =========
-pass                1      1          0         1          1
+pass                1      1          1         1          1
 checked_bits        127    127        127       127        127
-FLIP edges          71     71         71        71         none
-release_ns          35.96  40.31      53.85     22.44      none
+FLIP edges          72     72         72        72         none
+release_ns          47.01  54.02      70.74     29.31      none
 ==================  =====  =========  ========  =========  =========
 
-At slow_hot the loop locks, but 32 of the 127 compared bits read wrong, each
-at a change of FLIP: FLIP leaves on BITCLK's falling edge, 20 ns before the
-next sample, and the I arm's pole with the comparator's input network has
-not settled by then (design note 30). The row ``test_pass`` stands open.
+With FLIP on the falling edge, PASS was 0 at slow_hot in run G and run H,
+because the arm had only 20 ns to settle after a change of FLIP (design
+notes 30 and 43).
 
 FLIP makes 64 transitions in each 127-bit period of the sequence, which
-``logic_bench`` checks. The flow constrains FLIP to leave within 15 ns of
-the falling edge (``flow/constraint.sdc``), so the arm has 15 ns to settle
-before the comparator samples it.
+``logic_bench`` checks. The flow constrains FLIP to leave within 5 ns of
+the rising edge (``flow/constraint.sdc``), so the arm has at least 35 ns to
+settle before the comparator samples it. ``logic_flow`` at commit 5939910
+put FLIP 0.79 ns after the edge at the slow corner (setup slack 4.2068 ns).
 
 6. Loop model
 =============
@@ -415,9 +421,6 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
-test_pass                      PASS 0 at slow_hot, 1 elsewhere (run H)         FLIP's changes reach the latch
-                                                                               too late at slow_hot (design
-                                                                               note 30)
 model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run H)     the model leaves out the VCO's
                                                                                settling and the core's own K_d
                                                                                (design note 28)

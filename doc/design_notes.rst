@@ -573,6 +573,9 @@ input resistors halved to 10 kohm (l=730u), not applied to the design,
 2.21 to 4.76 mV (4.76 at fast_cold), close to the 5 mV row, so a value
 between the two is the next attempt.
 
+The comparator was left as it is, and the launch edge was moved instead
+(design note 43).
+
 31. band_cover held to the schematic
 =============================
 
@@ -933,3 +936,56 @@ RELEASE at slow_hot to about 82 ns after EN in ``bias_start``. The centre
 needs 16 ns past RELEASE, beyond the 90 ns centre run.
 
 **Fix.** The centre run lasts 110 ns.
+
+43. FLIP on the rising edge
+===========================
+
+**Seen.** ``test_pass`` was 0 at slow_hot (design note 30), with 32 of the
+64 FLIP changes among the compared bits read wrong.
+
+**Cause.** FLIP left on BITCLK's falling edge, 20 ns before the next sample
+with a 50% duty cycle, against 28 ns from a bit boundary in a burst. The
+radio specifies no duty cycle, so any margin won in the comparator's input
+network would still rest on one.
+
+**Fix.** bist launches FLIP on the rising edge, from the register stage
+that also loads the history, just after the comparator has sampled. Each
+FLIP value then has a whole bit, less the launch delay, before it is
+sampled. The launch register that held the first bit for the falling edge
+is gone, and bit 0 of the sequence leaves on the first rising edge with
+TEST high. The first compared bit is still bit 6 of the sequence, as
+before. ``flow/constraint.sdc`` holds FLIP within 5 ns of the rising edge
+(output delay 35 ns), and ``flip_burst`` changes FLIP 1 ns after each
+BITCLK edge through its 300 ohm source with 100 ps edges.
+
+The latency was set from ``test_mode``. In its typ run (``signoff sim
+signoff/sikloop.toml test_mode --corner typ`` at commit 6618de9), DATA
+latched at edge k equalled, under the run's one polarity, the FLIP level
+launched at edge k - 1 in all 126 bits read from edge 12 on, against 63
+and 64 differences one and two bits earlier. FLIP crossed VDD/2 1.0 ns
+after BITCLK. bist reads DATA one edge after the latch, so L = 2. The
+slow_hot run read the same, with the model's I arm at 144.3 mV or more at
+every sample from edge 12 on.
+
+``signoff sim signoff/sikloop.toml test_mode --corner C`` (loop model,
+comparator schematic, bist in Icarus) gave the figures in the table below,
+at commit 6618de9 for typ and at commit 5939910, which changes only the
+flow's constraint, for the other corners.
+
+==================  =====  =========  ========  =========
+Figure              typ    slow_cold  slow_hot  fast_cold
+==================  =====  =========  ========  =========
+pass                1      1          1         1
+checked_bits        127    127        127       127
+FLIP edges          72     72         72        72
+release_ns          47.01  54.02      70.74     29.31
+==================  =====  =========  ========  =========
+
+``flip_burst`` at typ and +4 MHz (commit e7e6d5f, extracted VCO core)
+read first_bit_ns 28.4 and bits_after 18, as before the change, with
+lock_ns 92.3 and 1412 CPU seconds for the long transient. At commit
+5939910 ``logic_bench`` read 0 failures and 0 unknown outputs, and 14 failures with the planted
+fault ``bist_polarity_before_wait`` applied to a copy. ``logic_flow`` at
+commit 5939910 read no route violation, 4.2068 ns of setup slack (the FLIP
+output at the slow corner) and 0.1438 ns of hold slack (fast corner),
+against 4.209 and 0.188 ns before.

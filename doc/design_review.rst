@@ -7,8 +7,8 @@ sikloop design review
 
 The plan was reviewed before any circuit existed, by reading it against the
 specification and working concrete cases through it. A second reading added
-DR10 to DR18, and a reading of the landed core added DR23 and DR24 on the
-drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
+DR10 to DR18, and a reading of the landed core added DR19 on the test
+mode and DR23 and DR24 on the drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
 earlier text, and a review of the netlists at the worst corners added WC1 to
 WC13 (section 4). No limit was eased for any finding. Each row below gives
 the failing case in short, its severity, the fix, where the design or bench
@@ -179,6 +179,24 @@ The findings are listed in the table below.
        3.6 GHz at typical.
      - ``vco_band`` at every corner. At slow_cold the ring can run for about
        10 ns in a slower mode after enable (design note 19).
+   * - DR19
+     - bist launched FLIP on BITCLK's falling edge, so the latch sampled
+       20 ns after a change with a 50% duty cycle, against 28 ns in a burst.
+       At slow_hot 32 of the 64 FLIP changes among the compared bits read
+       wrong and PASS was 0 (design note 30).
+     - serious
+     - FLIP is launched on the rising edge, just after the comparator's
+       sample, with L = 2 set from the ``test_mode`` waveform. The
+       comparator's input network is unchanged. ``flow/constraint.sdc``
+       holds FLIP within 5 ns of the edge, and ``flip_burst`` changes FLIP
+       1 ns after each BITCLK edge (design note 43).
+     - ``test_mode`` at every corner, judged by ``test_pass`` and
+       ``test_bits``: PASS 1 with 127 compared bits (``signoff sim`` at
+       commits 6618de9 and 5939910, comparator schematic). ``logic_bench``
+       (0 failures, 14 with ``bist_polarity_before_wait``), ``logic_flow``
+       (setup slack 4.2068 ns on FLIP) and ``flip_burst`` at typ
+       (first_bit_ns 28.4, bits_after 18, commit e7e6d5f, extracted VCO
+       core).
    * - DR23
      - ``vco_start`` ran band 0 at vctrl 0.30 V from a DC operating point, so
        the slow start of band 7 at slow_cold and a restart after a short

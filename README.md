@@ -33,7 +33,7 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit f13cb0d (run H, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. `signoff/sikloop.toml` ended in SIGNOFF FAIL on two rows that were not in `signoff/pending`: `vco_start`, whose deck stalled on the extraction (design note 41), and the slow_hot burst runs, whose 90 ns centre run ended before RELEASE plus 16 ns (design note 42). The next commits run the centre for 110 ns, and `signoff sim signoff/sikloop.toml burst --corner slow_hot` at +4 and -4 MHz on commit 05c6588 (extracted) gave the slow_hot burst figures below. `vco_start` then reads its 1 ohm sense resistor in place of a 0 V source, which KLU could not factor, and met its row on the extraction in `signoff sim` at every corner. No whole CI run of those commits was made. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit f13cb0d (run H, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. `signoff/sikloop.toml` ended in SIGNOFF FAIL on two rows that were not in `signoff/pending`: `vco_start`, whose deck stalled on the extraction (design note 41), and the slow_hot burst runs, whose 90 ns centre run ended before RELEASE plus 16 ns (design note 42). The next commits run the centre for 110 ns, and `signoff sim signoff/sikloop.toml burst --corner slow_hot` at +4 and -4 MHz on commit 05c6588 (extracted) gave the slow_hot burst figures below. `vco_start` then reads its 1 ohm sense resistor in place of a 0 V source, which KLU could not factor, and met its row on the extraction in `signoff sim` at every corner. No whole CI run of those commits was made. Burst rows give the worse of the +4 MHz and -4 MHz runs. The test-mode, logic and flip_burst rows come from `signoff sim` runs made after bist was moved to launch FLIP on BITCLK's rising edge (design note 43), each named in its State column. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -52,15 +52,15 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 27.2 / 30.5 | 59.2 / 37.6 | 56.1 / 31.6 | 40.7 / 9.1 | pending (design note 28) |
 | model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model, block runs on the extracted VCO core) |
 | model_50mbps (stretch) | model_prbs.errors at 50 Mb/s | 0 | 0 | | | | met (model) |
-| test_pass | test_mode.pass | 1 | 1 | 1 | 0 | 1 | pending: at slow_hot FLIP's changes reach the latch too late (design note 30) |
-| test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met |
-| logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus) |
-| logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.209 ns, 0.188 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
+| test_pass | test_mode.pass | 1 | 1 | 1 | 1 | 1 | met, model with logic and the transistor comparator, with FLIP on BITCLK's rising edge (`signoff sim` at 6618de9 for typ and 5939910 for the other corners, design note 43); 0 at slow_hot in run H |
+| test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met (same runs as test_pass) |
+| logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus, `signoff sim` at 5939910) |
+| logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.2068 ns, 0.1438 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate, `signoff sim` at 5939910) |
 | arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met |
 | comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.72 | 1.24 | 1.15 | 2.59 | met |
 | loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 11.65 | 11.13 | 7.02 | 13.14 | pending: missed at slow_cold and slow_hot |
 | release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20 and 33) |
-| flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core |
+| flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as from bist (`signoff sim` at e7e6d5f) |
 
 In run H, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. The three planted faults of `signoff/sikloop.toml` were caught there too: `bias_startup_gate` by bias_start, `multiplier_mirror_half` by model_decode and `bist_polarity_before_wait` by logic_bench.
 
