@@ -989,3 +989,32 @@ fault ``bist_polarity_before_wait`` applied to a copy. ``logic_flow`` at
 commit 5939910 read no route violation, 4.2068 ns of setup slack (the FLIP
 output at the slow corner) and 0.1438 ns of hold slack (fast corner),
 against 4.209 and 0.188 ns before.
+
+58. Crossed-path run at the end of CI's queue
+=============================================
+
+**Seen.** In run H ``flip_burst`` started after the twelve other burst
+runs and ran alone at the end of the benches, and the whole ``.ci/run``
+took 95 minutes. The CI run of commit 09f8cbc took 97 minutes (5846 s).
+
+**Cause.** signoff queues each run at the first row that needs it, the
+locked rows first and the project's own rows after them, so the only run
+that only a project row needs was queued last. A copy of the configuration
+with commands that log their start (``signoff run`` on stand-in benches in
+a scratch folder) showed that order. The arm deck also ran a third 70 ns
+transient with FLIP high in every block run, whose figures no row or
+model takes.
+
+**Fix.** The crossed path is judged at typical and +4 MHz only, so the
+``burst`` run there also runs it, on the same band search, and prints
+flip_first_bit_ns and flip_bits_after for ``flip_acquire`` and
+``flip_track``. That run is queued with the first bursts. The arm deck no
+longer runs FLIP high, which left arm_mv, arm_pole_mhz, arm_pole_i_mhz and
+load_drop_v unchanged to the printed digit at typ (``signoff sim
+signoff/sikloop.toml arm --corner typ``, 63 s). ``signoff sim
+signoff/sikloop.toml burst --corner typ --at offset_mhz=4 --samples 0`` at
+commit 0f915b0 (extracted VCO core, with three other workers on the
+machine) read first_bit_ns 28.4, bits_after 18, lock_ns 104.1 and
+lock_error_pct 27.18, as before, and flip_first_bit_ns 28.4 and
+flip_bits_after 18, with 1364 and 1358 CPU seconds for the two long runs
+and 165 s for the model's block runs.

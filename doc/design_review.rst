@@ -126,9 +126,8 @@ The findings are listed in the table below.
      - serious
      - ``test_modulator`` puts the coupling capacitor and the AC ground ahead
        of the reversing switch and biases both outputs from vb_in.
-     - ``flip_burst`` on transistors (project rows ``flip_acquire`` and
-       ``flip_track`` at typical). ``arm`` prints the two FLIP states' gain
-       ratio and phase.
+     - The crossed-path run of ``burst`` at typical and +4 MHz on
+       transistors (project rows ``flip_acquire`` and ``flip_track``).
    * - DR12
      - first_bit_ns could report a time before the first correct bit was
        delivered. (R3)
@@ -244,7 +243,7 @@ listed in the table below with their outcome.
    * - R2
      - FLIP high loses the carrier on a grounded gate.
      - already handled
-     - DR11, with ``flip_burst`` added as the transistor run.
+     - DR11, with the crossed-path run of ``burst`` as the transistor run.
    * - R3
      - first_bit_ns reports a time before the first correct bit.
      - already handled
