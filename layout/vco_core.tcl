@@ -179,19 +179,14 @@ drc off
 set TP 1.2
 set DZ [expr {7 * ($TP - 0.8)}]
 proc up {y} { return [expr {$y + $::DZ}] }
-# Inverter PMOS fingers of 10.67 um (3 x 32u): the rail and all above it
-# move up by what they add to the 8 um of before.
-set PW 10.67
-set DP [expr {$PW - 8}]
-proc above {y} { return [expr {$y + $::DZ + $::DP}] }
 # The PMOS row grows up and the NMOS row down from the edges that face the
 # middle zone, so the drain stripes keep their length whatever the fingers.
 set S(pbot)  [up 7.3]  ;# bottom edge of the PMOS diffusions (gates above)
 set S(ntop)  -0.8     ;# top edge of the NMOS diffusions (gates below)
 set S(zbot)  -0.5     ;# middle zone: stripes run between these
 set S(ztop)   [up 6.6]
-set S(railtap) [above 16.1] ;# rail well tap
-set S(rail)  [list [above 16.9] [above 18.1]]
+set S(railtap) [up 16.1] ;# rail well tap
+set S(rail)  [list [up 16.9] [up 18.1]]
 set S(vsstap) -9.75   ;# substrate tap
 set S(vss)   {-10.5 -9.45}
 set S(half)   7.9     ;# half width of the straps
@@ -206,10 +201,10 @@ proc stage_half {sgn pdrain ndrain pgate ngate xgate} {
     set tag [expr {$sgn < 0 ? "L" : "R"}]
     set big  [expr {$sgn * 5.01}]
     set small [expr {$sgn * 1.915}]
-    # inverter pair: PMOS 3 x 10.67u, NMOS 2 x 8u; the NMOS drains lie under
-    # the two PMOS drain columns
-    mos p_inv$tag sg13_lv_pmos $big [expr {$S(pbot) + $::PW}] $::PW 0.13 3 top 1
-    mos n_inv$tag sg13_lv_nmos [expr {$big - 0.255}] [expr {$S(ntop) - 8}] 8 0.13 2 bot 1
+    # inverter pair: PMOS 4 x 8u, NMOS 2 x 8u; the NMOS drains lie under the
+    # two inner PMOS drain columns
+    mos p_inv$tag sg13_lv_pmos $big [expr {$S(pbot) + 8}] 8 0.13 4 top 1
+    mos n_inv$tag sg13_lv_nmos [expr {$big - $sgn * 0.51}] [expr {$S(ntop) - 8}] 8 0.13 2 bot 1
     # cross-coupled pair: PMOS 1 x 6u over NMOS 1 x 5u, drains on the outer
     # column
     mos p_x$tag sg13_lv_pmos $small [expr {$S(pbot) + 6}] 6 0.13 1 top [expr {-$sgn}]
@@ -217,13 +212,16 @@ proc stage_half {sgn pdrain ndrain pgate ngate xgate} {
     # inverter PMOS: sources up to the rail; drains joined by an M1 bar under
     # the device, and those over an NMOS drain carried down through the zone
     set d p_inv$tag
+    set through [expr {$sgn < 0 ? {2 4} : {0 2}}]
     set yb $S(pbot)
-    hw m1 [expr {[colx $d 0] - 0.13}] [expr {[colx $d 2] + 0.13}] [expr {$yb - 0.25}] 0.2
-    for {set k 0} {$k <= 3} {incr k} {
+    hw m1 [expr {[colx $d 0] - 0.13}] [expr {[colx $d 4] + 0.13}] [expr {$yb - 0.25}] 0.2
+    for {set k 0} {$k <= 4} {incr k} {
         if {$k % 2 == 0} {
             vw m1 [colx $d $k] [expr {$yb + 0.1}] [expr {$yb - 0.25}] 0.26
-            stub $d $k $S(zbot)
-            lappend STRIPES [colx $d $k] $pdrain
+            if {$k in $through} {
+                stub $d $k $S(zbot)
+                lappend STRIPES [colx $d $k] $pdrain
+            }
         } else {
             stub $d $k [lindex $S(rail) 1]
             via 1 [colx $d $k] [expr {$S(railtap) + 0.08}]
@@ -263,7 +261,7 @@ stage_half -1 out_n out_n skew_p in_p out_p
 stage_half  1 out_p out_p skew_n in_n out_n
 
 # rail: well, its tap, and the M2 strap that the sources and XMR drains meet
-rect nwell -$S(half) [up 6.99] $S(half) [above 16.7]
+rect nwell -$S(half) [up 6.99] $S(half) [up 16.7]
 ntap [expr {-$S(half) + 0.6}] [expr {$S(half) - 0.6}] $S(railtap)
 rect m2 -$S(half) [lindex $S(rail) 0] $S(half) [lindex $S(rail) 1]
 # vss: substrate tap and M2 strap
@@ -308,12 +306,12 @@ foreach net $TRACKS {
 
 # rail sources XMR1..4, 13 x 12.31u: drains down to the rail strap, sources
 # up to the vdd strap, gates on one M1 bar (pctl)
-set YR [above 19.0]                  ;# bottom edge of the rail sources
+set YR [up 19.0]                    ;# bottom edge of the rail sources
 set YE [expr {$YR + 12.31}]         ;# their top edge
 foreach xm $XM n {1 2 3 4} {
     mos XMR$n sg13_lv_pmos $xm $YE 12.31 0.13 13 top
     for {set k 0} {$k <= 13} {incr k} {
-        if {$k % 2 == 0} { stub XMR$n $k [above 17.0] } else {
+        if {$k % 2 == 0} { stub XMR$n $k [up 17.0] } else {
             stub XMR$n $k [expr {$YE + 1.8}]
             via 1 [colx XMR$n $k] [expr {$YE + 0.68}]
         }
@@ -321,7 +319,7 @@ foreach xm $XM n {1 2 3 4} {
 }
 rect nwell 0.3 [expr {$YR - 0.31}] 71.7 [expr {$YE + 1.2}]
 ntap 0.8 71.2 [expr {$YE + 0.6}]
-rect m2 $RX1 [above 16.9] $RX2 [above 18.1]            ;# rail
+rect m2 $RX1 [up 16.9] $RX2 [up 18.1]                  ;# rail
 rect m2 -3.5 [expr {$YE + 0.5}] $RX2 [expr {$YE + 1.8}] ;# vdd
 rect m2 -3.5 -10.5 $RX2 -9.45                          ;# vss
 hw m1 0.0 [colx XMR4 13] [gatey XMR1] 0.16             ;# pctl
@@ -335,16 +333,16 @@ stack 1 3 0.0 30.0
 # low in sleep by X1's own pull-down, whose gate is ring4_p.
 foreach xm $XM nets $RING n {1 2 3 4} {
     set xd [expr {$xm + 5.5}]
-    mos XMSP$n sg13_lv_pmos [expr {$xd + 1.19}] [expr {25.0 + $DP}] 1 2 1 top
+    mos XMSP$n sg13_lv_pmos [expr {$xd + 1.19}] 25.0 1 2 1 top
     stub XMSP$n 1 [expr {$YE + 1.8}]
-    stack 2 4 $xd [expr {24.5 + $DP}]
-    vw m4 $xd [tracky [lindex $nets 4]] [expr {24.5 + $DP}] 0.3
+    stack 2 4 $xd 24.5
+    vw m4 $xd [tracky [lindex $nets 4]] 24.5 0.3
     via 3 $xd [tracky [lindex $nets 4]]
     if {$n == 1} {
         gatestrip XMSP$n [expr {$xd + 1.0}] [expr {$YE + 1.8}]
     } else {
-        gatestrip XMSP$n [expr {$xd + 1.0}] [expr {22.85 + $DP}]
-        via2s [expr {$xd + 1.0}] [expr {23.0 + $DP}]
+        gatestrip XMSP$n [expr {$xd + 1.0}] 22.85
+        via2s [expr {$xd + 1.0}] 23.0
     }
 
     set xd [expr {$xm - 5.5}]
@@ -356,7 +354,7 @@ foreach xm $XM nets $RING n {1 2 3 4} {
     gatestrip XMSN$n [expr {$xd - 1.0}] -13.35
     via2s [expr {$xd - 1.0}] -13.2
 }
-hw m3 [expr {[lindex $XM 1] + 6.5}] [expr {[lindex $XM end] + 6.5}] [expr {23.0 + $DP}] 0.3 ;# en
+hw m3 [expr {[lindex $XM 1] + 6.5}] [expr {[lindex $XM end] + 6.5}] 23.0 0.3   ;# en
 hw m3 [expr {[lindex $XM 0] - 6.5}] [expr {[lindex $XM end] - 6.5}] -13.2 0.3 ;# en_b
 
 # ============================================================================
@@ -373,7 +371,7 @@ proc tie {net y layer x} {
     lappend ::RY($net) $y
 }
 tie pctl 30.0 m3 0.0
-tie en   [expr {23.0 + $DP}] m3 [expr {[lindex $XM 1] + 6.5}]
+tie en   23.0 m3 [expr {[lindex $XM 1] + 6.5}]
 tie en_b -13.2 m3 [expr {[lindex $XM 0] - 6.5}]
 tie vdd  [expr {$YE + 1.15}] m2 -3.5
 tie vss  -9.975 m2 -3.5

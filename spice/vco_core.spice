@@ -13,14 +13,11 @@
 .subckt vco_stage rail vss in_p in_n skew_p skew_n out_p out_n
 
 * inverters
-* Fingers of 10.67 um (PMOS) and 8 um (NMOS), contacted at one end: the
-* gate poly's RC is at most about 4 ps, well under the 30 to 60 ps stage
-* delay at 2 to 4 GHz. Wider PMOS fingers lose current per um (see the
-* rail sources), and a 16 um NMOS finger carries 7 to 18% more per um than
-* an 8 um one, which would upset the N/P and cross-coupled ratios.
-XP1 out_n skew_p rail rail sg13_lv_pmos w=32u l=0.13u ng=3  $ 2x the NMOS: equal edges
+* 8 um fingers, contacted at one end: the gate poly's RC is about 2 ps,
+* well under the 30 to 60 ps stage delay at 2 to 4 GHz.
+XP1 out_n skew_p rail rail sg13_lv_pmos w=32u l=0.13u ng=4  $ 2x the NMOS: equal edges
 XN1 out_n in_p   vss  vss  sg13_lv_nmos w=16u l=0.13u ng=2  $ reaches 2.1 GHz at slow with LO load
-XP2 out_p skew_n rail rail sg13_lv_pmos w=32u l=0.13u ng=3  $ as XP1
+XP2 out_p skew_n rail rail sg13_lv_pmos w=32u l=0.13u ng=4  $ as XP1
 XN2 out_p in_n   vss  vss  sg13_lv_nmos w=16u l=0.13u ng=2  $ as XN1
 
 * cross-coupled inverters
