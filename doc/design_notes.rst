@@ -933,3 +933,110 @@ RELEASE at slow_hot to about 82 ns after EN in ``bias_start``. The centre
 needs 16 ns past RELEASE, beyond the 90 ns centre run.
 
 **Fix.** The centre run lasts 110 ns.
+
+48. Finger widths in the VCO core
+=================================
+
+**Seen.** Every transistor run of ``signoff/sikloop.toml`` simulates the
+extracted VCO core, whose 164 MOS fingers are about half of a burst run's
+device evaluations. The rail sources XMR1 to XMR4 hold 52 of them, and the
+ring inverters XP1, XP2 (4 x 8 um) and XN1, XN2 (2 x 8 um) of the four
+stages another 48.
+
+**Cause.** The rail sources cannot take wider fingers. The kit's parameter
+file gives W = 0.15 to 10 um as the range of its lv MOS model, and beyond
+about 14 um the PMOS finger loses current per um, and beyond 16 um even in
+total. A single L = 0.13 um PMOS finger at the rail sources' bias
+(|Vgs| = 0.62 V, |Vds| = 0.5 V, bulk on source, hand-run ngspice deck on
+the kit's mos_tt, mos_ss and mos_ff) carried the currents per um in the
+table below.
+
+==============  =====  =========  ========  =========
+Finger (uA/um)  typ    slow_cold  slow_hot  fast_cold
+==============  =====  =========  ========  =========
+4 um            14.81  4.979      9.907     21.23
+12.31 um        14.66  4.981      9.793     21.01
+13.33 um        14.54  4.919      9.705     20.85
+16 um           12.97  4.082      8.566     18.70
+20 um           7.71   1.587      4.815     11.43
+40 um           0.82   0.017      0.418     1.34
+==============  =====  =========  ========  =========
+
+A 40 um finger carries between 0.3% and 6% of the current per um of the
+12.31 um finger, so the rail sources keep 13 fingers of 12.31 um. Twelve
+fingers of 13.33 um would save four fingers, but they lose 0.8 to 1.2%
+against XMD's 12 um fingers and sit on the edge of the fall, so they were
+not taken.
+
+The ring NMOS keep their 8 um fingers. At 27 C with Vds = 0.6 V, a 16 um
+NMOS finger carries 15 to 22% more per um than an 8 um one at Vgs = 0.6 V,
+and 7 to 8% more at 1.0 V, which would cut the cross-coupled pair's share
+of the drive (design note 37). Its gate poly, contacted at one end, would
+also have four times the RC of an 8 um finger (about 8 ps), which the
+extraction does not show because Magic extracts capacitance only.
+
+**Fix.** XP1 and XP2 are 3 fingers of 10.67 um (32 um as before). In the
+same deck, a 10.67 um PMOS finger carries within 0.4% of an 8 um one per um
+at mos_tt, mos_ss and mos_ff, at |Vgs| = 0.6 and 1.0 V, and its gate RC is
+about 3.6 ps. The inverter PMOS row grows by 2.67 um, so the rail, the rail
+sources and the sleep pull-ups move up by as much, and both drain columns
+of each PMOS now run down through the middle zone to the NMOS drains below
+them. The extraction holds 156 MOS fingers. The planted fault
+``pctl_strap`` was rewritten to the new line numbers with the same slip.
+
+The runs on the extraction before (commit 09f8cbc, 164 fingers) and after
+(commit 59f087e, 156 fingers) gave the figures in the table below.
+Both bursts ran at the same time on the shared machine
+(``signoff sim signoff/sikloop.toml burst --corner typ --at offset_mhz=4
+--samples 0``, extracted VCO core), and ``band_cover`` comes from
+``signoff run signoff/vco_core.toml -j 2`` (run H before, commit 59f087e
+after).
+
+==========================  ==========  ==========
+Figure                      09f8cbc     59f087e
+==========================  ==========  ==========
+search_s                    260.2       228.9
+cpu_s (760 ns transient)    1393.2      1394.3
+model_blocks_s              195.6       183.2
+transient iterations        578918      578950
+transient timepoints        190828      190828
+circuit equations           2366        2342
+first_bit_ns                28.4        28.4
+bits_after                  18          18
+lock_ns                     104.1       100.4
+centre_drift_mhz            0.236       0.526
+model_lock_ns               132.4       130.3
+lock_error_pct              27.18       29.74
+cover_margin_mhz typ        77.7        76.7
+cover_margin_mhz slow_cold  129.4       130.5, run void
+cover_margin_mhz slow_hot   103.0       102.0
+cover_margin_mhz fast_cold  117.0       116.3
+==========================  ==========  ==========
+
+The long transient took the same CPU time and the same iterations. Eight
+fewer fingers are about 2% of the roughly 340 MOS evaluations of a burst,
+which is within the spread of a shared machine, and the differences in
+search_s and model_blocks_s are of the same kind.
+
+At commit 59f087e ``signoff run signoff/vco_core.toml -j 2`` ended in
+SIGNOFF FAIL. DRC, LVS and the planted fault passed, but at slow_cold the
+last ``vco_band`` transient (band 7, vctrl 0.59 V, one of the K_v runs at
+VMID) stopped at its first time point (timestep too small at 5 fs, trouble
+with node xbias.enb), after three singular-matrix warnings on the bias's
+xrdly2 in its operating point. The run therefore printed an error and was
+void, although cover_margin_mhz read 130.5. The same case run alone in a
+copy of that deck, with signoff's start-up file, solved its operating point
+by gmin stepping and ran its first 0.3 ns. This is the solver's margin at the first step
+after a reset, as in design note 38.
+
+``signoff sim signoff/sikloop.toml vco_start --corner C`` on the
+extraction of commit 59f087e read start_ns 7.81 at typ, 8.41 at slow_cold
+and 5.73 at fast_cold (7.81, 8.39 and 5.73 before, design note 41), and
+sleep_ua 54, 36 and 74. slow_hot at -40 C is the slow_cold corner and
+was not run again.
+
+The layout went back to 4 fingers of 8 um in the next commit, because the
+void slow_cold run fails ``signoff/vco_core.toml`` and the eight fingers
+bought no measurable time. The extraction still holds 164 MOS fingers.
+A cheaper burst has to come from the other blocks' MOS instances (about
+176 of the 340) or from the step, not from the VCO's finger widths.

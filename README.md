@@ -66,7 +66,7 @@ In run H, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found 
 
 ### CPU time
 
-One burst run at typ alone on the machine (`signoff sim signoff/sikloop.toml burst --corner typ --at offset_mhz=4 --samples 0`, the layout of commit 0f60e11, extracted VCO core) took 21 minutes: 178 s for the band choice and the centre run, 953 s for the 760 ns transient and 127 s for the model's block runs. In run H, with the machine's 8 cores shared, the same parts took 201 to 287 s, 1191 to 1566 s and 165 to 175 s. The extraction holds 164 MOS fingers, against 311 before, and the bias cell 61 MOS instances, against 86. `signoff run signoff/vco_core.toml` took 5 minutes and `signoff/sikloop.toml` 88 minutes (83 minutes of benches and 7 of planted faults), and the whole `.ci/run` 95 minutes (5693 s), over 90 minutes and three times the 30 minutes that CI aims at. Run H also carried the four stalled `vco_start` runs to their 30-minute time-out beside the bursts, and shared the machine with other runs for about 40 minutes, so it is an upper figure. flip_burst started last, after the twelve burst runs, and set the end of the benches. The long transient, 760 ns at a 4 ps step on about 340 MOS evaluations, is three quarters of every burst run, so fewer evaluations in it (the other blocks' unit copies written as one kit device, as in the bias) would cut CI most; a queue in which flip_burst starts with the other bursts would take about 20 minutes off the end.
+One burst run at typ alone on the machine (`signoff sim signoff/sikloop.toml burst --corner typ --at offset_mhz=4 --samples 0`, the layout of commit 0f60e11, extracted VCO core) took 21 minutes: 178 s for the band choice and the centre run, 953 s for the 760 ns transient and 127 s for the model's block runs. In run H, with the machine's 8 cores shared, the same parts took 201 to 287 s, 1191 to 1566 s and 165 to 175 s. The extraction holds 164 MOS fingers, against 311 before, and the bias cell 61 MOS instances, against 86. Fewer fingers cannot come from the rail sources, which hold 52 of them, because the kit's PMOS model loses current per um in fingers beyond about 14 um (a 40 um finger carries under 6% of it, design note 48). With the ring PMOS in 3 fingers of 10.67 um instead of 4 of 8 um (156 fingers, commit 59f087e), the same burst run side by side with one on commit 09f8cbc on the shared machine took 1394 s for the long transient against 1393 s, with the same 578950 and 578918 iterations and 229 s against 260 s for the search, so eight fingers give no gain that the spread of the machine does not hide. That layout also voided a `vco_band` run at slow_cold on the solver's first step, so it was not kept. `signoff run signoff/vco_core.toml` took 5 minutes and `signoff/sikloop.toml` 88 minutes (83 minutes of benches and 7 of planted faults), and the whole `.ci/run` 95 minutes (5693 s), over 90 minutes and three times the 30 minutes that CI aims at. Run H also carried the four stalled `vco_start` runs to their 30-minute time-out beside the bursts, and shared the machine with other runs for about 40 minutes, so it is an upper figure. flip_burst started last, after the twelve burst runs, and set the end of the benches. The long transient, 760 ns at a 4 ps step on about 340 MOS evaluations, is three quarters of every burst run, so fewer evaluations in it (the other blocks' unit copies written as one kit device, as in the bias) would cut CI most; a queue in which flip_burst starts with the other bursts would take about 20 minutes off the end.
 
 ## Use
 
