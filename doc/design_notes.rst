@@ -1125,3 +1125,46 @@ machine) read first_bit_ns 28.4, bits_after 18, lock_ns 104.1 and
 lock_error_pct 27.18, as before, and flip_first_bit_ns 28.4 and
 flip_bits_after 18, with 1364 and 1358 CPU seconds for the two long runs
 and 165 s for the model's block runs.
+
+59. Drift after RELEASE traced to vctrl, change not taken
+=========================================================
+
+**Seen.** ``release_drift`` read 0.24 MHz at typ, 2.42 at slow_cold, 2.06
+at slow_hot and 2.41 at fast_cold at +4 MHz in run H, and the model's lock
+time missed the core's by 27 to 59 %, faster at -4 MHz and slower at
++4 MHz at three corners.
+
+**Cause.** Copies of the burst's centre run (ngspice on the header and
+netlist of ``signoff sim signoff/sikloop.toml burst`` at commit 09f8cbc,
+extracted VCO core, typ and slow_hot) saved the bias pins, the VCO's
+ptune, ntune and pctl, and the filter's nodes. From 24 ns before RELEASE
+to 50 ns after it nbias and pbias moved by less than 0.02 mV and vmid by
+0.2 mV, so the bias and the VCO had settled. vctrl had not. While held it
+is taken from vmid, and once released from the amplifier, which sits at
+vmid plus its offset (1.81 mV at typ, 1.55 mV at slow_hot), about 0.9 MHz
+of VCO at typ. The bench added a step of its own: the probe carrier was
+gated off at RELEASE with its beat still in the arm filters, and the freed
+filter integrated it onto C (8 mV on vctrl within 4 ns at slow_hot).
+
+**Attempt.** On a copy of the project, the hold switches took vctrl from
+the integrator node (zero) in place of vmid, the probe was gated off as
+RELEASE's second delay stage (drive2) starts, and the model gained the
+amplifier's offset, the multiplier's offset as the core sees it, and a
+settling step with a time constant fitted in a new 110 ns block run (140
+to 176 CPU seconds). ``signoff sim signoff/sikloop.toml burst`` on that
+copy (extracted VCO core) read centre_drift_mhz 0.06 / 0.04 at typ and
+0.63 / 0.63 at slow_hot (+4 / -4 MHz), and lock_error_pct 27.45 / 22.20 at
+typ and 22.69 / 1.09 at slow_hot, with first bits within 108.6 ns and at
+least 16 bits after. The settling run read a step of -2.07 MHz with
+3.10 ns at typ and -2.03 MHz with 5.85 ns at slow_hot, which is the hold
+switches' kick at RELEASE, a dip and a small overshoot that one exponential
+follows only roughly.
+
+**State.** ``signoff sim signoff/sikloop.toml model_prbs --corner
+slow_hot`` on the copy read 96 errors and three bursts not locked, where
+the project's model reads none, so the change was not taken and
+``release_drift`` and ``model_agreement`` stay pending with run H's
+figures. slow_cold and fast_cold were not run on the copy. The remaining
+0.63 MHz at slow_hot is the multiplier's DC output with the mixers' arms
+(the LO's DC on the arms, DR25), which flows through R2 while the filter
+is held.
