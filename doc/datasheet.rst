@@ -96,14 +96,10 @@ burst.
 =============================
 
 Every figure in this section was made by ``signoff run
-signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit f13cb0d
-(run H), with the extracted VCO core in every transistor run and the other
+signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit f94f202
+(run I), with the extracted VCO core in every transistor run and the other
 cells on their schematics with estimated wire loads, unless a row says
-otherwise. The slow_hot burst runs of run H stopped before their long
-transient (design note 42), and the slow_hot burst figures come from
-``signoff sim signoff/sikloop.toml burst --corner slow_hot`` at +4 and
--4 MHz on commit 05c6588, whose circuits are those of run H. The corners
-are those of section 3.
+otherwise. The corners are those of section 3.
 
 4.1 Acquisition and tracking
 ----------------------------
@@ -146,21 +142,17 @@ first correct bit at 108.4 ns; the plot was not drawn again from run H).
 .. image:: burst_acquisition.png
    :width: 100%
 
-With an unmodulated carrier and the PRBS-7 pattern on FLIP, ``flip_burst``
+With an unmodulated carrier and the PRBS-7 pattern on FLIP, the typical
++4 MHz ``burst`` run also runs the crossed path on the same band search. It
 drives FLIP through 300 ohm with 100 ps edges, each bit changing 1 ns after
-the BITCLK edge that samples the bit before it, as bist launches it. It gave
-the figures in the table below at typ and +4 MHz (``signoff sim
-signoff/sikloop.toml flip_burst --corner typ`` at commit e7e6d5f, extracted
-VCO core).
+the BITCLK edge that samples the bit before it, as bist launches it, and
+gave the figures in the table below in run I.
 
 ==================  =====  ==============
 Figure              typ    Limit
 ==================  =====  ==============
-first_bit_ns        28.4   at most 250 ns
-bits_after          18     at least 8
-lock_ns             92.3   none
-power_mw            8.26   none
-phase_error_deg     8.84   none
+flip_first_bit_ns   28.4   at most 250 ns
+flip_bits_after     18     at least 8
 ==================  =====  ==============
 
 4.2 Blocks
@@ -171,9 +163,8 @@ is how far the chosen band reaches past 1.95 and 2.05 GHz at both control
 limits; vco_start is judged at -40 C, so its slow_cold and slow_hot runs are
 the same corner. vco_start times each start from READY with the bias started
 by EN, and sleep_ua is the VCO core's current with the bias off (design note
-34). vco_start's figures were made on the extracted VCO core by ``signoff sim``
-after run H, once its deck read the VCO's current across a sense resistor
-(design note 41).
+34). vco_start reads the VCO's current across a sense resistor (design note
+41).
 
 =================================  ======  =========  ========  =========  ==============
 Figure                             typ     slow_cold  slow_hot  fast_cold  Limit
@@ -408,7 +399,7 @@ CPU time (s)           397    398        375       445
 
 Every transistor run of ``signoff/sikloop.toml`` simulates the VCO core's
 extraction, which holds 164 MOS fingers (311 before the fingers were
-widened). In run H the VCO core's DRC found no violation, LVS matched, and
+widened). In run I the VCO core's DRC found no violation, LVS matched, and
 ``band_cover`` read 77.7 to 129.4 MHz of margin in both configurations.
 
 8. Rows still open
@@ -421,19 +412,19 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
-model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run H)     the model leaves out the VCO's
+model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run I)     the model leaves out the VCO's
                                                                                settling and the core's own K_d
                                                                                (design note 28)
 loop_crossover (project)       7.02 MHz at slow_hot, 11.13 at slow_cold,       K_d is 6.2 uA/rad at slow_hot
-                               11.65 to 13.14 MHz elsewhere (run H)            against 12.1 at typ
+                               11.65 to 13.14 MHz elsewhere (run I)            against 12.1 at typ
 release_drift (project)        0.24 MHz at typ, 2.06 to 2.42 MHz elsewhere     VCO drift before RELEASE (design
-                               at +4 MHz (run H)                               notes 20 and 33)
+                               at +4 MHz (run I)                               notes 20, 33, 59)
 crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    crossed corners outside the locked
                                tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
 =============================  ==============================================  ==================================
 
 The stretch row ``static_phase`` is missed (0.92 to 20.05 degrees over the
-four mismatch samples, run H, extracted VCO core) and gates nothing. ``make mismatch``, the
+four mismatch samples, run I, extracted VCO core) and gates nothing. ``make mismatch``, the
 30-sample record of the burst under mismatch, has not been run on this
 design. The K_v that the loop-gain and model benches take differs with the
 band each chooses: ``vco_band`` and ``loop_gain`` take the band that covers

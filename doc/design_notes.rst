@@ -1168,3 +1168,10 @@ figures. slow_cold and fast_cold were not run on the copy. The remaining
 0.63 MHz at slow_hot is the multiplier's DC output with the mixers' arms
 (the LO's DC on the arms, DR25), which flows through R2 while the filter
 is held.
+
+In run I (``.ci/run`` on a clean clone of commit f94f202, 8 cores) the
+typical +4 MHz burst ran 297 s of search, 1367 s and 1177 s for its two long
+runs and 129 s of model blocks, and the whole CI took 77 minutes (4629 s):
+65 minutes of benches and 7.5 of planted faults in ``signoff/sikloop.toml``,
+against 95 minutes in run H. The crossed path read flip_first_bit_ns 28.4
+and flip_bits_after 18 there.

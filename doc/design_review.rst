@@ -187,15 +187,16 @@ The findings are listed in the table below.
      - FLIP is launched on the rising edge, just after the comparator's
        sample, with L = 2 set from the ``test_mode`` waveform. The
        comparator's input network is unchanged. ``flow/constraint.sdc``
-       holds FLIP within 5 ns of the edge, and ``flip_burst`` changes FLIP
+       holds FLIP within 5 ns of the edge, and the crossed-path burst changes FLIP
        1 ns after each BITCLK edge (design note 43).
      - ``test_mode`` at every corner, judged by ``test_pass`` and
        ``test_bits``: PASS 1 with 127 compared bits (``signoff sim`` at
        commits 6618de9 and 5939910, comparator schematic). ``logic_bench``
        (0 failures, 14 with ``bist_polarity_before_wait``), ``logic_flow``
-       (setup slack 4.2068 ns on FLIP) and ``flip_burst`` at typ
+       (setup slack 4.2068 ns on FLIP) and the crossed-path burst at typ
        (first_bit_ns 28.4, bits_after 18, commit e7e6d5f, extracted VCO
-       core).
+       core). Run I (``.ci/run`` on a clean clone of f94f202) read the same
+       at every corner.
    * - DR23
      - ``vco_start`` ran band 0 at vctrl 0.30 V from a DC operating point, so
        the slow start of band 7 at slow_cold and a restart after a short
@@ -214,8 +215,12 @@ The findings are listed in the table below.
      - KLU, 164 fingers in the layout against 311, the bias banks as one
        kit device each (61 MOS against 86), the band chosen from VCO-alone
        runs with one whole-core centre run, and ``vco_band`` searching for
-       its best band (design notes 31 to 33).
-     - The burst's CPU seconds and the whole CI time in the README (run H).
+       its best band (design notes 31 to 33). The crossed path runs in the
+       typical +4 MHz burst, which CI queues with the first bursts, and the
+       arm deck no longer runs FLIP high (design note 58).
+     - The burst's CPU seconds and the whole CI time in the README: 77
+       minutes in run I (``.ci/run`` on a clean clone of f94f202), every
+       burst on the extracted VCO core.
 
 3. Cases R1 to R5
 =================

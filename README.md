@@ -33,40 +33,51 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit f13cb0d (run H, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. `signoff/sikloop.toml` ended in SIGNOFF FAIL on two rows that were not in `signoff/pending`: `vco_start`, whose deck stalled on the extraction (design note 41), and the slow_hot burst runs, whose 90 ns centre run ended before RELEASE plus 16 ns (design note 42). The next commits run the centre for 110 ns, and `signoff sim signoff/sikloop.toml burst --corner slow_hot` at +4 and -4 MHz on commit 05c6588 (extracted) gave the slow_hot burst figures below. `vco_start` then reads its 1 ohm sense resistor in place of a 0 V source, which KLU could not factor, and met its row on the extraction in `signoff sim` at every corner. No whole CI run of those commits was made. Burst rows give the worse of the +4 MHz and -4 MHz runs. The test-mode, logic and flip_burst rows come from `signoff sim` runs made after bist was moved to launch FLIP on BITCLK's rising edge (design note 43), each named in its State column. `doc/datasheet.rst` gives more of each bench's output.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit f94f202 (run I, 8 cores, 77 minutes). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS and `signoff/sikloop.toml` in SIGNOFF OPEN, with model_agreement, loop_crossover and release_drift missed and pending. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
 | acquire_typical | burst.first_bit_ns | at most 250 ns | 68.4 | | | | met, extracted VCO core |
-| acquire | burst.first_bit_ns | at most 250 ns | 68.4 | 108.7 | 108.6 | 68.2 | met, extracted VCO core (slow_hot from `signoff sim` at 05c6588) |
-| track | burst.bits_after | at least 8 | 17 | 16 | 16 | 17 | met, extracted VCO core (slow_hot as above) |
+| acquire | burst.first_bit_ns | at most 250 ns | 68.4 | 108.7 | 108.6 | 68.2 | met, extracted VCO core |
+| track | burst.bits_after | at least 8 | 17 | 16 | 16 | 17 | met, extracted VCO core |
 | power | burst.power_mw | at most 10 mW | 8.26 | | | | met, extracted VCO core |
 | acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 108.5, 108.4, 108.4, 68.4 | | | | met, extracted VCO core |
 | static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 20.05, 13.93, 0.92, 3.83 | | | | missed (stretch, gates nothing), extracted VCO core |
 | band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 77.7 | 129.4 | 103.0 | 117.0 | met on the extracted core, in both configurations |
-| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.81 | 8.39 | 8.39 | 5.73 | met on the extracted VCO core (`signoff sim` after run H, design note 41) |
+| vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.81 | 8.39 | 8.39 | 5.73 | met, extracted VCO core |
 | filter_stability | pi_filter.pm_deg | at least 60 deg | 76.6 | 81.1 | 85.4 | 64.1 | met |
 | loop_stability | loop_gain.pm_deg | at least 45 deg | 50.15 | 46.80 | 52.16 | 54.98 | met, extracted VCO core |
 | bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met |
 | bias_power_up | bias_start.ramp_current_pct | at least 90 % | 100.0 | 100.0 | 100.0 | 100.0 | met |
-| model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 27.2 / 30.5 | 59.2 / 37.6 | 56.1 / 31.6 | 40.7 / 9.1 | pending (design note 28) |
+| model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 27.2 / 30.5 | 59.2 / 37.6 | 56.1 / 31.6 | 40.7 / 9.1 | pending (design notes 28 and 59) |
 | model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model, block runs on the extracted VCO core) |
 | model_50mbps (stretch) | model_prbs.errors at 50 Mb/s | 0 | 0 | | | | met (model) |
-| test_pass | test_mode.pass | 1 | 1 | 1 | 1 | 1 | met, model with logic and the transistor comparator, with FLIP on BITCLK's rising edge (`signoff sim` at 6618de9 for typ and 5939910 for the other corners, design note 43); 0 at slow_hot in run H |
-| test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met (same runs as test_pass) |
-| logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus, `signoff sim` at 5939910) |
-| logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.2068 ns, 0.1438 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate, `signoff sim` at 5939910) |
+| test_pass | test_mode.pass | 1 | 1 | 1 | 1 | 1 | met, model with logic and the transistor comparator, with FLIP on BITCLK's rising edge (design note 43); 0 at slow_hot in run H |
+| test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met (model with logic) |
+| logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus) |
+| logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.2068 ns, 0.1438 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
 | arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met |
 | comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.72 | 1.24 | 1.15 | 2.59 | met |
 | loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 11.65 | 11.13 | 7.02 | 13.14 | pending: missed at slow_cold and slow_hot |
-| release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20 and 33) |
-| flip_acquire, flip_track (project) | flip_burst first_bit_ns, bits_after | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as from bist (`signoff sim` at e7e6d5f) |
+| release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20, 33 and 59) |
+| flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as from bist |
 
-In run H, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. The three planted faults of `signoff/sikloop.toml` were caught there too: `bias_startup_gate` by bias_start, `multiplier_mirror_half` by model_decode and `bist_polarity_before_wait` by logic_bench.
+In run I, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. The three planted faults of `signoff/sikloop.toml` were caught there too: `bias_startup_gate` by bias_start, `multiplier_mirror_half` by model_decode and `bist_polarity_before_wait` by logic_bench.
 
 ### CPU time
 
-One burst run at typ alone on the machine (`signoff sim signoff/sikloop.toml burst --corner typ --at offset_mhz=4 --samples 0`, the layout of commit 0f60e11, extracted VCO core) took 21 minutes: 178 s for the band choice and the centre run, 953 s for the 760 ns transient and 127 s for the model's block runs. In run H, with the machine's 8 cores shared, the same parts took 201 to 287 s, 1191 to 1566 s and 165 to 175 s. The extraction holds 164 MOS fingers, against 311 before, and the bias cell 61 MOS instances, against 86. Fewer fingers cannot come from the rail sources, which hold 52 of them, because the kit's PMOS model loses current per um in fingers beyond about 14 um (a 40 um finger carries under 6% of it, design note 48). With the ring PMOS in 3 fingers of 10.67 um instead of 4 of 8 um (156 fingers, commit 59f087e), the same burst run side by side with one on commit 09f8cbc on the shared machine took 1394 s for the long transient against 1393 s, with the same 578950 and 578918 iterations and 229 s against 260 s for the search, so eight fingers give no gain that the spread of the machine does not hide. That layout also voided a `vco_band` run at slow_cold on the solver's first step, so it was not kept. `signoff run signoff/vco_core.toml` took 5 minutes and `signoff/sikloop.toml` 88 minutes (83 minutes of benches and 7 of planted faults), and the whole `.ci/run` 95 minutes (5693 s), over 90 minutes and three times the 30 minutes that CI aims at. Run H also carried the four stalled `vco_start` runs to their 30-minute time-out beside the bursts, and shared the machine with other runs for about 40 minutes, so it is an upper figure. flip_burst started last, after the twelve burst runs, and set the end of the benches. The long transient, 760 ns at a 4 ps step on about 340 MOS evaluations, is three quarters of every burst run, so fewer evaluations in it (the other blocks' unit copies written as one kit device, as in the bias) would cut CI most; a queue in which flip_burst starts with the other bursts would take about 20 minutes off the end.
+Run I took 77 minutes (4629 s) from start to end on 8 cores: `make test`, the layout and `signoff run signoff/vco_core.toml` took 5 minutes, and `signoff run signoff/sikloop.toml` 72 minutes, of which 65 minutes (3879 s) were benches and 7.5 minutes (452 s) the planted faults. Run H, before the changes below, took 95 minutes, and the CI run of commit 09f8cbc 97 minutes (5846 s).
+
+The CPU seconds of each burst run in run I, with the machine's 8 cores shared, are given in the table below. The typical +4 MHz run also runs the crossed path (pattern on FLIP) on the same band search, in 1177 s more. Mismatch samples run no model.
+
+| Run | Band search and centre run | 760 ns transient | Model's block runs |
+|---|---|---|---|
+| nominal, 8 runs | 287 to 339 s | 1207 to 1415 s | 122 to 135 s |
+| mismatch, 4 samples | 240 to 250 s | 1163 to 1216 s | none |
+
+The long transient is 760 ns at the 4 ps maximum step (190828 timepoints, so the step, not the error control, sets it) on about 340 MOS evaluations, and is three quarters of every burst run. Three changes took CI from 97 to 77 minutes. signoff queues a run at the first row that needs it, locked rows first, so the crossed path's run of its own started after every other burst and ran alone at the end; it now shares the typical +4 MHz burst run, which starts with the first bursts (design note 58). The arm deck, run in every model's block runs, no longer simulates FLIP high, which no figure took. The burst's band choice comes from VCO-alone runs and one 110 ns centre run. The layout cannot give fewer fingers: the rail sources hold 52 of the extraction's 164, and the kit's PMOS model loses current per um in fingers beyond about 14 um (design note 48), while 8 fewer ring fingers bought no measurable time.
+
+CI aims at 30 minutes. What stands between run I and that aim is the critical path of the queue: the four `vco_start` runs (12 to 20 minutes each under load, band search and six wake cases on the extraction) take the first slots with `vco_band`, so four bursts wait for them; the 12 burst runs (about 20 to 30 minutes each under load) need two waves on 8 cores, the typical +4 MHz run with its crossed path about 50 minutes; and the planted faults add 7.5 minutes after the benches. Reaching 30 minutes would take a burst run of under about 10 minutes, which needs fewer MOS evaluations in the long transient (the other blocks' 176 schematic instances) or a shorter simulated window than the 760 ns that DR8 set.
 
 ## Use
 
