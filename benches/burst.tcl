@@ -317,8 +317,9 @@ if {$corner eq "typ" && $offset_mhz == 4 && !$sample} {
 # ----------------------------------------------------------------------------
 # Loop model on the same burst
 # ----------------------------------------------------------------------------
-# Not in mismatch samples, which the model has no figures for. The model takes its own block runs at the chosen band, the
-# same burst, and this run's RELEASE time and arm phase there.
+# Not in mismatch samples, which the model has no figures for. The model
+# takes its own block runs at the chosen band, the same burst, and this
+# run's RELEASE time and arm phase there.
 #
 # f0 is the VCO at vctrl = VMID: the band search's centre less K_v times
 # the control voltage that the loop already held in the centre's window,
