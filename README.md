@@ -45,10 +45,10 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 20.05, 13.93, 0.92, 3.83 | | | | missed (stretch, gates nothing), extracted VCO core |
 | band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 77.7 | 129.4 | 103.0 | 117.0 | met on the extracted core, in both configurations |
 | vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.81 | 8.39 | 8.39 | 5.73 | met, extracted VCO core |
-| filter_stability | pi_filter.pm_deg | at least 60 deg | 76.6 | 81.1 | 85.4 | 64.1 | met |
+| filter_stability | pi_filter.pm_deg | at least 60 deg | 76.6 | 81.1 | 85.4 | 64.1 | met, extracted VCO core as the filter's load |
 | loop_stability | loop_gain.pm_deg | at least 45 deg | 50.15 | 46.80 | 52.16 | 54.98 | met, extracted VCO core |
-| bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met |
-| bias_power_up | bias_start.ramp_current_pct | at least 90 % | 100.0 | 100.0 | 100.0 | 100.0 | met |
+| bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met (schematic cells, no VCO core in the deck) |
+| bias_power_up | bias_start.ramp_current_pct | at least 90 % | 100.0 | 100.0 | 100.0 | 100.0 | met (schematic cells, no VCO core in the deck) |
 | model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 27.2 / 30.5 | 59.2 / 37.6 | 56.1 / 31.6 | 40.7 / 9.1 | pending (design notes 28 and 59) |
 | model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model, block runs on the extracted VCO core) |
 | model_50mbps (stretch) | model_prbs.errors at 50 Mb/s | 0 | 0 | | | | met (model) |
@@ -56,8 +56,8 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met (model with logic) |
 | logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus) |
 | logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.2068 ns, 0.1438 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
-| arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met |
-| comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.72 | 1.24 | 1.15 | 2.59 | met |
+| arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met (schematic cells, no VCO core in the deck) |
+| comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.72 | 1.24 | 1.15 | 2.59 | met (schematic cells, no VCO core in the deck) |
 | loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 11.65 | 11.13 | 7.02 | 13.14 | pending: missed at slow_cold and slow_hot |
 | release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20, 33 and 59) |
 | flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as from bist |
