@@ -217,6 +217,70 @@ proc blocks::vco {folder {band ""}} {
         kv_mhz_per_v [expr {($high - $low) / (2.0 * $step) / 1e6}]]
 }
 
+# Tuning response of one band: three tones of 10 mV on vctrl, the bias
+# started by EN, and the LO's frequency read period by period over 20 to
+# 100 ns. The tones are odd multiples of 12.5 MHz, so that no second-order
+# product of two of them falls on a third, and the window holds whole
+# periods of each. The 8 ps step reads the same response as 4 ps at 0.65
+# of the CPU time. Returns the tones' gains and phases, a single pole
+# fitted through them, and the run's CPU seconds.
+proc blocks::vco_tuning {folder band} {
+    set tones {12.5e6 37.5e6 62.5e6}
+    set lines {}
+    foreach bit {0 1 2} {
+        set level [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]
+        lappend lines "vband$bit band${bit}_src 0 $level" "rband$bit band${bit}_src band$bit 300"
+    }
+    set previous 0
+    set index 0
+    foreach tone $tones {
+        set node [expr {$index == [llength $tones] - 1 ? "vctrl" : "tone$index"}]
+        set offset [expr {$index == 0 ? "{vdd/2}" : "0"}]
+        lappend lines "vtone$index $node $previous sin($offset 0.01 $tone 0 0 90)"
+        set previous $node
+        incr index
+    }
+    set body [subst {
+vsup   vdd 0 {vdd}
+xbias  vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release bias
+
+ven    en_src 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)
+ren    en_src en 100
+[join $lines "\n"]
+
+xvco   vdd 0 en band2 band1 band0 vctrl vmid nbias lo_i_p lo_i_n lo_q_p lo_q_n vco_core
+xmix_i vdd 0 vmid vmid lo_i_p lo_i_n vb_rf vb_lo arm_i_p arm_i_n gilbert
+xmix_q vdd 0 vmid vmid lo_q_p lo_q_n vb_rf vb_lo arm_q_p arm_q_n gilbert
+cw_lip lo_i_p 0 20f
+cw_lin lo_i_n 0 20f
+cw_lqp lo_q_p 0 20f
+cw_lqn lo_q_n 0 20f
+
+.control
+save v(lo_i_p) v(lo_i_n) v(vctrl)
+tran 8p 100n 0 8p
+let lo = v(lo_i_p) - v(lo_i_n)
+let control = v(vctrl)
+wrdata vco_tuning.txt lo control
+.endc
+}]
+    set log [spice::run $folder vco_tuning $body]
+    set table [meas::read_table [file join $folder vco_tuning.txt] time lo control]
+    set responses [meas::tone_response [meas::column $table time] [meas::column $table lo] \
+        [meas::column $table control] $tones 20e-9 100e-9]
+    set fit [meas::pole_fit $responses]
+    set result [dict create kv_pole_mhz [expr {[dict get $fit pole] / 1e6}] \
+        kv_fit_mhz_per_v [expr {[dict get $fit gain] / 1e6}] \
+        kv_misfit_deg [dict get $fit misfit_deg] \
+        tuning_cpu_s [spice::analysis_seconds $log]]
+    foreach response $responses {
+        set label [format %.1f [expr {[dict get $response frequency] / 1e6}]]
+        dict set result tuning_gain_$label [expr {[dict get $response gain] / 1e6}]
+        dict set result tuning_phase_$label [dict get $response phase_deg]
+    }
+    return $result
+}
+
 # ----------------------------------------------------------------------------
 # Multiplier
 # ----------------------------------------------------------------------------
@@ -361,6 +425,7 @@ wrdata filter.txt fr gr gi zr zi
 proc blocks::loop_figures {folder {band ""}} {
     set figures [blocks::arm $folder]
     set figures [dict merge $figures [blocks::vco $folder $band]]
+    set figures [dict merge $figures [blocks::vco_tuning $folder [dict get $figures band]]]
     set figures [dict merge $figures [blocks::multiplier $folder \
         [dict get $figures arm_mv] [dict get $figures load_drop_v]]]
     set figures [dict merge $figures [blocks::filter $folder]]

@@ -5,9 +5,9 @@
 # The arm amplitude and pole come from the arm deck and K_v from the
 # vco_band deck. The multiplier and the filter run together in AC at that
 # amplitude and common mode, with the VCO's control input as load, and
-# K_d is printed from a DC sweep of the multiplier alone. The VCO's V-to-I
-# chain is taken as flat, and the loop delay of the mixers and LO buffers,
-# some tens of ps, is left out.
+# K_d is printed from a DC sweep of the multiplier alone. The VCO's tuning
+# lag is the single pole fitted to tones on vctrl in the same band. The
+# loop delay of the mixers and LO buffers, some tens of ps, is left out.
 
 set root [pwd]
 source [file join $root meas meas.tcl]
@@ -28,6 +28,7 @@ set load_drop [dict get $arm load_drop_v]
 set vco [blocks::vco_band $run_folder]
 set kv_mhz_per_v [dict get $vco kv_mhz_per_v]
 set centre_mhz [dict get $vco f_centre_mhz]
+set tuning [blocks::vco_tuning $run_folder [dict get $vco band]]
 
 set kd_ua_per_rad [dict get [blocks::multiplier $run_folder $arm_mv $load_drop] kd_ua_per_rad]
 set table [blocks::detector $run_folder $arm_mv $load_drop]
@@ -45,7 +46,8 @@ if {[lindex $t_imaginary 0] > 0} {
     set t_imaginary [lmap value $t_imaginary {expr {-$value}}]
 }
 lassign [meas::costas_loop_gain $frequencies $t_real $t_imaginary \
-    [expr {$arm_mv / 1000.0}] [expr {$kv_mhz_per_v * 1e6}] [expr {$arm_pole_mhz * 1e6}]] real imaginary
+    [expr {$arm_mv / 1000.0}] [expr {$kv_mhz_per_v * 1e6}] [expr {$arm_pole_mhz * 1e6}] \
+    [expr {[dict get $tuning kv_pole_mhz] * 1e6}]] real imaginary
 set margin [meas::phase_margin $frequencies $real $imaginary 2]
 
 puts "arm_mv = $arm_mv"
@@ -53,6 +55,18 @@ puts "arm_pole_mhz = $arm_pole_mhz"
 puts "f_centre_mhz = $centre_mhz"
 puts "kd_ua_per_rad = $kd_ua_per_rad"
 puts "kv_mhz_per_v = $kv_mhz_per_v"
+
+# tuning tones against the DC K_v
+dict for {name value} $tuning {
+    if {[regexp {^tuning_gain_(.*)$} $name -> tone]} {
+        puts [format "kv_ratio_%s = %.4f" [string map {. p} $tone] [expr {$value / $kv_mhz_per_v}]]
+    } elseif {[regexp {^tuning_phase_(.*)$} $name -> tone]} {
+        puts [format "kv_phase_%s_deg = %.2f" [string map {. p} $tone] $value]
+    }
+}
+puts [format "kv_pole_mhz = %.1f" [dict get $tuning kv_pole_mhz]]
+puts [format "kv_misfit_deg = %.2f" [dict get $tuning kv_misfit_deg]]
+puts [format "tuning_cpu_s = %.1f" [dict get $tuning tuning_cpu_s]]
 puts [format "fc_mhz = %.3f" [expr {[dict get $margin unity_hz] / 1e6}]]
 puts [format "pm_deg = %.2f" [dict get $margin pm_deg]]
 

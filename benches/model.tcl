@@ -25,6 +25,7 @@ proc model::card {name figures vdd} {
     set values [dict create \
         f0             [expr {[dict get $figures f_centre_mhz] * 1e6}] \
         kv             [expr {[dict get $figures kv_mhz_per_v] * 1e6}] \
+        kv_pole        [expr {[dict get $figures kv_pole_mhz] * 1e6}] \
         vmid           [expr {$vdd / 2.0}] \
         amplitude      [expr {[dict get $figures arm_mv] / 1000.0}] \
         pole_i         [expr {[dict get $figures arm_pole_i_mhz] * 1e6}] \

@@ -81,14 +81,15 @@ proc meas::unity_crossing {frequencies magnitudes} {
 
 # Open-loop gain of the Costas loop from the filter's transimpedance Z (V/A,
 # positive at low frequency), the detector gain kd (A/rad), the VCO gain kv
-# (Hz/V) and the arm pole (Hz): kd Z (2 pi kv / s) / (1 + s / 2 pi f_arm).
+# (Hz/V), the arm pole (Hz) and the pole of the VCO's tuning (Hz):
+# kd Z (2 pi kv / s) / (1 + s / 2 pi f_arm) / (1 + s / 2 pi f_kv).
 # Returns the real and imaginary lists.
-proc meas::costas_loop_gain {frequencies real imaginary kd kv arm_pole} {
+proc meas::costas_loop_gain {frequencies real imaginary kd kv arm_pole kv_pole} {
     set count [llength $frequencies]
     if {$count == 0 || $count != [llength $real] || $count != [llength $imaginary]} {
         error "meas: unequal or empty filter sweep"
     }
-    foreach {name value} [list kd $kd kv $kv arm_pole $arm_pole] {
+    foreach {name value} [list kd $kd kv $kv arm_pole $arm_pole kv_pole $kv_pole] {
         if {![string is double -strict $value] || $value <= 0.0} {
             error "meas: $name must be a positive number, not $value"
         }
@@ -96,14 +97,19 @@ proc meas::costas_loop_gain {frequencies real imaginary kd kv arm_pole} {
     set out_real {}
     set out_imaginary {}
     foreach f $frequencies re $real im $imaginary {
-        # kd kv Z / (j f), then / (1 + j f / f_arm)
+        # kd kv Z / (j f), then / (1 + j f / f_arm) and / (1 + j f / f_kv)
         set scale [expr {$kd * $kv / $f}]
         set a_re [expr {$scale * $im}]
         set a_im [expr {-$scale * $re}]
-        set ratio [expr {$f / $arm_pole}]
-        set denominator [expr {1.0 + $ratio * $ratio}]
-        lappend out_real [expr {($a_re + $a_im * $ratio) / $denominator}]
-        lappend out_imaginary [expr {($a_im - $a_re * $ratio) / $denominator}]
+        foreach pole [list $arm_pole $kv_pole] {
+            set ratio [expr {$f / $pole}]
+            set denominator [expr {1.0 + $ratio * $ratio}]
+            set b_re [expr {($a_re + $a_im * $ratio) / $denominator}]
+            set a_im [expr {($a_im - $a_re * $ratio) / $denominator}]
+            set a_re $b_re
+        }
+        lappend out_real $a_re
+        lappend out_imaginary $a_im
     }
     return [list $out_real $out_imaginary]
 }

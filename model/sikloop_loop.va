@@ -10,8 +10,9 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
     output arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctrl;
     electrical envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctrl;
 
-    // states: phase error (rad), arms (V), capacitor and amplifier output (V)
-    electrical theta, arm_i, arm_q, integral, control;
+    // states: phase error (rad), arms (V), capacitor and amplifier output (V),
+    // control as the VCO's tuning sees it (V)
+    electrical theta, arm_i, arm_q, integral, control, tuning;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -25,6 +26,7 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
     (*type="instance"*)
     parameter real start_error    = 0.0;                     // VCO minus f0 until released, Hz
     parameter real kv             = 580e6;                   // Hz/V
+    parameter real kv_pole        = 1e12    from (0:inf);    // Hz, tuning lag
     parameter real vmid           = 0.6;
 
     // arms
@@ -76,10 +78,14 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
         I(control)  <+ ddt(V(control)) / (`M_TWO_PI * unity);
         I(control)  <+ V(control) * (1.0 + 1.0 / gain) - r2 * error - V(integral);
 
+        // tuning lag, one pole
+        I(tuning) <+ V(tuning) - V(control);
+        I(tuning) <+ ddt(V(tuning)) / (`M_TWO_PI * kv_pole);
+
         // VCO against the carrier; the phase equation is scaled by 1 ns to
         // keep its residual near those of the others
         carrier = f0 + offset;
-        vco     = f0 + hold * start_error + (1.0 - hold) * kv * V(control);
+        vco     = f0 + hold * start_error + (1.0 - hold) * kv * V(tuning);
         I(theta) <+ 1e-9 * ddt(V(theta));
         I(theta) <+ -1e-9 * (1.0 - start) * `M_TWO_PI * (carrier - vco);
         I(theta) <+ start * (V(theta) - theta0 * `M_PI / 180.0);

@@ -488,21 +488,21 @@ proc pi_filter {resistance capacitance} {
 # kd R kv = 10 MHz with a resistor alone and no arm pole
 test costas-1 {a resistor filter crosses at kd R kv with 90 degrees} -body {
     lassign [pi_filter 1000.0 1e-3] f re im
-    lassign [meas::costas_loop_gain $f $re $im 10e-6 1e9 1e15] lre lim
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 1e9 1e15 1e15] lre lim
     set result [meas::phase_margin $f $lre $lim 2]
     list [near [dict get $result unity_hz] 10e6 0.05e6] [near [dict get $result pm_deg] 90.0 0.5]
 } -result {1 1}
 
 test costas-2 {twice kd gives twice the crossover} -body {
     lassign [pi_filter 1000.0 1e-3] f re im
-    lassign [meas::costas_loop_gain $f $re $im 20e-6 1e9 1e15] lre lim
+    lassign [meas::costas_loop_gain $f $re $im 20e-6 1e9 1e15 1e15] lre lim
     near [dict get [meas::phase_margin $f $lre $lim 2] unity_hz] 20e6 0.1e6
 } -result 1
 
 test costas-3 {an arm pole at the crossover takes 45 degrees} -body {
     lassign [pi_filter 1000.0 1e-3] f re im
     set kv [expr {10e6 * sqrt(2.0) / (10e-6 * 1000.0)}]
-    lassign [meas::costas_loop_gain $f $re $im 10e-6 $kv 10e6] lre lim
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 $kv 10e6 1e15] lre lim
     set result [meas::phase_margin $f $lre $lim 2]
     list [near [dict get $result unity_hz] 10e6 0.1e6] [near [dict get $result pm_deg] 45.0 0.5]
 } -result {1 1}
@@ -511,27 +511,127 @@ test costas-3 {an arm pole at the crossover takes 45 degrees} -body {
 test costas-4 {the PI zero leaves atan(fc/fz) of margin} -body {
     set capacitance [expr {1.0 / (2.0 * $pi * 1.5e6 * 4200.0)}]
     lassign [pi_filter 4200.0 $capacitance] f re im
-    lassign [meas::costas_loop_gain $f $re $im 10e-6 300e6 1e15] lre lim
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 300e6 1e15 1e15] lre lim
     set result [meas::phase_margin $f $lre $lim 2]
     set unity [dict get $result unity_hz]
     near [dict get $result pm_deg] [expr {atan($unity / 1.5e6) * 180.0 / $pi}] 0.5
 } -result 1
 
+test costas-8 {a tuning pole at the crossover takes 45 degrees, as the arm pole does} -body {
+    lassign [pi_filter 1000.0 1e-3] f re im
+    set kv [expr {10e6 * sqrt(2.0) / (10e-6 * 1000.0)}]
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 $kv 1e15 10e6] lre lim
+    set result [meas::phase_margin $f $lre $lim 2]
+    list [near [dict get $result unity_hz] 10e6 0.1e6] [near [dict get $result pm_deg] 45.0 0.5]
+} -result {1 1}
+
+test costas-9 {a missing tuning pole fails} -body {
+    lassign [pi_filter 1000.0 1e-3] f re im
+    meas::costas_loop_gain $f $re $im 10e-6 1e9 30e6 {}
+} -returnCodes error -match glob -result {*kv_pole must be a positive number*}
+
 test costas-5 {a filter of the wrong sign fails} -body {
     lassign [pi_filter -1000.0 -1e-9] f re im
-    lassign [meas::costas_loop_gain $f $re $im 10e-6 1e9 1e15] lre lim
+    lassign [meas::costas_loop_gain $f $re $im 10e-6 1e9 1e15 1e15] lre lim
     meas::phase_margin $f $lre $lim 2
 } -returnCodes error -match glob -result {*not negative feedback}
 
 test costas-6 {a missing gain fails} -body {
     lassign [pi_filter 1000.0 1e-3] f re im
-    meas::costas_loop_gain $f $re $im {} 1e9 30e6
+    meas::costas_loop_gain $f $re $im {} 1e9 30e6 1e15
 } -returnCodes error -match glob -result {*kd must be a positive number*}
 
 test costas-7 {an unequal sweep fails} -body {
     lassign [pi_filter 1000.0 1e-3] f re im
-    meas::costas_loop_gain $f [lrange $re 1 end] $im 10e-6 1e9 30e6
+    meas::costas_loop_gain $f [lrange $re 1 end] $im 10e-6 1e9 30e6 1e15
 } -returnCodes error -match glob -result {*unequal or empty*}
+
+# ----------------------------------------------------------------------------
+# VCO tuning response
+# ----------------------------------------------------------------------------
+# LO at f0 whose frequency follows kv times the control through one pole,
+# with a settling step of 20 MHz and 7 ns on top; the control is the sum of
+# 10 mV tones. Returns times, LO and control.
+proc modulated_lo {f0 kv pole tones {step 25e-12} {stop 100e-9} {settle 20e6}} {
+    global pi
+    set times {}
+    set signal {}
+    set control {}
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set time [expr {$index * $step}]
+        set phase [expr {2.0 * $pi * ($f0 * $time + $settle * 7e-9 * (1.0 - exp(-$time / 7e-9)))}]
+        set level 0.6
+        foreach tone $tones {
+            set ratio [expr {$tone / $pole}]
+            set gain [expr {$kv / sqrt(1.0 + $ratio * $ratio)}]
+            set lag [expr {atan($ratio)}]
+            set phase [expr {$phase + 0.01 * $gain / $tone * sin(2.0 * $pi * $tone * $time - $lag)}]
+            set level [expr {$level + 0.01 * cos(2.0 * $pi * $tone * $time)}]
+        }
+        lappend times $time
+        lappend signal [expr {sin($phase)}]
+        lappend control $level
+    }
+    return [list $times $signal $control]
+}
+
+set tuning_tones {12.5e6 37.5e6 62.5e6}
+
+test tuning-1 {tones through a 150 MHz pole give back its gains and lags} -body {
+    lassign [modulated_lo 1e9 600e6 150e6 $tuning_tones] times signal control
+    set responses [meas::tone_response $times $signal $control $tuning_tones 20e-9 100e-9]
+    set checks {}
+    foreach response $responses {
+        set ratio [expr {[dict get $response frequency] / 150e6}]
+        lappend checks [near [dict get $response gain] [expr {600e6 / sqrt(1.0 + $ratio * $ratio)}] 6e6] \
+            [near [dict get $response phase_deg] [expr {-atan($ratio) * 180.0 / $pi}] 1.0]
+    }
+    set checks
+} -result {1 1 1 1 1 1}
+
+test tuning-2 {the pole and the DC gain from the tones} -body {
+    lassign [modulated_lo 1e9 600e6 150e6 $tuning_tones] times signal control
+    set fit [meas::pole_fit [meas::tone_response $times $signal $control $tuning_tones 20e-9 100e-9]]
+    list [near [dict get $fit pole] 150e6 4.5e6] [near [dict get $fit gain] 600e6 12e6] \
+        [expr {[dict get $fit misfit_deg] < 1.0}]
+} -result {1 1 1}
+
+test tuning-3 {a slower pole reads slower, not a factor of 2 off} -body {
+    lassign [modulated_lo 1e9 300e6 60e6 $tuning_tones] times signal control
+    set fit [meas::pole_fit [meas::tone_response $times $signal $control $tuning_tones 20e-9 100e-9]]
+    list [near [dict get $fit pole] 60e6 1.8e6] [near [dict get $fit gain] 300e6 6e6]
+} -result {1 1}
+
+test tuning-4 {a frequency that falls with the control reads 180 degrees off} -body {
+    lassign [modulated_lo 1e9 -600e6 1e12 {12.5e6}] times signal control
+    set response [lindex [meas::tone_response $times $signal $control {12.5e6} 20e-9 100e-9] 0]
+    list [near [dict get $response gain] 600e6 6e6] [near [expr {abs([dict get $response phase_deg])}] 180.0 1.0]
+} -result {1 1}
+
+test tuning-5 {a control without the tone fails} -body {
+    lassign [modulated_lo 1e9 600e6 150e6 $tuning_tones] times signal control
+    meas::tone_response $times $signal [lrepeat [llength $times] 0.6] $tuning_tones 20e-9 100e-9
+} -returnCodes error -match glob -result {*carries no tone*}
+
+test tuning-6 {a window too short for the fit fails} -body {
+    lassign [modulated_lo 1e9 600e6 150e6 $tuning_tones] times signal control
+    meas::tone_response $times $signal $control $tuning_tones 20e-9 30e-9
+} -returnCodes error -match glob -result {*periods between*}
+
+test tuning-7 {a garbled control fails} -body {
+    lassign [modulated_lo 1e9 600e6 150e6 $tuning_tones] times signal control
+    lset control 100 garbled
+    meas::tone_response $times $signal $control $tuning_tones 20e-9 100e-9
+} -returnCodes error -result {meas: the control holds something other than a number: garbled}
+
+test tuning-8 {tones that lead fail the pole fit} -body {
+    meas::pole_fit [list [dict create frequency 12.5e6 gain 6e8 phase_deg 3.0] \
+        [dict create frequency 37.5e6 gain 6e8 phase_deg 8.0]]
+} -returnCodes error -match glob -result {*no lag*}
+
+test tuning-9 {a response without its phase fails the pole fit} -body {
+    meas::pole_fit [list [dict create frequency 12.5e6 gain 6e8] [dict create frequency 37.5e6 gain 6e8]]
+} -returnCodes error -match glob -result {*without phase_deg}
 
 # ----------------------------------------------------------------------------
 # Filter amplifier and PI network
