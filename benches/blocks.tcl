@@ -221,11 +221,14 @@ proc blocks::vco {folder {band ""}} {
 # started by EN, and the LO's frequency read period by period over 20 to
 # 100 ns. The tones are odd multiples of 12.5 MHz, so that no second-order
 # product of two of them falls on a third, and the window holds whole
-# periods of each. The 8 ps step reads the same response as 4 ps at 0.65
-# of the CPU time. Returns the tones' gains and phases, a single pole
-# fitted through them, and the run's CPU seconds.
+# periods of each. A tone at 12.5 MHz itself read from -7 to +6 degrees
+# with the choice of settling terms, because the VCO still settles from
+# its start within that one period, so the lowest tone is 37.5 MHz and
+# the pole is taken to the crossover. The 8 ps step reads the same
+# response as 4 ps at 0.6 of the CPU time. Returns the tones' gains and
+# phases, a single pole fitted through them, and the run's CPU seconds.
 proc blocks::vco_tuning {folder band} {
-    set tones {12.5e6 37.5e6 62.5e6}
+    set tones {37.5e6 62.5e6 87.5e6}
     set lines {}
     foreach bit {0 1 2} {
         set level [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]

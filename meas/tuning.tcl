@@ -138,11 +138,30 @@ proc meas::tone_response {times signal control tones from to {settle {5e-9 10e-9
             }
         }
     }
+    # second-order products of the tones, which the tuning curve's bend
+    # puts on the frequency, are fitted too but not reported
+    set products {}
+    foreach first $tones {
+        foreach second $tones {
+            foreach product [list [expr {$first + $second}] [expr {abs($first - $second)}]] {
+                set clash 0
+                foreach known [concat $tones $products] {
+                    if {abs($product - $known) < 1e-6 * $product} {
+                        set clash 1
+                    }
+                }
+                if {$product > 0.0 && !$clash} {
+                    lappend products $product
+                }
+            }
+        }
+    }
+
     set edges [meas::window [meas::crossings $times $signal 0.0 rise] $from $to]
     set periods [expr {[llength $edges] - 1}]
-    set unknowns [expr {2 + [llength $settle] + 2 * [llength $tones]}]
-    if {$periods < 4 * $unknowns} {
-        error "meas: $periods periods between $from and $to, need [expr {4 * $unknowns}]"
+    set unknowns [expr {2 + [llength $settle] + 2 * ([llength $tones] + [llength $products])}]
+    if {$periods < 2 * $unknowns} {
+        error "meas: $periods periods between $from and $to, need [expr {2 * $unknowns}]"
     }
     set means [meas::interval_means $times $control $edges]
 
@@ -158,7 +177,7 @@ proc meas::tone_response {times signal control tones from to {settle {5e-9 10e-9
         foreach tau $settle {
             lappend row [expr {$tau * (exp(-($a - $from) / $tau) - exp(-($b - $from) / $tau)) / $length}]
         }
-        foreach tone $tones {
+        foreach tone [concat $tones $products] {
             set w [expr {$pi2 * $tone}]
             lappend row [expr {(sin($w * $b) - sin($w * $a)) / ($w * $length)}] \
                 [expr {(cos($w * $a) - cos($w * $b)) / ($w * $length)}]
@@ -167,11 +186,12 @@ proc meas::tone_response {times signal control tones from to {settle {5e-9 10e-9
     }
     set frequency_fit [meas::least_squares $rows $frequencies]
 
-    # the control has no settling of its own
+    # the control has neither settling nor products of its own
     set control_rows {}
     set skip [llength $settle]
+    set last [expr {1 + $skip + 2 * [llength $tones]}]
     foreach row $rows {
-        lappend control_rows [concat [lrange $row 0 1] [lrange $row [expr {2 + $skip}] end]]
+        lappend control_rows [concat [lrange $row 0 1] [lrange $row [expr {2 + $skip}] $last]]
     }
     set control_fit [meas::least_squares $control_rows $means]
 

@@ -575,7 +575,7 @@ proc modulated_lo {f0 kv pole tones {step 25e-12} {stop 100e-9} {settle 20e6}} {
     return [list $times $signal $control]
 }
 
-set tuning_tones {12.5e6 37.5e6 62.5e6}
+set tuning_tones {37.5e6 62.5e6 87.5e6}
 
 test tuning-1 {tones through a 150 MHz pole give back its gains and lags} -body {
     lassign [modulated_lo 1e9 600e6 150e6 $tuning_tones] times signal control
