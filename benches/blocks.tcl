@@ -265,6 +265,7 @@ tran 8p 100n 0 8p
 let lo = v(lo_i_p) - v(lo_i_n)
 let control = v(vctrl)
 wrdata vco_tuning.txt lo control
+rusage all
 .endc
 }]
     set log [spice::run $folder vco_tuning $body]
