@@ -37,7 +37,7 @@ XRZ   comp   amp    vss rsil w=1u l=250u                    $ 1.75 kohm: above 1
 
 * PI network
 XR2   amp  zero vss rsil w=1u l=260u                        $ 1.82 kohm: crossover 11.7 MHz at typ with K_d 12 uA/rad and K_v 583 MHz/V
-XCI   zero sum  cap_cmim w=182u l=182u                      $ 50 pF: zero at 1.75 MHz with R2
+XCI   zero sum  cap_cmim w=215.3u l=215.3u                  $ 70 pF: zero at 1.25 MHz with R2, lead that offsets the VCO tuning lag at slow_cold
 
 * release inverter
 XMPI  hold release vdd vdd sg13_lv_pmos w=2u l=0.13u         $ drives three switch gates
