@@ -4,10 +4,10 @@
 * Quarter-square core after Song and Kim. Each squaring device takes one
 * input on its gate and the other, through an nMOS follower, on its source,
 * so a pair sums to 2K(Vov^2 + (v1 - v2)^2). The pairs (x+,y-) and (x-,y+)
-* against (x+,y+) and (x-,y-) leave 4gK*X*Y, with the X and Y common modes
-* cancelled (g is the follower gain). X comes from a two-stage limiter on
-* the I arm and is +-It*R, so the gain 4gK*It*R scales as 1/rsil, which
-* the filter's R2 cancels.
+* against (x+,y+) and (x-,y-) leave 4gK*X*Y (g is the follower gain). X is
+* +-It*R from a two-stage limiter on the I arm. The squaring devices run in
+* moderate inversion and do not follow the bias core's K, so K_d*R2 spreads
+* from 0.75 (slow_cold) to 1.15 (fast_cold) of typical (design note 60).
 *
 * The squaring drains are folded into PMOS common-gate devices, which hold
 * them 0.3 to 0.35 V under VDD. A diode load would put them near VDD - 0.55 V
