@@ -225,8 +225,8 @@ proc blocks::vco {folder {band ""}} {
 # with the choice of settling terms, because the VCO still settles from
 # its start within that one period, so the lowest tone is 37.5 MHz and
 # the pole is taken to the crossover. The 8 ps step reads the same
-# response as 4 ps at 0.6 of the CPU time. Returns the tones' gains and
-# phases, a single pole fitted through them, and the run's CPU seconds.
+# response as 4 ps at two thirds of the CPU time. Returns the tones' gains
+# and phases, a single pole fitted through them, and the run's CPU seconds.
 proc blocks::vco_tuning {folder band} {
     set tones {37.5e6 62.5e6 87.5e6}
     set lines {}

@@ -1175,3 +1175,158 @@ runs and 129 s of model blocks, and the whole CI took 77 minutes (4629 s):
 65 minutes of benches and 7.5 of planted faults in ``signoff/sikloop.toml``,
 against 95 minutes in run H. The crossed path read flip_first_bit_ns 28.4
 and flip_bits_after 18 there.
+
+60. Detector gain over the corners
+==================================
+
+**Seen.** In run I (``.ci/run`` on a clean clone of commit f94f202,
+extracted VCO core) ``loop_gain`` read fc_mhz 11.65 at typ, 11.13 at
+slow_cold, 7.02 at slow_hot and 13.14 at fast_cold, against 11.5 to 14 MHz.
+K_d times R2 read 21.7, 15.3, 14.9 and 24.7 uA/rad x kohm, where the
+multiplier was meant to scale as 1/rsil so that R2 cancels it.
+
+**Cause.** Hand decks on the header and netlist of ``signoff sim
+signoff/sikloop.toml multiplier`` (schematic cells of commit d211354, the
+same as f94f202) held the bias from an EN step and took one operating
+point and a sweep of Q at A = 160 mV and a common mode of VDD - 0.2 V at
+each corner. The table below gives the factors of K_d. K_d R is the
+multiplier deck's kd_rnorm_ua_per_rad over typical.
+
+=========  ======  ========  =====  =====  =============  ========
+Corner     X (mV)  X / ItR   g_X    g_Y    dI/dQ (uA/V)   K_d R
+=========  ======  ========  =====  =====  =============  ========
+typ        204.1   0.992     0.430  0.442   71.3          1.00
+slow_cold  127.8   0.985     0.525  0.360   59.8          0.75
+slow_hot   182.8   0.971     0.436  0.417   42.5          0.80
+fast_cold  218.5   0.999     0.428  0.464  119.4          1.15
+=========  ======  ========  =====  =====  =============  ========
+
+The limiter is fully steered at every corner at 160 mV, and X follows the
+constant-gm bias as 1/(mu R). The follower gains do not move with the
+corner. What fails to track is the squaring devices' K against the bias
+core's: the product gain per volt of X falls to 0.75 and 0.80 of the core's
+mobility at the slow process and rises to 1.15 at fast_cold. The squaring
+devices sit in moderate inversion at a Vgs set by their followers, not at
+the core's operating point, so they follow neither the square law nor the
+core. At slow_hot the rest of the shortfall lies outside the multiplier:
+the arm amplitude is 0.87 of typical (148.1 mV), K_v 0.87 (505 against
+580 MHz/V) and the arm pole 20.7 MHz. At slow_cold K_v is 1.5 times
+typical (873 MHz/V), which the multiplier's low gain there offsets.
+
+Run I's loop gain, scaled as a whole, shows what a gain change alone can
+do. At slow_hot a factor of 1.8 reaches 11.5 MHz, where the margin is
+39.9 degrees. At slow_cold the margin falls through 45 degrees at a factor
+of 1.1 (12.1 MHz). No multiplier gain, uniform or set per corner, meets
+loop_crossover at slow_hot without losing loop_stability there, because
+the arm pole takes 29 degrees at 11.5 MHz. Both rows together need more
+phase at slow_hot and slow_cold as well as gain.
+
+61. Squaring device size against the corners
+============================================
+
+**Attempt.** Three sizes of the eight squaring devices were run through
+a copy of ``loop_gain`` that reruns only its detector AC deck on run I's
+header and netlist (extracted VCO core as the filter's load), with the
+multiplier of each size, and takes the arm amplitude, the arm pole and K_v
+from run I at each corner. With run I's multiplier the copy gives back run
+I's figures to the last digit. The figures below take K_v as flat.
+
+==============================  ==============================  ==============================
+Squaring devices                fc_mhz (typ, sc, sh, fc)        pm_deg (typ, sc, sh, fc)
+==============================  ==============================  ==============================
+1.25u/1u (run I)                11.64, 11.13, 7.02, 13.14       50.15, 46.80, 52.16, 54.98
+0.625u/0.5u, the core's length  11.55, 8.86, 7.10, 12.51        51.08, 51.93, 52.53, 56.11
+0.625u/1u                       7.89, 5.92, 4.74, 8.67          56.44, 55.11, 56.89, 56.99
+2.5u/1u                         11.57, 11.76, 7.81, 10.36       42.80, 34.40, 45.99, 48.87
+==============================  ==============================  ==============================
+
+**State.** None was taken. At the core's length the squaring devices'
+threshold moves away from their 1 um followers' (0.37 against 0.33 V at
+slow_cold), so slow_cold lost a fifth of its gain. Width scales every
+corner alike, and the wide devices cost up to 12 degrees of margin, which
+was not traced further. slow_hot stays near 0.6 to 0.68 of typical in
+every case, for the reasons of note 60. The multiplier keeps 1.25u/1u,
+and loop_crossover stays pending.
+
+62. VCO tuning lag
+==================
+
+**Seen.** ``loop_gain`` took K_v as flat, while the tuning path runs
+through pctl, which carries the kick capacitor and the rail sources'
+gates.
+
+**Fix.** A block run, ``blocks::vco_tuning``, puts three tones of 10 mV
+on vctrl of the VCO core at the band under test, with the bias started by
+EN and both mixers on the LO as in ``blocks::vco_frequency``. The LO's
+frequency is read period by period from 20 to 100 ns, and
+``meas::tone_response`` fits it and the control with the tones, their
+second-order products, an offset, a drift and two settling exponentials
+(5 and 10 ns). ``meas::pole_fit`` puts one pole through the tones' phases.
+The tones are 37.5, 62.5 and 87.5 MHz, odd multiples of 12.5 MHz, so that
+the window holds whole periods and no product of two tones falls on a
+third. A tone at 12.5 MHz, run in hand decks on run I's netlist, read from
+-7 to +6 degrees with the choice of settling terms, because the VCO still
+settles within its one period, so it was dropped. The 8 ps step gave the
+same response as 4 ps (within 0.1 degree and 1 %) at two thirds of the CPU
+time.
+``loop_gain`` takes the pole into ``meas::costas_loop_gain``, and
+``blocks::loop_figures`` passes it to the loop model as ``kv_pole``, a
+one-pole state between the control and the VCO's frequency.
+
+The table below gives the run's figures in ``signoff sim
+signoff/sikloop.toml loop_gain`` at each corner (extracted VCO core, the
+band of ``vco_band``, commit ed747cd at typ and slow_cold and 830166d at
+slow_hot and fast_cold). Gains are against ``vco_band``'s K_v.
+
+===============================  =============  =============  =============  =============
+Figure                           typ            slow_cold      slow_hot       fast_cold
+===============================  =============  =============  =============  =============
+K_v at VMID (MHz/V)              580.1          873.1          505.4          545.8
+37.5 MHz, gain and phase (deg)   1.130, -1.14   1.071, -0.59   1.179, -1.89   1.057, -3.26
+62.5 MHz                         1.273, -8.77   1.170, -8.31   1.351, -13.77  1.130, -8.36
+87.5 MHz                         1.377, -19.64  1.294, -18.31  1.448, -28.26  1.194, -15.65
+kv_pole_mhz                      311.7          337.1          204.0          362.0
+kv_misfit_deg                    5.72           5.76           8.52           2.66
+tuning_cpu_s                     62.9           62.0           56.8           61.7
+===============================  =============  =============  =============  =============
+
+The gain rises with frequency, by 6 to 18 % at 37.5 MHz, and the phase
+falls faster than one pole's, so the response is not a single pole. The
+pole fitted through the phases is taken because it overstates the lag
+at the crossover (2.1 degrees at 11.6 MHz at typ, where the tones'
+phases extrapolate to under 1 degree), which errs towards less margin.
+The rise in gain is not modelled. It is under 2 % at 12 MHz if it grows
+as f squared from the tones.
+
+The run costs 57 to 63 CPU seconds at each call of
+``blocks::loop_figures`` (21 in CI), or about 22 CPU minutes in all.
+
+63. Loop margin with the tuning lag
+===================================
+
+**Seen.** With the fitted poles, ``loop_gain`` at the circuit of run I
+reads pm_deg 48.02 at typ, 44.92 at slow_cold, 50.20 at slow_hot and
+52.90 at fast_cold (the detector-only copy of note 61 with the poles of
+note 62). slow_cold falls below 45 degrees.
+
+**Fix.** The PI zero moves down: C from 50 to 70 pF (215.3 um square),
+which puts the zero at 1.25 MHz with R2 at typ. The copy read 46.54
+degrees at slow_cold with 60 pF and 47.71 with 70 pF. The kick capacitor
+stays on pctl, because it is in the drawn VCO core and sets its start
+(note 40). ``signoff sim signoff/sikloop.toml loop_gain`` then read, at
+commit ed747cd (typ, slow_cold) and 830166d (slow_hot, fast_cold),
+extracted VCO core:
+
+=========  ======  ======
+Corner     fc_mhz  pm_deg
+=========  ======  ======
+typ        11.565  50.67
+slow_cold  11.042  47.73
+slow_hot    6.963  53.16
+fast_cold  12.975  56.60
+=========  ======  ======
+
+loop_crossover is still missed at slow_cold and slow_hot. Scaled as a
+whole, this loop gain reaches 11.5 MHz at slow_cold with a factor of about
+1.05 (46.5 degrees), but at slow_hot it needs 1.8, where the margin is 38.5
+degrees.
