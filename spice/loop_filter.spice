@@ -36,8 +36,8 @@ XCM   first  comp   cap_cmim w=19.7u l=19.7u                $ 0.58 pF: unity gai
 XRZ   comp   amp    vss rsil w=1u l=250u                    $ 1.75 kohm: above 1/gm5, so the zero is left-half-plane and adds lead against the output pole
 
 * PI network
-XR2   amp  zero vss rsil w=1u l=260u                        $ 1.82 kohm: crossover 11.7 MHz at typ with K_d 12 uA/rad and K_v 583 MHz/V
-XCI   zero sum  cap_cmim w=215.3u l=215.3u                  $ 70 pF: zero at 1.25 MHz with R2, lead that offsets the VCO tuning lag at slow_cold
+XR2   amp  zero vss rsil w=1u l=278u                        $ 1.95 kohm: crossover 12.3 MHz at typ, slow_cold and fast_cold within 11.5 to 14 MHz
+XCI   zero sum  cap_cmim w=215.3u l=215.3u                  $ 70 pF: zero at 1.17 MHz with R2, lead that offsets the VCO tuning lag at slow_cold
 
 * release inverter
 XMPI  hold release vdd vdd sg13_lv_pmos w=2u l=0.13u         $ drives three switch gates
