@@ -1330,3 +1330,40 @@ loop_crossover is still missed at slow_cold and slow_hot. Scaled as a
 whole, this loop gain reaches 11.5 MHz at slow_cold with a factor of about
 1.05 (46.5 degrees), but at slow_hot it needs 1.8, where the margin is 38.5
 degrees.
+
+64. Crossover with R2 at 1.95 kohm
+==================================
+
+**Attempt.** R2 went from 1.82 to 1.95 kohm (l = 278 um), which raises the
+loop gain by 7 % and, with C at 70 pF (note 63), puts the zero at 1.17 MHz.
+The detector-only copy of note 61 read 11.52 MHz at slow_cold with
+1.91 kohm and 14.13 MHz at fast_cold with 2.0 kohm, so 1.95 kohm sits in
+the middle of the little room there is. ``signoff sim signoff/sikloop.toml
+loop_gain`` and ``pi_filter`` at commit 80d6c26 (extracted VCO core, with
+the tuning pole of note 62) then read:
+
+=========  ======  ======  ===============
+Corner     fc_mhz  pm_deg  pi_filter pm_deg
+=========  ======  ======  ===============
+typ        12.256  49.68   75.81
+slow_cold  11.712  46.61   80.32
+slow_hot    7.387  52.40   84.57
+fast_cold  13.777  56.31   63.31
+=========  ======  ======  ===============
+
+``signoff sim signoff/sikloop.toml burst --corner slow_hot --at
+offset_mhz=-4`` at the same commit read first_bit_ns 108.6, bits_after 16
+and lock_ns 299.1 (run I: 108.6 and 16), centre_drift_mhz 1.705,
+phase_error_deg 7.70 and power_mw 6.83, in 1049.8 CPU seconds for the long
+run and 212.3 s of search. Its model (kv_pole_mhz 184.6, tuning_cpu_s
+74.6, model_blocks_s 210.8) locked at 194.0 ns, so lock_error_pct read
+35.13 against run I's 31.6 at this corner and offset.
+
+**State.** The change was kept. typ, slow_cold and fast_cold now lie
+within 11.5 to 14 MHz, and the margin at slow_cold is 46.61 degrees, 1.1
+less than with 1.82 kohm and taken with the pole that overstates the lag.
+slow_hot reads 7.4 MHz for the reasons of note 60, so loop_crossover stays
+pending. Scaled as a whole, this loop reaches 11.5 MHz at slow_hot with a
+factor of 1.7, where its margin is 38.7 degrees. The corner needs gain that
+rises with temperature together with phase near the arm pole, which
+neither the multiplier's sizes nor the PI network can give.
