@@ -294,9 +294,10 @@ listed in the table below with the fix made or the reason for none.
      - The loop crossover at the slow corners is about half the window: 6.4
        MHz at slow_cold and 7.3 MHz at slow_hot from the cell figures.
      - serious
-     - In part. With the front end reworked (WC3) and R2 at 1.82 kohm,
-       ``loop_gain`` reads 11.9 MHz at slow_cold but 7.2 MHz at slow_hot,
-       where K_d is 6.2 uA/rad against 12.1 at typ.
+     - In part. With the front end reworked (WC3), R2 at 1.95 kohm and C
+       at 70 pF, ``loop_gain`` reads 11.7 MHz at slow_cold but 7.4 MHz at
+       slow_hot, where K_d is 6.2 uA/rad against 12.1 at typ (design notes
+       60 to 64).
      - ``loop_gain`` (fc_mhz) and the project row ``loop_crossover``, both in
        ``signoff/pending``.
    * - WC3

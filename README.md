@@ -62,6 +62,14 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20, 33 and 59) |
 | flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as from bist |
 
+Since run I, `loop_gain` and the loop model take the VCO's tuning lag as a pole fitted to tones on vctrl (`blocks::vco_tuning`, 204 to 362 MHz), and the loop filter's C and R2 went to 70 pF and 1.95 kohm to keep the margin with that lag (design notes 62 to 64). No CI run has been made of these changes. `signoff sim signoff/sikloop.toml loop_gain` at commit 80d6c26 (extracted VCO core) read the figures below.
+
+| Figure | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| loop_gain.pm_deg | 49.68 | 46.61 | 52.40 | 56.31 |
+| loop_gain.fc_mhz | 12.26 | 11.71 | 7.39 | 13.78 |
+| loop_gain.kv_pole_mhz | 311.7 | 337.1 | 204.0 | 362.0 |
+
 In run I, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. The three planted faults of `signoff/sikloop.toml` were caught there too: `bias_startup_gate` by bias_start, `multiplier_mirror_half` by model_decode and `bist_polarity_before_wait` by logic_bench.
 
 ### CPU time
@@ -74,6 +82,8 @@ The CPU seconds of each burst run in run I, with the machine's 8 cores shared, a
 |---|---|---|---|
 | nominal, 8 runs | 287 to 339 s | 1207 to 1415 s | 122 to 135 s |
 | mismatch, 4 samples | 240 to 250 s | 1163 to 1216 s | none |
+
+The tuning run added since run I costs 57 to 75 CPU seconds in every call of the model's block runs (21 in CI); a burst at slow_hot read 210.8 s of model blocks with it.
 
 The long transient is 760 ns at the 4 ps maximum step (190828 timepoints, so the step, not the error control, sets it) on about 340 MOS evaluations, and is three quarters of every burst run. Three changes took CI from 97 to 77 minutes. signoff queues a run at the first row that needs it, locked rows first, so the crossed path's run of its own started after every other burst and ran alone at the end; it now shares the typical +4 MHz burst run, which starts with the first bursts (design note 58). The arm deck, run in every model's block runs, no longer simulates FLIP high, which no figure took. The burst's band choice comes from VCO-alone runs and one 110 ns centre run. The layout cannot give fewer fingers: the rail sources hold 52 of the extraction's 164, and the kit's PMOS model loses current per um in fingers beyond about 14 um (design note 48), while 8 fewer ring fingers bought no measurable time.
 
