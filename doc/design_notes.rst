@@ -1359,6 +1359,14 @@ run and 212.3 s of search. Its model (kv_pole_mhz 184.6, tuning_cpu_s
 74.6, model_blocks_s 210.8) locked at 194.0 ns, so lock_error_pct read
 35.13 against run I's 31.6 at this corner and offset.
 
+``signoff sim signoff/sikloop.toml model_prbs`` at commit 53f04e4 read no
+errors at typ at 25 and 50 Mb/s, and none at slow_hot at 25 Mb/s. At
+slow_hot and 50 Mb/s, which no row judges, it read 32 errors with one
+burst (+4 MHz, 150 degrees) not locked by the end of its run. The same
+run on commit d211354 (run I's circuit and model) and on 53f04e4 with
+kv_pole held at 1e12 Hz read the same 32 errors on the same burst, so it
+comes neither from the PI network nor from the pole.
+
 **State.** The change was kept. typ, slow_cold and fast_cold now lie
 within 11.5 to 14 MHz, and the margin at slow_cold is 46.61 degrees, 1.1
 less than with 1.82 kohm and taken with the pole that overstates the lag.
