@@ -1363,7 +1363,7 @@ run and 212.3 s of search. Its model (kv_pole_mhz 184.6, tuning_cpu_s
 errors at typ at 25 and 50 Mb/s, and none at slow_hot at 25 Mb/s. At
 slow_hot and 50 Mb/s, which no row judges, it read 32 errors with one
 burst (+4 MHz, 150 degrees) not locked by the end of its run. The same
-run on commit d211354 (run I's circuit and model) and on 53f04e4 with
+run on commit d211354 (run I's circuit and model) and on 865c4e5 with
 kv_pole held at 1e12 Hz read the same 32 errors on the same burst, so it
 comes neither from the PI network nor from the pole.
 
