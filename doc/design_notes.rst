@@ -1298,8 +1298,9 @@ phases extrapolate to under 1 degree), which errs towards less margin.
 The rise in gain is not modelled. It is under 2 % at 12 MHz if it grows
 as f squared from the tones.
 
-The run costs 57 to 63 CPU seconds at each call of
-``blocks::loop_figures`` (21 in CI), or about 22 CPU minutes in all.
+The run took 57 to 63 CPU seconds in these runs and up to 95 s in later
+ones with more of the machine in use. It is paid at each call of
+``blocks::loop_figures`` (21 in CI), about 22 to 33 CPU minutes in all.
 
 63. Loop margin with the tuning lag
 ===================================

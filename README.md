@@ -83,7 +83,7 @@ The CPU seconds of each burst run in run I, with the machine's 8 cores shared, a
 | nominal, 8 runs | 287 to 339 s | 1207 to 1415 s | 122 to 135 s |
 | mismatch, 4 samples | 240 to 250 s | 1163 to 1216 s | none |
 
-The tuning run added since run I costs 57 to 75 CPU seconds in every call of the model's block runs (21 in CI); a burst at slow_hot read 210.8 s of model blocks with it.
+The tuning run added since run I costs 57 to 95 CPU seconds in every call of the model's block runs (21 in CI); a burst at slow_hot read 210.8 s of model blocks with it.
 
 The long transient is 760 ns at the 4 ps maximum step (190828 timepoints, so the step, not the error control, sets it) on about 340 MOS evaluations, and is three quarters of every burst run. Three changes took CI from 97 to 77 minutes. signoff queues a run at the first row that needs it, locked rows first, so the crossed path's run of its own started after every other burst and ran alone at the end; it now shares the typical +4 MHz burst run, which starts with the first bursts (design note 58). The arm deck, run in every model's block runs, no longer simulates FLIP high, which no figure took. The burst's band choice comes from VCO-alone runs and one 110 ns centre run. The layout cannot give fewer fingers: the rail sources hold 52 of the extraction's 164, and the kit's PMOS model loses current per um in fingers beyond about 14 um (design note 48), while 8 fewer ring fingers bought no measurable time.
 
