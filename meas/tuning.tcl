@@ -138,6 +138,7 @@ proc meas::tone_response {times signal control tones from to {settle {5e-9 10e-9
             }
         }
     }
+
     # second-order products of the tones, which the tuning curve's bend
     # puts on the frequency, are fitted too but not reported
     set products {}
