@@ -122,19 +122,26 @@ set search_lets [join [list \
     "let release = v(xcore.release)" \
     "let ready = v(xcore.ready)"] "\n"]
 
-# The probe carrier stops as RELEASE rises, so the freed loop has nothing
-# to follow and the VCO runs free over the centre's window.
+# The probe carrier stops as RELEASE's second delay stage starts (drive2
+# in the bias cell), 14 to 30 ns before RELEASE. Stopped at RELEASE itself,
+# its beat still stood in the arm filters and charged C once the filter was
+# freed, which moved the centre by up to 1 MHz at slow_hot.
 proc search_run {band probe_hz} {
     global search_saves search_lets search_time run_folder supply burst_start
     set bits [lrepeat 3 1]
-    set gate [format "0.5 * (1 - tanh(40 * (v(xcore.release) - %.4f)))" [expr {$supply / 2.0}]]
+    set gate [format "0.5 * (1 - tanh(40 * (v(xcore.xbias.drive2) - %.4f)))" [expr {$supply / 2.0}]]
     set body [core_deck search_$band $band $probe_hz 0.0 $bits $search_time \
-        "$search_saves v(xcore.vctrl) v(xcore.vmid)" {} $gate]
-    append body "$search_lets\nlet control = v(xcore.vctrl) - v(xcore.vmid)\n"
-    append body "wrdata search_$band.txt lo carrier source release ready control\n.endc\n"
+        "$search_saves v(xcore.vctrl) v(xcore.vmid) v(xcore.xbias.drive2)" {} $gate]
+    append body "$search_lets\nlet control = v(xcore.vctrl) - v(xcore.vmid)\nlet gate = v(xcore.xbias.drive2)\n"
+    append body "wrdata search_$band.txt lo carrier source release ready control gate\n.endc\n"
     spice::run $run_folder search_$band $body
-    set table [meas::read_table [file join $run_folder search_$band.txt] time lo carrier source release ready control]
+    set table [meas::read_table [file join $run_folder search_$band.txt] time lo carrier source release ready control gate]
     set times [meas::column $table time]
+    set gate_off [meas::crossings $times [meas::column $table gate] [expr {$supply / 2.0}] rise]
+    if {[llength $gate_off] != 1} {
+        error "burst: the probe's gate did not close once in the band search"
+    }
+    set gate_off [lindex $gate_off 0]
 
     set release [meas::crossings $times [meas::column $table release] [expr {$supply / 2.0}] rise]
     set ready [meas::crossings $times [meas::column $table ready] [expr {$supply / 2.0}] rise]
@@ -157,7 +164,7 @@ proc search_run {band probe_hz} {
     set before [meas::frequency $times $lo [expr {$release - 8e-9}] $release]
     set lo_phase [meas::phase_at $times $lo $release]
     set path [meas::phase_difference $times [meas::column $table source] \
-        $times [meas::column $table carrier] [expr {$release - 8.5e-9}] [expr {$release - 0.5e-9}]]
+        $times [meas::column $table carrier] [expr {$gate_off - 8.5e-9}] [expr {$gate_off - 0.5e-9}]]
     return [dict create band $band centre $centre control $control drift [expr {$before - $centre}] \
         release $release ready $ready lo_phase $lo_phase path $path]
 }

@@ -3,9 +3,9 @@
 * ============================================================================
 * The multiplier current enters sum directly and returns through R2 and C,
 * so the amplifier offset moves vctrl once and is never integrated. While
-* release is low, C is shorted and vctrl is taken from vmid, so the
-* integrator starts empty and the VCO starts at its band centre. The
-* inverting input has a pin of its own (inn), joined to sum at the top
+* release is low, C is shorted and vctrl is taken from the shorted
+* integrator, so C starts empty and vctrl starts where the freed amplifier
+* leaves it. The inverting input has a pin of its own (inn), joined to sum at the top
 * level, so the amplifier loop can be broken for a stability probe.
 
 .subckt loop_filter vdd vss sum inn vmid release nbias pbias vctrl
@@ -47,9 +47,13 @@ XMNI  hold release vss vss sg13_lv_nmos w=1u l=0.13u         $ half the PMOS
 XMSN  zero hold    sum vss sg13_lv_nmos w=4u l=0.13u        $ 50 pF emptied in well under 1 ns
 XMSP  zero release sum vdd sg13_lv_pmos w=8u l=0.13u        $ twice the NMOS for the vmid level
 
-* vctrl from vmid while held
-XMHN  vctrl hold    vmid vss sg13_lv_nmos w=2u l=0.13u       $ drives only the VCO gate
-XMHP  vctrl release vmid vdd sg13_lv_pmos w=4u l=0.13u       $ twice the NMOS
+* vctrl from the shorted integrator while held
+* The amplifier holds sum, and with it zero, at vmid plus its own offset.
+* Held at vmid itself, vctrl stepped by that offset at RELEASE (1.5 to
+* 1.8 mV, about 1 MHz). zero is used rather than sum, so the switches load
+* no node of the amplifier's loop once released.
+XMHN  vctrl hold    zero vss sg13_lv_nmos w=2u l=0.13u       $ drives only the VCO gate
+XMHP  vctrl release zero vdd sg13_lv_pmos w=4u l=0.13u       $ twice the NMOS
 
 * vctrl from the amplifier once released
 XMRN  vctrl release amp vss sg13_lv_nmos w=4u l=0.13u        $ about 1 kohm: pole far above the loop
