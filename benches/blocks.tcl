@@ -158,6 +158,101 @@ wrdata $name.txt lo
     return [meas::frequency [meas::column $table time] [meas::column $table lo] 12e-9 20e-9]
 }
 
+# Settling of one band after RELEASE, with the bias started by an EN step,
+# the VCO enabled by READY and the loop filter holding vctrl until RELEASE
+# as in the core. Both mixers load the LO and feed the multiplier, and
+# rx_input loads nbias, so every block on nbias, pbias, vmid and vctrl is
+# there but the modulator and the comparator. No carrier. The run stops
+# 17 ns after RELEASE, which it finds itself, to avoid paying for the
+# slowest corner's RELEASE at every corner.
+proc blocks::vco_settle {folder band} {
+    set supply [spice::environment SIGNOFF_VDD]
+    set lines {}
+    foreach bit {0 1 2} {
+        set level [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]
+        lappend lines "vband$bit band${bit}_src 0 $level" "rband$bit band${bit}_src band$bit 300"
+    }
+    set body [subst {
+vsup    vdd 0 {vdd}
+ven     en_src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+ren     en_src en 200
+[join $lines "\n"]
+
+xbias   vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release bias
+xrx     vdd 0 vb_in vb_in nbias rf_p rf_n rx_input
+xmix_i  vdd 0 rf_p rf_n lo_i_p lo_i_n vb_rf vb_lo arm_i_p arm_i_n gilbert
+xmix_q  vdd 0 rf_p rf_n lo_q_p lo_q_n vb_rf vb_lo arm_q_p arm_q_n gilbert
+xmult   vdd 0 arm_i_p arm_i_n arm_q_p arm_q_n nbias pbias sum multiplier
+xfilter vdd 0 sum sum vmid release nbias pbias vctrl loop_filter
+xvco    vdd 0 ready band2 band1 band0 vctrl vmid nbias lo_i_p lo_i_n lo_q_p lo_q_n vco_core
+
+* wire loads as in the core
+cw_rfp  rf_p    0 20f
+cw_rfn  rf_n    0 20f
+cw_lip  lo_i_p  0 20f
+cw_lin  lo_i_n  0 20f
+cw_lqp  lo_q_p  0 20f
+cw_lqn  lo_q_n  0 20f
+cw_aip  arm_i_p 0 10f
+cw_ain  arm_i_n 0 10f
+cw_aqp  arm_q_p 0 10f
+cw_aqn  arm_q_n 0 10f
+cw_sum  sum     0 10f
+cw_ctl  vctrl   0 10f
+
+.control
+save v(lo_i_p) v(lo_i_n) v(release) v(vctrl) v(vmid) v(arm_i_p) v(arm_i_n) v(arm_q_p) v(arm_q_n)
+stop when v(release) > [format %.4f [expr {$supply / 2.0}]]
+tran 4p 120n 0 4p
+let released = time\[length(time) - 1\]
+let last = released + 17n
+delete all
+stop when time > \$&last
+resume
+let lo = v(lo_i_p) - v(lo_i_n)
+let release = v(release)
+let control = v(vctrl) - v(vmid)
+let arm_i = v(arm_i_p) - v(arm_i_n)
+let arm_q = v(arm_q_p) - v(arm_q_n)
+wrdata vco_settle.txt lo release control arm_i arm_q
+rusage all
+.endc
+}]
+    set log [spice::run $folder vco_settle $body]
+    set table [meas::read_table [file join $folder vco_settle.txt] time lo release control arm_i arm_q]
+    set times [meas::column $table time]
+    set release [meas::crossings $times [meas::column $table release] [expr {$supply / 2.0}] rise]
+    if {[llength $release] != 1} {
+        error "blocks: RELEASE rose [llength $release] times in the settling run"
+    }
+    set release [lindex $release 0]
+    if {$release + 16e-9 > [lindex $times end]} {
+        error "blocks: the settling run ends before 16 ns after RELEASE"
+    }
+
+    # 2 ns windows, one every ns from RELEASE. Windows that started 1 ns
+    # late missed the dip that the hold switches make at RELEASE, and the
+    # fit then put a 31 MHz step with 0.7 ns there.
+    set lo [meas::column $table lo]
+    set centres {}
+    set means {}
+    for {set index 0} {$index <= 14} {incr index} {
+        set from [expr {$release + $index * 1e-9}]
+        lappend centres [expr {$from + 1e-9}]
+        lappend means [meas::frequency $times $lo $from [expr {$from + 2e-9}]]
+    }
+    set fit [meas::settling $centres $means 2e-9 $release]
+    set control [meas::average $times [meas::column $table control] [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
+    set arm_i [meas::average $times [meas::column $table arm_i] [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
+    set arm_q [meas::average $times [meas::column $table arm_q] [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
+    return [dict create settle_control_mv [expr {$control * 1e3}] \
+        arm_i_dc_mv [expr {$arm_i * 1e3}] arm_q_dc_mv [expr {$arm_q * 1e3}] \
+        settle_step_mhz [expr {[dict get $fit step] / 1e6}] \
+        settle_tau_ns   [expr {[dict get $fit tau] * 1e9}] \
+        settle_final_mhz [expr {[dict get $fit final] / 1e6}] \
+        settle_cpu_s    [spice::analysis_seconds $log]]
+}
+
 # Band nearest the target by bisection over the eight bands. measure is a
 # command prefix that takes a band and returns a dict with its centre (Hz);
 # the dict of the chosen band is returned.
@@ -322,6 +417,9 @@ iin    0 sum_shut dc 0 ac 1
 
 .control
 [blocks::bias_hold]
+op
+let offset = (v(out_shut) - v(vmid)) * 1e3
+echo "amp_offset_mv = \$&offset"
 ac dec 20 1e3 1e9
 let fr = real(frequency)
 let g = v(out_open) / v(inn_open)
@@ -332,7 +430,7 @@ let zi = imag(v(out_shut))
 wrdata filter.txt fr gr gi zr zi
 .endc
 }]
-    spice::run $folder filter $body
+    set log [spice::run $folder filter $body]
     set table [meas::read_table [file join $folder filter.txt] fr gr gi zr zi]
     set frequencies [meas::column $table fr]
     set gain [meas::amplifier_gain $frequencies [meas::column $table gr] [meas::column $table gi]]
@@ -350,7 +448,8 @@ wrdata filter.txt fr gr gi zr zi
         [lindex [meas::column $table zr] $nearest] [lindex [meas::column $table zi] $nearest] \
         [lindex [meas::column $table gr] $nearest] [lindex [meas::column $table gi] $nearest]]
     return [dict create amp_gain [dict get $gain gain] amp_unity_mhz [expr {[dict get $gain unity_hz] / 1e6}] \
-        r2_kohm [expr {[dict get $network r] / 1e3}] c_pf [expr {[dict get $network c] * 1e12}]]
+        r2_kohm [expr {[dict get $network r] / 1e3}] c_pf [expr {[dict get $network c] * 1e12}] \
+        amp_offset_mv [blocks::figure $log amp_offset_mv]]
 }
 
 # ----------------------------------------------------------------------------
@@ -364,5 +463,13 @@ proc blocks::loop_figures {folder {band ""}} {
     set figures [dict merge $figures [blocks::multiplier $folder \
         [dict get $figures arm_mv] [dict get $figures load_drop_v]]]
     set figures [dict merge $figures [blocks::filter $folder]]
+    set figures [dict merge $figures [blocks::vco_settle $folder [dict get $figures band]]]
+
+    # The multiplier's offset as the core sees it, from vctrl once released
+    # with no carrier. The cell's own run drives ideal arms, while the
+    # mixers put the LO's DC on the core's arms.
+    dict set figures offset_cell_ua [dict get $figures offset_ua]
+    dict set figures offset_ua [expr {([dict get $figures settle_control_mv] - [dict get $figures amp_offset_mv]) \
+        / [dict get $figures r2_kohm]}]
     return $figures
 }

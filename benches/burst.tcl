@@ -348,7 +348,7 @@ set model_f0 [expr {$centre - [dict get $figures kv_mhz_per_v] * 1e6 * [dict get
 dict set figures f_centre_mhz [expr {$model_f0 / 1e6}]
 set start_error [expr {$centre + [dict get $search drift] - $model_f0}]
 set slip [expr {$carrier_hz - $model_f0 - $start_error}]
-set start_phase [expr {$release_phase - 360.0 * $slip * $release}]
+set start_phase [expr {$release_phase + 360.0 * $slip * $release}]
 
 # The start phase above is the LO against the carrier; the arms see the
 # carrier later by the front end's and mixers' delay at 2 GHz, some tens of
@@ -382,7 +382,9 @@ wrdata model.txt i_burst q_burst
 
 foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f kv_mhz_per_v %.2f
         kd_ua_per_rad %.3f limit_ratio %.4f offset_ua %.4f r2_kohm %.4f c_pf %.3f
-        amp_gain %.1f amp_unity_mhz %.2f} {
+        amp_gain %.1f amp_unity_mhz %.2f amp_offset_mv %.3f offset_cell_ua %.4f
+        settle_control_mv %.3f settle_step_mhz %.3f settle_tau_ns %.2f settle_final_mhz %.3f
+        arm_i_dc_mv %.3f arm_q_dc_mv %.3f settle_cpu_s %.1f} {
     puts [format "$name = $format" [dict get $figures $name]]
 }
 puts [format "model_f0_mhz = %.3f" [expr {$model_f0 / 1e6}]]

@@ -36,7 +36,10 @@ proc model::card {name figures vdd} {
         r2             [expr {[dict get $figures r2_kohm] * 1e3}] \
         c              [expr {[dict get $figures c_pf] * 1e-12}] \
         gain           [dict get $figures amp_gain] \
-        unity          [expr {[dict get $figures amp_unity_mhz] * 1e6}]]
+        unity          [expr {[dict get $figures amp_unity_mhz] * 1e6}] \
+        amp_offset     [expr {[dict get $figures amp_offset_mv] * 1e-3}] \
+        settle_step    [expr {[dict get $figures settle_step_mhz] * 1e6}] \
+        settle_tau     [expr {[dict get $figures settle_tau_ns] * 1e-9}]]
     set line ".model $name sikloop_loop"
     dict for {key value} $values {
         append line "\n+ [format %-15s $key]= [format %.6e $value]"

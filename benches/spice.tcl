@@ -111,7 +111,10 @@ proc spice::run {folder name body {circuit 1}} {
     if {$failed} {
         error "bench: ngspice run $name stopped, see $log"
     }
-    foreach pattern {{(?n)^Error} {simulation\(s\) aborted} {(?i)timestep too small} {(?n)^doAnalyses:}} {
+    # A "stop when" breakpoint pauses a run with a doAnalyses line of its
+    # own, which is no failure.
+    foreach pattern {{(?n)^Error} {simulation\(s\) aborted} {(?i)timestep too small}
+            {(?n)^doAnalyses:(?! pause requested\s*$)}} {
         if {[regexp $pattern $text]} {
             error "bench: ngspice run $name failed, see $log"
         }

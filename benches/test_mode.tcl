@@ -19,7 +19,7 @@ set bit_time   40e-9
 set wait_bits  8            ;# bist's wait after TEST and RST_N
 set check_bits 127
 set offset_hz  4e6          ;# carrier from the band centre
-set theta0_deg 80.0         ;# arm phase at RELEASE, on the side the offset pushes
+set theta0_deg -80.0        ;# LO against the carrier at time 0, on the side the offset pushes
 set stop       [expr {$start + ($wait_bits + $check_bits + 4) * $bit_time}]
 
 # ----------------------------------------------------------------------------

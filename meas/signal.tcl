@@ -202,3 +202,64 @@ proc meas::static_phase {table from to} {
         $times [meas::column $table carrier] $from $to 180]
     return [expr {abs($phase)}]
 }
+
+# Exponential settling from window means: final + step exp(-(t - start)/tau),
+# where each mean covers width about its centre. tau is taken on a log grid
+# in 1% steps from 0.1 ns to twice the span of the windows, with final and
+# step fitted by least squares at each tau. A longer tau cannot be told from
+# a ramp over the windows, and the fit then trades a huge step against the
+# final value.
+proc meas::settling {centres means width start} {
+    if {[llength $centres] != [llength $means]} {
+        error "meas: [llength $centres] window centres against [llength $means] means"
+    }
+    if {[llength $centres] < 4} {
+        error "meas: [llength $centres] settling windows, need 4"
+    }
+    foreach value [concat $centres $means [list $width $start]] {
+        if {![string is double -strict $value]} {
+            error "meas: settling value '$value' is not a number"
+        }
+    }
+    if {$width <= 0} {
+        error "meas: settling window width $width"
+    }
+    set count [llength $centres]
+    set longest [expr {2.0 * ([tcl::mathfunc::max {*}$centres] - $start)}]
+    if {$longest <= 1e-10} {
+        error "meas: settling windows do not follow the start"
+    }
+    set best {}
+    for {set tau 1e-10} {$tau <= $longest} {set tau [expr {$tau * 1.01}]} {
+        # a window's mean of the exponential, against its value at the centre
+        set x [expr {$width / (2.0 * $tau)}]
+        set gain [expr {$x < 1e-6 ? 1.0 : sinh($x) / $x}]
+        set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+        set shape {}
+        foreach centre $centres mean $means {
+            set e [expr {$gain * exp(-($centre - $start) / $tau)}]
+            lappend shape $e
+            set sx [expr {$sx + $e}]
+            set sy [expr {$sy + $mean}]
+            set sxx [expr {$sxx + $e * $e}]
+            set sxy [expr {$sxy + $e * $mean}]
+        }
+        set det [expr {$count * $sxx - $sx * $sx}]
+        if {abs($det) < 1e-30 * $count * max($sxx, 1e-300)} {
+            continue
+        }
+        set step [expr {($count * $sxy - $sx * $sy) / $det}]
+        set final [expr {($sy - $step * $sx) / $count}]
+        set residual 0.0
+        foreach e $shape mean $means {
+            set residual [expr {$residual + ($mean - $final - $step * $e) ** 2}]
+        }
+        if {$best eq "" || $residual < [dict get $best residual]} {
+            set best [dict create final $final step $step tau $tau residual $residual]
+        }
+    }
+    if {$best eq ""} {
+        error "meas: no settling fit"
+    }
+    return $best
+}

@@ -10,8 +10,9 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
     output arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctrl;
     electrical envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctrl;
 
-    // states: phase error (rad), arms (V), capacitor and amplifier output (V)
-    electrical theta, arm_i, arm_q, integral, control;
+    // states: phase error (rad), arms (V), capacitor and amplifier output
+    // (V), VCO settling after release (MHz, carried as volts)
+    electrical theta, arm_i, arm_q, integral, control, settle;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -21,10 +22,12 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
     (*type="instance"*)
     parameter real offset         = 0.0;                     // carrier minus f0, Hz
     (*type="instance"*)
-    parameter real theta0         = 0.0;                     // carrier minus LO I at time 0, deg
+    parameter real theta0         = 0.0;                     // LO I minus carrier at time 0, deg
     (*type="instance"*)
     parameter real start_error    = 0.0;                     // VCO minus f0 until released, Hz
     parameter real kv             = 580e6;                   // Hz/V
+    parameter real settle_step    = 0.0;                     // VCO minus its final frequency at release, Hz
+    parameter real settle_tau     = 10e-9   from (0:inf);    // s
     parameter real vmid           = 0.6;
 
     // arms
@@ -43,12 +46,15 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
     parameter real c              = 50e-12  from (0:inf);
     parameter real gain           = 1e3     from (1:inf);    // amplifier DC gain
     parameter real unity          = 180e6   from (0:inf);    // amplifier unity-gain frequency, Hz
+    parameter real amp_offset     = 0.0;                     // V, amplifier output against vmid
 
     real hold, start, data, shape, vlimit, scale, error, carrier, vco;
 
     analog begin
         // Until released rises past vmid, C is held empty and the VCO runs
         // at f0 + start_error, as the core holds its filter until RELEASE.
+        // Once released it runs settle_step off its final frequency, which
+        // decays with settle_tau.
         // The phase error has no DC solution, so the operating point pins
         // it at theta0.
         hold  = (V(released) > vmid) ? 0.0 : 1.0;
@@ -69,19 +75,25 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
         I(arm_q) <+ ddt(V(arm_q)) / (`M_TWO_PI * pole_q);
 
         // multiplier
-        error = scale * tanh(V(arm_i) / vlimit) * V(arm_q) + offset_current;
+        // The error current raises vctrl, so a LO that leads the carrier
+        // (Q of the same sign as I) draws it down.
+        error = offset_current - scale * tanh(V(arm_i) / vlimit) * V(arm_q);
 
         // filter: C integrates the error, the amplifier drives R2 and C
+        // from vmid plus its own offset
         I(integral) <+ ddt(r2 * c * V(integral)) - (1.0 - hold) * r2 * error + hold * V(integral);
         I(control)  <+ ddt(V(control)) / (`M_TWO_PI * unity);
-        I(control)  <+ V(control) * (1.0 + 1.0 / gain) - r2 * error - V(integral);
+        I(control)  <+ V(control) * (1.0 + 1.0 / gain) - r2 * error - V(integral) - amp_offset;
 
-        // VCO against the carrier; the phase equation is scaled by 1 ns to
+        // VCO settling, held at its step until release
+        I(settle) <+ ddt(settle_tau * V(settle)) + V(settle) - hold * settle_step / 1e6;
+
+        // LO against the carrier; the phase equation is scaled by 1 ns to
         // keep its residual near those of the others
         carrier = f0 + offset;
-        vco     = f0 + hold * start_error + (1.0 - hold) * kv * V(control);
+        vco     = f0 + hold * start_error + (1.0 - hold) * (1e6 * V(settle) + kv * V(control));
         I(theta) <+ 1e-9 * ddt(V(theta));
-        I(theta) <+ -1e-9 * (1.0 - start) * `M_TWO_PI * (carrier - vco);
+        I(theta) <+ -1e-9 * (1.0 - start) * `M_TWO_PI * (vco - carrier);
         I(theta) <+ start * (V(theta) - theta0 * `M_PI / 180.0);
 
         // outputs

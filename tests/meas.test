@@ -622,4 +622,55 @@ test network-10 {a zero gain fails} -body {
     meas::pi_network 1e6 -2200.0 3000.0 0.0 0.0
 } -returnCodes error -match glob -result {*gain is zero}
 
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+# 2 ns window means of final + step exp(-(t - start)/tau), from 1 ns after start
+proc settled {final step tau} {
+    set centres {}
+    set means {}
+    for {set index 0} {$index < 7} {incr index} {
+        set from [expr {1e-9 + 2e-9 * $index}]
+        set centre [expr {$from + 1e-9}]
+        set mean [expr {$final + $step * $tau / 2e-9 * (exp(-$from / $tau) - exp(-($from + 2e-9) / $tau))}]
+        lappend centres [expr {10e-9 + $centre}]
+        lappend means $mean
+    }
+    return [list $centres $means]
+}
+
+test settling-1 {a 3 MHz step with 5 ns reads 3 MHz and 5 ns} -body {
+    lassign [settled 2000e6 3e6 5e-9] centres means
+    set fit [meas::settling $centres $means 2e-9 10e-9]
+    list [near [dict get $fit step] 3e6 3e4] [near [dict get $fit tau] 5e-9 0.1e-9] \
+        [near [dict get $fit final] 2000e6 1e4]
+} -result {1 1 1}
+
+test settling-2 {a falling step keeps its sign, and 2.5 ns is not 5 ns} -body {
+    lassign [settled 2000e6 -1.5e6 2.5e-9] centres means
+    set fit [meas::settling $centres $means 2e-9 10e-9]
+    list [near [dict get $fit step] -1.5e6 2e4] [near [dict get $fit tau] 2.5e-9 0.05e-9]
+} -result {1 1}
+
+test settling-3 {a flat frequency reads no step} -body {
+    set fit [meas::settling {11e-9 13e-9 15e-9 17e-9} {2e9 2e9 2e9 2e9} 2e-9 10e-9]
+    list [near [dict get $fit step] 0.0 1.0] [near [dict get $fit final] 2e9 1.0]
+} -result {1 1}
+
+test settling-4 {three windows are too few} -body {
+    meas::settling {11e-9 13e-9 15e-9} {3 2 1} 2e-9 10e-9
+} -returnCodes error -match glob -result {*need 4}
+
+test settling-5 {unequal lists fail} -body {
+    meas::settling {11e-9 13e-9 15e-9 17e-9} {3 2 1} 2e-9 10e-9
+} -returnCodes error -match glob -result {*against 3 means}
+
+test settling-6 {a garbled mean fails} -body {
+    meas::settling {11e-9 13e-9 15e-9 17e-9} {3 2 x 1} 2e-9 10e-9
+} -returnCodes error -match glob -result {*not a number}
+
+test settling-7 {windows before the start fail} -body {
+    meas::settling {1e-9 3e-9 5e-9 7e-9} {4 3 2 1} 2e-9 10e-9
+} -returnCodes error -match glob -result {*do not follow the start}
+
 cleanupTests
