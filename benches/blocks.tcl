@@ -201,7 +201,7 @@ cw_sum  sum     0 10f
 cw_ctl  vctrl   0 10f
 
 .control
-save v(lo_i_p) v(lo_i_n) v(release) v(vctrl) v(vmid) v(arm_i_p) v(arm_i_n) v(arm_q_p) v(arm_q_n)
+save v(lo_i_p) v(lo_i_n) v(release) v(vctrl) v(vmid)
 stop when v(release) > [format %.4f [expr {$supply / 2.0}]]
 tran 4p 120n 0 4p
 let released = time\[length(time) - 1\]
@@ -212,14 +212,12 @@ resume
 let lo = v(lo_i_p) - v(lo_i_n)
 let release = v(release)
 let control = v(vctrl) - v(vmid)
-let arm_i = v(arm_i_p) - v(arm_i_n)
-let arm_q = v(arm_q_p) - v(arm_q_n)
-wrdata vco_settle.txt lo release control arm_i arm_q
+wrdata vco_settle.txt lo release control
 rusage all
 .endc
 }]
     set log [spice::run $folder vco_settle $body]
-    set table [meas::read_table [file join $folder vco_settle.txt] time lo release control arm_i arm_q]
+    set table [meas::read_table [file join $folder vco_settle.txt] time lo release control]
     set times [meas::column $table time]
     set release [meas::crossings $times [meas::column $table release] [expr {$supply / 2.0}] rise]
     if {[llength $release] != 1} {
@@ -243,10 +241,7 @@ rusage all
     }
     set fit [meas::settling $centres $means 2e-9 $release]
     set control [meas::average $times [meas::column $table control] [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
-    set arm_i [meas::average $times [meas::column $table arm_i] [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
-    set arm_q [meas::average $times [meas::column $table arm_q] [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
     return [dict create settle_control_mv [expr {$control * 1e3}] \
-        arm_i_dc_mv [expr {$arm_i * 1e3}] arm_q_dc_mv [expr {$arm_q * 1e3}] \
         settle_step_mhz [expr {[dict get $fit step] / 1e6}] \
         settle_tau_ns   [expr {[dict get $fit tau] * 1e9}] \
         settle_final_mhz [expr {[dict get $fit final] / 1e6}] \

@@ -111,11 +111,14 @@ proc spice::run {folder name body {circuit 1}} {
     if {$failed} {
         error "bench: ngspice run $name stopped, see $log"
     }
-    # A "stop when" breakpoint pauses a run with a doAnalyses line of its
-    # own, which is no failure.
-    foreach pattern {{(?n)^Error} {simulation\(s\) aborted} {(?i)timestep too small}
-            {(?n)^doAnalyses:(?! pause requested\s*$)}} {
-        if {[regexp $pattern $text]} {
+    # A "stop when" breakpoint pauses a run with a doAnalyses line, which
+    # repeats the last message of the solver even when that step was
+    # recovered ("Too many iterations" in the settling run at typ). Only
+    # that line is let through; a run that stops short is caught by its
+    # own bench.
+    regsub -all {(condition met: stop[^\n]*\n)doAnalyses:[^\n]*\n} $text {\1} checked
+    foreach pattern {{(?n)^Error} {simulation\(s\) aborted} {(?i)timestep too small} {(?n)^doAnalyses:}} {
+        if {[regexp $pattern $checked]} {
             error "bench: ngspice run $name failed, see $log"
         }
     }
