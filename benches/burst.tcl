@@ -352,13 +352,15 @@ set start_phase [expr {$release_phase + 360.0 * $slip * $release}]
 
 # The start phase above is the LO against the carrier; the arms see the
 # carrier later by the front end's and mixers' delay at 2 GHz, some tens of
-# degrees. A first model run gives the model's arm phase at RELEASE, and the
-# second starts shifted by its difference from the core's arm phase there,
-# so that both loops are freed with the same arm phase. Before RELEASE the
-# model's phase turns open-loop, so one correction is enough.
+# degrees. Each model run gives the model's arm phase at RELEASE, and the
+# next starts shifted by its difference from the core's arm phase there,
+# so that both loops are freed with the same arm phase. One correction left
+# up to 5 degrees (typ, -4 MHz), which near the unstable point moved the
+# model's lock time by several ns, so the runs repeat until the two agree
+# within 0.2 degrees, four runs at most.
 set core_arm_phase [meas::arm_phase $times [meas::column $table arm_i] [meas::column $table arm_q] $release]
 set shift 0.0
-foreach pass {first second} {
+for {set pass 1} {$pass <= 4} {incr pass} {
     set body [join [list [model::card loop $figures $supply] \
         "vreleased released 0 pwl(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 10e-12}]] [format %.4f $supply])" \
         [model::instance burst loop [spice::envelope $sent $burst_start $bit_time] released \
@@ -375,9 +377,16 @@ wrdata model.txt i_burst q_burst
     set model_table [meas::read_table [file join $run_folder model.txt] time i_burst q_burst]
     set model_arm_phase [meas::arm_phase [meas::column $model_table time] [meas::column $model_table i_burst] \
         [meas::column $model_table q_burst] $release]
-    if {$pass eq "first"} {
-        set shift [meas::wrap [expr {$core_arm_phase - $model_arm_phase}] 180.0]
+    set difference [meas::wrap [expr {$core_arm_phase - $model_arm_phase}] 180.0]
+    if {abs($difference) < 0.2} {
+        break
     }
+    if {$pass < 4} {
+        set shift [expr {$shift + $difference}]
+    }
+}
+if {abs($difference) >= 0.2} {
+    puts [format "model arm phase not matched: %.2f degrees from the core's" $difference]
 }
 
 foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f kv_mhz_per_v %.2f
@@ -391,6 +400,7 @@ puts [format "model_f0_mhz = %.3f" [expr {$model_f0 / 1e6}]]
 puts [format "model_start_error_mhz = %.3f" [expr {$start_error / 1e6}]]
 puts [format "core_arm_phase_deg = %.1f" $core_arm_phase]
 puts [format "model_phase_shift_deg = %.1f" $shift]
+puts "model_runs = [expr {min($pass, 4)}]"
 puts [format "model_arm_phase_deg = %.1f" $model_arm_phase]
 puts [format "model_blocks_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 set model_times [meas::column $model_table time]
