@@ -241,7 +241,8 @@ rusage all
     }
     set fit [meas::settling $centres $means 2e-9 $release]
     set control [meas::average $times [meas::column $table control] [expr {$release + 4e-9}] [expr {$release + 16e-9}]]
-    return [dict create settle_control_mv [expr {$control * 1e3}] \
+    set held [meas::average $times [meas::column $table control] [expr {$release - 8e-9}] $release]
+    return [dict create settle_control_mv [expr {$control * 1e3}] settle_held_mv [expr {$held * 1e3}] \
         settle_step_mhz [expr {[dict get $fit step] / 1e6}] \
         settle_tau_ns   [expr {[dict get $fit tau] * 1e9}] \
         settle_final_mhz [expr {[dict get $fit final] / 1e6}] \
@@ -412,9 +413,6 @@ iin    0 sum_shut dc 0 ac 1
 
 .control
 [blocks::bias_hold]
-op
-let offset = (v(out_shut) - v(vmid)) * 1e3
-echo "amp_offset_mv = \$&offset"
 ac dec 20 1e3 1e9
 let fr = real(frequency)
 let g = v(out_open) / v(inn_open)
@@ -425,7 +423,7 @@ let zi = imag(v(out_shut))
 wrdata filter.txt fr gr gi zr zi
 .endc
 }]
-    set log [spice::run $folder filter $body]
+    spice::run $folder filter $body
     set table [meas::read_table [file join $folder filter.txt] fr gr gi zr zi]
     set frequencies [meas::column $table fr]
     set gain [meas::amplifier_gain $frequencies [meas::column $table gr] [meas::column $table gi]]
@@ -443,8 +441,7 @@ wrdata filter.txt fr gr gi zr zi
         [lindex [meas::column $table zr] $nearest] [lindex [meas::column $table zi] $nearest] \
         [lindex [meas::column $table gr] $nearest] [lindex [meas::column $table gi] $nearest]]
     return [dict create amp_gain [dict get $gain gain] amp_unity_mhz [expr {[dict get $gain unity_hz] / 1e6}] \
-        r2_kohm [expr {[dict get $network r] / 1e3}] c_pf [expr {[dict get $network c] * 1e12}] \
-        amp_offset_mv [blocks::figure $log amp_offset_mv]]
+        r2_kohm [expr {[dict get $network r] / 1e3}] c_pf [expr {[dict get $network c] * 1e12}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -460,11 +457,17 @@ proc blocks::loop_figures {folder {band ""}} {
     set figures [dict merge $figures [blocks::filter $folder]]
     set figures [dict merge $figures [blocks::vco_settle $folder [dict get $figures band]]]
 
-    # The multiplier's offset as the core sees it, from vctrl once released
-    # with no carrier. The cell's own run drives ideal arms, while the
-    # mixers put the LO's DC on the core's arms.
+    # Offsets as the core sees them. While held, vctrl is the shorted
+    # integrator at the summing node, so it stands at the amplifier's own
+    # offset. Once released the multiplier's offset adds its drop across R2
+    # and charges C, on average for 10 ns over the 4 to 16 ns window. An
+    # operating point of the filter alone read 1.6 to 1.8 mV for the
+    # amplifier against 2.6 mV held here (typ, slow_hot), and the
+    # multiplier's own run drives ideal arms.
+    set held [dict get $figures settle_held_mv]
+    dict set figures amp_offset_mv $held
     dict set figures offset_cell_ua [dict get $figures offset_ua]
-    dict set figures offset_ua [expr {([dict get $figures settle_control_mv] - [dict get $figures amp_offset_mv]) \
-        / [dict get $figures r2_kohm]}]
+    dict set figures offset_ua [expr {([dict get $figures settle_control_mv] - $held) \
+        / ([dict get $figures r2_kohm] + 10.0 / [dict get $figures c_pf])}]
     return $figures
 }

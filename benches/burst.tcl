@@ -392,7 +392,7 @@ if {abs($difference) >= 0.2} {
 foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f kv_mhz_per_v %.2f
         kd_ua_per_rad %.3f limit_ratio %.4f offset_ua %.4f r2_kohm %.4f c_pf %.3f
         amp_gain %.1f amp_unity_mhz %.2f amp_offset_mv %.3f offset_cell_ua %.4f
-        settle_control_mv %.3f settle_step_mhz %.3f settle_tau_ns %.2f settle_final_mhz %.3f
+        settle_held_mv %.3f settle_control_mv %.3f settle_step_mhz %.3f settle_tau_ns %.2f settle_final_mhz %.3f
         settle_cpu_s %.1f} {
     puts [format "$name = $format" [dict get $figures $name]]
 }

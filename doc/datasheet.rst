@@ -274,25 +274,33 @@ put FLIP 0.79 ns after the edge at the slow corner (setup slack 4.2068 ns).
 
 ``model/sikloop_loop.va`` is a baseband model of the loop for OpenVAF,
 continuous-time only. It takes the data as a +1/-1 envelope with 2 ns
-transitions, so no 2 GHz waveform is simulated, and holds the carrier's
-phase against the LO I, theta, on an internal node. Its equations are:
+transitions, so no 2 GHz waveform is simulated, and holds the LO I's phase
+against the carrier, theta, on an internal node, in the sense of the
+core's arms (atan(Q/I) = theta). Its equations are:
 
 .. code-block:: text
 
    arm_i + (1 / 2 pi f_i) d arm_i/dt = A d(t) cos(theta)
    arm_q + (1 / 2 pi f_q) d arm_q/dt = A d(t) sin(theta)
-   i_err = K tanh(arm_i / v_lim) arm_q + i_offset
+   i_err = i_offset - K tanh(arm_i / v_lim) arm_q
    R2 C d v_c/dt = R2 i_err                    (C held empty until RELEASE)
-   v_ctrl - VMID = amplifier(R2 i_err + v_c)   (gain and one pole)
-   d theta/dt = 2 pi (f_carrier - f0 - K_v (v_ctrl - VMID))
+   v_ctrl - VMID = amplifier(R2 i_err + v_c + v_os)   (gain and one pole)
+   tau_s d f_s/dt = -f_s                       (f_s = step at RELEASE)
+   d theta/dt = 2 pi (f0 + f_s + K_v (v_ctrl - VMID) - f_carrier)
 
 K and v_lim follow from K_d at A and from the limiting ratio (K_d at A/2
 over K_d at A). Every parameter comes from block runs at the same corner,
-run by each bench that uses the model and never cached: K_d, its limiting
-and its offset from the ``multiplier`` cell, f0 and K_v from ``vco_core``
-in the chosen band, A and the two arm poles from the front end and the
-mixers, and R2, C and the amplifier's gain and unity frequency from
-``loop_filter``. ``benches/blocks.tcl`` holds these runs.
+run by each bench that uses the model and never cached: K_d and its
+limiting from the ``multiplier`` cell, f0 and K_v from ``vco_core`` in the
+chosen band, A and the two arm poles from the front end and the mixers,
+and R2, C, the amplifier's gain and unity frequency from ``loop_filter``.
+A settling run holds the bias, the VCO, both mixers, the multiplier, the
+loop filter and rx_input with no carrier from an EN step to 17 ns after
+RELEASE. It gives the VCO's step f_s at RELEASE and its time constant
+tau_s, from 2 ns windows one ns apart, the amplifier's offset v_os as
+vctrl against VMID while held, and i_offset, the multiplier's offset as
+the core sees it, from the rise of vctrl once released, over R2 and the
+charge on C. ``benches/blocks.tcl`` holds these runs.
 
 ``model_prbs`` runs 32-bit PRBS bursts at 25 Mb/s over carrier offsets of
 -4 to +4 MHz in 1 MHz steps and start phases in 10 degree steps, 324 bursts
