@@ -1175,3 +1175,232 @@ runs and 129 s of model blocks, and the whole CI took 77 minutes (4629 s):
 65 minutes of benches and 7.5 of planted faults in ``signoff/sikloop.toml``,
 against 95 minutes in run H. The crossed path read flip_first_bit_ns 28.4
 and flip_bits_after 18 there.
+
+65. Drift after RELEASE at every corner
+=======================================
+
+**Seen.** ``release_drift`` read 0.24 MHz at typ, 2.42 at slow_cold, 2.06
+at slow_hot and 2.41 at fast_cold at +4 MHz in run I (``.ci/run`` on a
+clean clone of f94f202, extracted VCO core), against 1.5 MHz.
+
+**Cause.** Design note 59. While held, vctrl was taken from vmid, and once
+released from the amplifier, which sits at vmid plus its own offset. The
+band search's probe was gated off at RELEASE with its beat still in the arm
+filters, and the freed filter integrated it onto C.
+
+**Fix.** The two circuit and bench changes of design note 59 were taken
+over. The hold switches take vctrl from the shorted integrator (node
+``zero``), so the amplifier's offset is on vctrl before and after RELEASE,
+and the band search's probe stops as RELEASE's second delay stage starts
+(``xbias.drive2``), 12 to 29 ns before RELEASE, with the front end's phase
+read over the 8 ns before that. ``signoff sim signoff/sikloop.toml burst
+--corner C --at offset_mhz=4 --samples 0`` (commit 779e31c, extracted VCO
+core) gave the +4 MHz figures in the table below at slow_cold and
+fast_cold, and the -4 MHz runs of design note 68 (commit 6dab736) those at
+-4 MHz there. The typ and slow_hot figures come from design note 59's copy
+(commits 651c3bb and ee5054e), whose cells and band search are those of
+779e31c. The slow_hot run of design note 69 (commit b14489f, carrier 5.86
+MHz below the centre) read 0.64 MHz on this branch.
+
+=========  ===============  ===============  =====  ==========
+Corner     +4 MHz           -4 MHz           Band   RELEASE
+=========  ===============  ===============  =====  ==========
+typ        0.06 (0.24)      0.04 (0.90)      1      48.8 ns
+slow_cold  0.92 (2.42)      0.90 (0.82)      7      56.7 ns
+slow_hot   0.63 (2.06)      0.63 (1.75)      5      73.5 ns
+fast_cold  0.77 (2.41)      0.44 (0.33)      0      30.4 ns
+=========  ===============  ===============  =====  ==========
+
+The figures are centre_drift_mhz, with run I's in brackets.
+
+**State.** ``release_drift`` is met at the four corners. What remains is
+the multiplier's DC output, which flows through R2 only once the filter is
+freed (+0.61 mV on vctrl at slow_cold, -1.48 mV at fast_cold in the search
+runs above), and the kick of the hold switches, a dip of 2 to 4.6 MHz for
+about 2 ns just after RELEASE. Taking vctrl from the amplifier's output
+while held would carry the multiplier's DC too, but also the carrier's
+beat, which would close the loop before RELEASE, so it was not tried.
+
+66. Model's Q arm in the opposite sense to the core's
+=====================================================
+
+**Seen.** In run I the model's lock time missed the core's by up to 59 %,
+faster at -4 MHz and slower at +4 MHz at three corners, and no single K_d
+factor explained every run (design note 28).
+
+**Cause.** The arm phases (atan(Q/I) of the saved arms) of the burst runs
+of design note 59's copy (typ and slow_hot, +4 and -4 MHz, extracted VCO
+core) were read from the core's and the model's waveforms around RELEASE.
+Before RELEASE, with the loop open, the core's arm phase turned at about
+-4.3 MHz in the +4 MHz runs and the model's at +3.9 MHz: the core's arm
+phase is the LO's phase less the carrier's, and the model's was the
+carrier's less the LO's. ``burst`` starts the model at the core's arm phase
+at RELEASE, and so put it on the other side of the unstable point. In the
+typ +4 MHz run both were freed at -86 degrees, the core then slipped past
+-90 degrees as the offset pushed it, and the model ran back towards 0.
+
+**Fix.** The model's phase is the LO's less the carrier's: the VCO turns it
+at f_vco - f_carrier, and the error current is offset_current - K tanh(I /
+V_lim) Q, which raises vctrl. The loop's equations are unchanged under
+this change of sign, so ``model_prbs`` sweeps the same start phases.
+``test_mode`` starts at -80 degrees in place of +80, which is the same
+start in the new sense. ``burst`` starts its first model pass at the
+core's LO phase plus the open-loop slip to RELEASE, in the new sense.
+
+67. Static phase error at the mixer's gates
+===========================================
+
+**Seen.** ``burst`` read phase_error_deg 7.2 to 9.9 degrees at every corner
+in run I with no mismatch, and 0.9 to 20.1 degrees in the four mismatch
+samples at typ (DR25).
+
+**Cause.** phase_error_deg is the LO's phase against the carrier at the I
+mixer's gates. The loop nulls the Q arm, so its own static error is the
+arm phase, atan(Q/I), which was read from the saved arms of run I's burst
+runs over the last four bits. The table below gives both.
+
+==========================  ===============  ===============
+Run (run I)                 arm phase (deg)  phase_error_deg
+==========================  ===============  ===============
+typ +4 / -4 MHz             -0.3 / -0.3      8.93 / 8.80
+slow_cold +4 / -4 MHz       +2.7 / +2.7      7.32 / 7.22
+slow_hot +4 / -4 MHz        +3.6 / +4.1      9.39 / 8.85
+fast_cold +4 / -4 MHz       -2.5 / -2.5      9.85 / 9.86
+typ +4 MHz, samples 1 to 4  -11.8, -4.1,     20.05, 13.93,
+                            +7.6, +4.9       0.92, 3.83
+==========================  ===============  ===============
+
+At typ the five runs follow phase_error_deg = |8.5 - arm phase| within
+1.5 degrees, so about 8.5 degrees (12.6 ps at 1.88 GHz) lie between the
+gates and the mixing itself: the RF pair's current reaches the switches'
+sources later than the RF reaches its gates. The same reading gives 10.0,
+13.0 and 7.4 degrees at slow_cold, slow_hot and fast_cold. Both mixers
+carry it alike, so the loop takes it out of the arms and the I arm loses
+nothing by it. The arm phase itself is the multiplier's offset in the core
+over K_d. The settling run of design note 68 (no carrier, commit b14489f,
+typ) read no differential DC on either arm (below 1e-8 mV), so the Q arm
+carries no DC without mismatch. The offset is the multiplier's own at the
+arms' operating point in the core: -0.08 uA at typ, close to the
+multiplier's own run with ideal arms (-0.045 uA), but +0.33 uA at
+slow_hot against -0.44 uA there (design note 68).
+
+**State.** No circuit change in the loop filter or the band search removes
+either part. The gate-to-mixing delay belongs to the gilbert cell and the
+multiplier's offset to the multiplier, and both cells are being changed
+elsewhere. The mismatch part (up to 11.8 degrees of arm phase) is the
+multiplier's offset under mismatch.
+
+68. Model with the VCO's settling and the core's offsets
+========================================================
+
+**Seen.** After design notes 65 and 66, the model still had no VCO
+settling after RELEASE (DR21), no amplifier offset, and the multiplier's
+offset from its own run with ideal arms (-0.045 uA at typ, -0.444 uA at
+slow_hot).
+
+**Fix.** ``blocks::vco_settle`` runs the bias from an EN step, the VCO
+enabled by READY, both mixers on its LO feeding the multiplier, the loop
+filter with its hold path and rx_input, with no carrier. A ``stop when``
+breakpoint at RELEASE sets the end of the run 17 ns later, so no corner
+pays for the slowest corner's RELEASE. The run gives:
+
+- the VCO's step at RELEASE and its time constant, from 2 ns frequency
+  windows one ns apart from RELEASE, fitted with final + step
+  exp(-(t - RELEASE)/tau) (``meas::settling``, design note 59's copy);
+- the amplifier's offset as vctrl against VMID over the 8 ns before
+  RELEASE, since the held vctrl is the shorted integrator at the summing
+  node;
+- the multiplier's offset in the core, as the rise of vctrl over 4 to
+  16 ns after RELEASE divided by R2 plus 10 ns over C (the charge that the
+  offset puts on C by the window's middle).
+
+The model's VCO runs at f0 + f_s + K_v (vctrl - VMID) once released, with
+f_s a state held at the step until RELEASE and decaying with tau after it,
+and its amplifier adds the offset. ``benches/spice.tcl`` lets through the
+one doAnalyses line that ngspice prints at a ``stop when`` pause, which
+repeats the solver's last message ("Too many iterations without
+convergence" at typ, a step it had recovered).
+
+
+An operating point of the filter alone gave the amplifier's offset as 1.81
+mV at typ and 1.60 mV at slow_hot, against 2.62 and 2.65 mV held in the
+settling run. With those, the multiplier's offset came out at 0.36 and
+0.78 uA, and the model at slow_hot held a static arm phase of 9 degrees
+where the core's arms read +3.6 to +4.1 degrees in run I. With the held
+level it comes out at -0.08 uA at typ, +0.34 at slow_cold, +0.33 at
+slow_hot and -0.82 at fast_cold, whose static arm phase (offset over K_d)
+is -0.4, +2.0, +3.0 and -2.3 degrees, against -0.3, +2.7, +3.6 to +4.1
+and -2.5 degrees in the core (design note 67).
+
+The settling run took 79.1 and 78.7 CPU seconds at typ (``signoff sim
+signoff/sikloop.toml model_prbs --corner typ``, commit bd088af), 133.5 s
+at slow_cold and 71.0 s at fast_cold (the -4 MHz bursts below), and 188.7 s
+at slow_hot (``model_prbs``, commit 4ebb6b7), with three other workers on
+the machine. Design note 59's copy ran it to 110 ns at every corner, 175.7
+s at typ. It adds one run to each of the 17 benches in CI that call
+``blocks::loop_figures`` (8 bursts, 5 ``model_prbs``, 4 ``test_mode``),
+which puts 1.5 to 3 minutes on each burst's model stage.
+
+**Result.** The table below gives the core's lock time, the model's and
+their difference (lock_error_pct). The cores were run by ``signoff sim
+signoff/sikloop.toml burst --corner C --at offset_mhz=O --samples 0``
+(extracted VCO core): slow_cold and fast_cold at commit 779e31c (+4 MHz)
+and 6dab736 (-4 MHz), typ and slow_hot on design note 59's copy, whose
+core is the same. The model was run afterwards on each run's waveforms by
+``build/settle_probe/replay4.tcl``, a copy of the bench's model passes at
+commit 4ebb6b7, with the block figures of 4ebb6b7 at the corner (those of
+the -4 MHz runs at slow_cold and fast_cold, of ``model_prbs`` at typ and
+slow_hot).
+
+=========  ======================  ======================  ==============
+Corner     +4 MHz core / model     -4 MHz core / model     run I (+4 / -4)
+=========  ======================  ======================  ==============
+typ        184.6 / 144.3, 21.8 %   112.5 / 102.1, 9.3 %    27.2 / 30.5 %
+slow_cold  125.2 / 125.5, 0.2 %    84.5 / 84.1, 0.4 %      59.2 / 37.6 %
+slow_hot   266.7 / 234.5, 12.1 %   291.5 / 285.0, 2.2 %    56.1 / 31.6 %
+fast_cold  122.2 / 112.8, 7.8 %    61.5 / 61.3, 0.4 %      40.7 / 9.1 %
+=========  ======================  ======================  ==============
+
+Lock times are in ns. The -4 MHz runs at slow_cold and fast_cold ran the
+model in the bench itself, with the offsets of commit 6dab736 (amplifier
+offset from the filter's operating point), and read 0.19 % and 0.47 %.
+The model is still the faster at typ +4 MHz, where the core's arms settle
+at about 153 mV against the arm deck's 170 mV (design note 28), which the
+model's K_d does not see.
+
+**State.** ``model_agreement`` reads 0.2 to 21.8 % at the eight runs, from
+the replays above. BURST_TYP_STATE
+
+69. model_prbs at slow_hot with the core's offsets
+==================================================
+
+**Seen.** With the model of design note 59's copy, ``model_prbs`` at
+slow_hot read 96 errors, three bursts at -4 MHz not locked before their
+last four bits, where the project's model read none.
+
+**Cause.** ``model_prbs`` places its carrier against f0, the VCO at vctrl
+= VMID. With the offsets of that copy (1.60 mV and 0.78 uA), the freed
+model VCO ran 1.86 MHz above f0 at slow_hot, so its -4 MHz bursts were
+5.86 MHz below it. That case was run on transistors: ``signoff sim
+signoff/sikloop.toml burst --corner slow_hot --at offset_mhz=-5.86
+--samples 0`` (commit b14489f, extracted VCO core) puts the carrier 5.86
+MHz below the core's freed centre (2003.025 MHz), with the burst's own
+start (arm phase 72.5 degrees at RELEASE). The core slipped twice and
+locked at 466.8 ns, with its first correct bit at 228.8 ns and 13 bits
+after it. The model of that copy, started from the same RELEASE and arm
+phase, slipped through the whole 760 ns window. The failure was therefore
+the model's, and it came from the multiplier offset of 0.78 uA, about
+twice what the core shows in lock (design note 68).
+
+**Fix.** The offsets of design note 68. The same replay then locks at
+607.8 ns. ``signoff sim signoff/sikloop.toml model_prbs --corner slow_hot
+-j 1`` at commit 4ebb6b7 read 0 errors, no burst unlocked and the latest
+lock at 672.3 ns (473.8 ns with the project's model in run I). PRBS_TYP
+At 50 Mb/s, which CI judges at typ only, the slow_hot run read 480 errors.
+
+**State.** The core has little room at slow_hot. 5.86 MHz is near its
+pull-in range there, where K_d is half its typical value, and its first
+bit came at 228.8 ns against 250 ns. A carrier 4 MHz from f0 is 5.9 MHz
+from the freed VCO once the amplifier's and the multiplier's offsets (3.5
+mV on vctrl, 1.86 MHz) are added, which alone exceeds the start-error
+budget of 1.5 MHz.

@@ -8,7 +8,8 @@ sikloop design review
 The plan was reviewed before any circuit existed, by reading it against the
 specification and working concrete cases through it. A second reading added
 DR10 to DR18, and a reading of the landed core added DR19 on the test
-mode and DR23 and DR24 on the drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
+mode, DR21 and DR25 on the loop model and the static phase, and DR23 and
+DR24 on the drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
 earlier text, and a review of the netlists at the worst corners added WC1 to
 WC13 (section 4). No limit was eased for any finding. Each row below gives
 the failing case in short, its severity, the fix, where the design or bench
@@ -197,6 +198,22 @@ The findings are listed in the table below.
        (first_bit_ns 28.4, bits_after 18, commit e7e6d5f, extracted VCO
        core). Run I (``.ci/run`` on a clean clone of f94f202) read the same
        at every corner.
+   * - DR21
+     - The model's VCO sat at f0 after RELEASE while the core's settled and
+       carried the filter's offsets, and the model's Q arm had the opposite
+       sense to the core's, so the model locked faster at -4 MHz and slower
+       at +4 MHz at three corners.
+     - serious
+     - ``loop_filter`` holds vctrl at its shorted integrator, and the band
+       search's probe stops as RELEASE's second delay starts. The model's
+       phase is the LO's less the carrier's, and it takes the VCO's step
+       and time constant after RELEASE and both offsets as the core sees
+       them from a settling run at the corner (``blocks::vco_settle``,
+       design notes 65, 66 and 68).
+     - ``release_drift``: 0.06 to 0.92 MHz at +4 MHz at the four corners.
+       ``model_agreement``: 0.2 to 21.8 % at the eight runs, from the
+       model replayed on each run's core waveforms (design note 68), and
+       ``model_prbs`` 0 errors at slow_hot (``signoff sim``, commit 4ebb6b7).
    * - DR23
      - ``vco_start`` ran band 0 at vctrl 0.30 V from a DC operating point, so
        the slow start of band 7 at slow_cold and a restart after a short
@@ -221,6 +238,16 @@ The findings are listed in the table below.
      - The burst's CPU seconds and the whole CI time in the README: 77
        minutes in run I (``.ci/run`` on a clean clone of f94f202), every
        burst on the extracted VCO core.
+   * - DR25
+     - ``burst`` reads a static phase error of about 9 degrees with no
+       mismatch.
+     - moderate
+     - Not a loop error: the arms settle within 4 degrees of phase, and the
+       rest lies between the mixer's gates and the mixing, 8.5 degrees at
+       typ, in both mixers alike. No DC stands on the arms without
+       mismatch (design note 67).
+     - ``static_phase`` (stretch), read against the arm phase of the saved
+       arms of run I.
 
 3. Cases R1 to R5
 =================
