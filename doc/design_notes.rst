@@ -1346,11 +1346,11 @@ their difference (lock_error_pct). The cores were run by ``signoff sim
 signoff/sikloop.toml burst --corner C --at offset_mhz=O --samples 0``
 (extracted VCO core): slow_cold and fast_cold at commit 779e31c (+4 MHz)
 and 6dab736 (-4 MHz), typ and slow_hot on design note 59's copy, whose
-core is the same. The model was run afterwards on each run's waveforms by
-``build/settle_probe/replay4.tcl``, a copy of the bench's model passes at
-commit 4ebb6b7, with the block figures of 4ebb6b7 at the corner (those of
-the -4 MHz runs at slow_cold and fast_cold, of ``model_prbs`` at typ and
-slow_hot).
+core is the same. The model passes of ``burst`` at commit 4ebb6b7 were
+then run by hand on each run's saved waveforms and band-search table, with
+the block figures of 4ebb6b7 at the corner (taken from the -4 MHz runs'
+own block runs at slow_cold and fast_cold, and from ``model_prbs`` at typ
+and slow_hot).
 
 =========  ======================  ======================  ==============
 Corner     +4 MHz core / model     -4 MHz core / model     run I (+4 / -4)
