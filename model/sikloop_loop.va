@@ -61,7 +61,7 @@ module sikloop_loop(envelope, released, arm_i_p, arm_i_n, arm_q_p, arm_q_n, vctr
         start = ($abstime > 0) ? 0.0 : 1.0;
         data = V(envelope);
 
-        // limiting I port, error = scale tanh(I / vlimit) Q
+        // limiting I port, scale tanh(I / vlimit) Q
         // With x = A / (2 vlimit), limit_ratio = (1 + tanh(x)^2) / 4, which
         // runs from 0.25 (linear port) to 0.5 (hard limit).
         shape  = atanh(sqrt(min(max(4.0 * limit_ratio - 1.0, 1e-6), 0.9999)));
