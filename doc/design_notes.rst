@@ -1395,7 +1395,9 @@ twice what the core shows in lock (design note 68).
 **Fix.** The offsets of design note 68. The same replay then locks at
 607.8 ns. ``signoff sim signoff/sikloop.toml model_prbs --corner slow_hot
 -j 1`` at commit 4ebb6b7 read 0 errors, no burst unlocked and the latest
-lock at 672.3 ns (473.8 ns with the project's model in run I). PRBS_TYP
+lock at 672.3 ns (473.8 ns with the project's model in run I). At typ
+the same bench at 4ebb6b7 read 0 errors at 25 and 50 Mb/s, with the latest
+lock at 117.4 and 152.7 ns.
 At 50 Mb/s, which CI judges at typ only, the slow_hot run read 480 errors.
 
 **State.** The core has little room at slow_hot. 5.86 MHz is near its
