@@ -131,8 +131,9 @@ samples whose magnitude is above half the settled one. The bits come out
 with one polarity per burst, which the radio resolves. No row limits the
 power at fast_cold, where the core draws 12.6 mW at 1.32 V. centre_drift_mhz
 is the VCO's distance from its free-running centre over the 8 ns before
-RELEASE, the figure of the project row ``release_drift``, which is not met
-(section 8).
+RELEASE, the figure of the project row ``release_drift``. Since run I the
+loop filter holds vctrl at its shorted integrator, and it reads 0.06 to
+0.92 MHz at +4 MHz at the four corners (design note 65).
 
 The figure below shows the +4 MHz burst at typ: the I and Q arms, vctrl
 against VMID, BITCLK and DATA (``doc/burst_acquisition.png``, drawn by
@@ -420,13 +421,11 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
-model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run I)     the model leaves out the VCO's
-                                                                               settling and the core's own K_d
-                                                                               (design note 28)
+model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run I);    the model of design notes 66 and
+                               0.2 to 21.8 % replayed on ``burst`` runs        68 has not yet run in the bench
+                               (design note 68)                                at every corner
 loop_crossover (project)       7.02 MHz at slow_hot, 11.13 at slow_cold,       K_d is 6.2 uA/rad at slow_hot
                                11.65 to 13.14 MHz elsewhere (run I)            against 12.1 at typ
-release_drift (project)        0.24 MHz at typ, 2.06 to 2.42 MHz elsewhere     VCO drift before RELEASE (design
-                               at +4 MHz (run I)                               notes 20, 33, 59)
 crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    crossed corners outside the locked
                                tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
 =============================  ==============================================  ==================================
