@@ -1333,7 +1333,8 @@ is -0.4, +2.0, +3.0 and -2.3 degrees, against -0.3, +2.7, +3.6 to +4.1
 and -2.5 degrees in the core (design note 67).
 
 The settling run took 79.1 and 78.7 CPU seconds at typ (``signoff sim
-signoff/sikloop.toml model_prbs --corner typ``, commit bd088af), 133.5 s
+signoff/sikloop.toml model_prbs --corner typ``, commit bd088af, and 92.8
+and 91.4 s at 4ebb6b7), 133.5 s
 at slow_cold and 71.0 s at fast_cold (the -4 MHz bursts below), and 188.7 s
 at slow_hot (``model_prbs``, commit 4ebb6b7), with three other workers on
 the machine. Design note 59's copy ran it to 110 ns at every corner, 175.7
