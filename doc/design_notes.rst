@@ -1370,7 +1370,17 @@ at about 153 mV against the arm deck's 170 mV (design note 28), which the
 model's K_d does not see.
 
 **State.** ``model_agreement`` reads 0.2 to 21.8 % at the eight runs, from
-the replays above. BURST_TYP_STATE
+the replays above. ``signoff sim signoff/sikloop.toml burst --corner typ
+--at offset_mhz=-4 --samples 0`` at commit 4ebb6b7 (extracted VCO core)
+ran the same model in the bench and read lock_ns 112.5, model_lock_ns
+102.1 and lock_error_pct 9.26 (four model runs to match the arm phase),
+with centre_drift_mhz 0.035, first_bit_ns 28.4, bits_after 18, 1233 CPU
+seconds for the long run, 110.4 s for the settling run and 249 s for the
+model's block runs. The other seven runs have not run this model in the
+bench itself, so the row stays in ``signoff/pending`` until CI judges it.
+``signoff sim signoff/sikloop.toml test_mode --corner slow_hot`` at commit
+74b4f1d read pass 1 with 127 bits checked. test_mode was not run at the
+other corners.
 
 69. model_prbs at slow_hot with the core's offsets
 ==================================================
