@@ -122,19 +122,26 @@ set search_lets [join [list \
     "let release = v(xcore.release)" \
     "let ready = v(xcore.ready)"] "\n"]
 
-# The probe carrier stops as RELEASE rises, so the freed loop has nothing
-# to follow and the VCO runs free over the centre's window.
+# The probe carrier stops as RELEASE's second delay stage starts (drive2
+# in the bias cell), 14 to 30 ns before RELEASE. Stopped at RELEASE itself,
+# its beat still stood in the arm filters and charged C once the filter was
+# freed, which moved the centre by up to 1 MHz at slow_hot.
 proc search_run {band probe_hz} {
     global search_saves search_lets search_time run_folder supply burst_start
     set bits [lrepeat 3 1]
-    set gate [format "0.5 * (1 - tanh(40 * (v(xcore.release) - %.4f)))" [expr {$supply / 2.0}]]
+    set gate [format "0.5 * (1 - tanh(40 * (v(xcore.xbias.drive2) - %.4f)))" [expr {$supply / 2.0}]]
     set body [core_deck search_$band $band $probe_hz 0.0 $bits $search_time \
-        "$search_saves v(xcore.vctrl) v(xcore.vmid)" {} $gate]
-    append body "$search_lets\nlet control = v(xcore.vctrl) - v(xcore.vmid)\n"
-    append body "wrdata search_$band.txt lo carrier source release ready control\n.endc\n"
+        "$search_saves v(xcore.vctrl) v(xcore.vmid) v(xcore.xbias.drive2)" {} $gate]
+    append body "$search_lets\nlet control = v(xcore.vctrl) - v(xcore.vmid)\nlet gate = v(xcore.xbias.drive2)\n"
+    append body "wrdata search_$band.txt lo carrier source release ready control gate\n.endc\n"
     spice::run $run_folder search_$band $body
-    set table [meas::read_table [file join $run_folder search_$band.txt] time lo carrier source release ready control]
+    set table [meas::read_table [file join $run_folder search_$band.txt] time lo carrier source release ready control gate]
     set times [meas::column $table time]
+    set gate_off [meas::crossings $times [meas::column $table gate] [expr {$supply / 2.0}] rise]
+    if {[llength $gate_off] != 1} {
+        error "burst: the probe's gate did not close once in the band search"
+    }
+    set gate_off [lindex $gate_off 0]
 
     set release [meas::crossings $times [meas::column $table release] [expr {$supply / 2.0}] rise]
     set ready [meas::crossings $times [meas::column $table ready] [expr {$supply / 2.0}] rise]
@@ -157,7 +164,7 @@ proc search_run {band probe_hz} {
     set before [meas::frequency $times $lo [expr {$release - 8e-9}] $release]
     set lo_phase [meas::phase_at $times $lo $release]
     set path [meas::phase_difference $times [meas::column $table source] \
-        $times [meas::column $table carrier] [expr {$release - 8.5e-9}] [expr {$release - 0.5e-9}]]
+        $times [meas::column $table carrier] [expr {$gate_off - 8.5e-9}] [expr {$gate_off - 0.5e-9}]]
     return [dict create band $band centre $centre control $control drift [expr {$before - $centre}] \
         release $release ready $ready lo_phase $lo_phase path $path]
 }
@@ -341,17 +348,19 @@ set model_f0 [expr {$centre - [dict get $figures kv_mhz_per_v] * 1e6 * [dict get
 dict set figures f_centre_mhz [expr {$model_f0 / 1e6}]
 set start_error [expr {$centre + [dict get $search drift] - $model_f0}]
 set slip [expr {$carrier_hz - $model_f0 - $start_error}]
-set start_phase [expr {$release_phase - 360.0 * $slip * $release}]
+set start_phase [expr {$release_phase + 360.0 * $slip * $release}]
 
 # The start phase above is the LO against the carrier; the arms see the
 # carrier later by the front end's and mixers' delay at 2 GHz, some tens of
-# degrees. A first model run gives the model's arm phase at RELEASE, and the
-# second starts shifted by its difference from the core's arm phase there,
-# so that both loops are freed with the same arm phase. Before RELEASE the
-# model's phase turns open-loop, so one correction is enough.
+# degrees. Each model run gives the model's arm phase at RELEASE, and the
+# next starts shifted by its difference from the core's arm phase there,
+# so that both loops are freed with the same arm phase. One correction left
+# up to 5 degrees (typ, -4 MHz), which near the unstable point moved the
+# model's lock time by several ns, so the runs repeat until the two agree
+# within 0.2 degrees, four runs at most.
 set core_arm_phase [meas::arm_phase $times [meas::column $table arm_i] [meas::column $table arm_q] $release]
 set shift 0.0
-foreach pass {first second} {
+for {set pass 1} {$pass <= 4} {incr pass} {
     set body [join [list [model::card loop $figures $supply] \
         "vreleased released 0 pwl(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 10e-12}]] [format %.4f $supply])" \
         [model::instance burst loop [spice::envelope $sent $burst_start $bit_time] released \
@@ -368,20 +377,30 @@ wrdata model.txt i_burst q_burst
     set model_table [meas::read_table [file join $run_folder model.txt] time i_burst q_burst]
     set model_arm_phase [meas::arm_phase [meas::column $model_table time] [meas::column $model_table i_burst] \
         [meas::column $model_table q_burst] $release]
-    if {$pass eq "first"} {
-        set shift [meas::wrap [expr {$core_arm_phase - $model_arm_phase}] 180.0]
+    set difference [meas::wrap [expr {$core_arm_phase - $model_arm_phase}] 180.0]
+    if {abs($difference) < 0.2} {
+        break
     }
+    if {$pass < 4} {
+        set shift [expr {$shift + $difference}]
+    }
+}
+if {abs($difference) >= 0.2} {
+    puts [format "model arm phase not matched: %.2f degrees from the core's" $difference]
 }
 
 foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f kv_mhz_per_v %.2f
         kd_ua_per_rad %.3f limit_ratio %.4f offset_ua %.4f r2_kohm %.4f c_pf %.3f
-        amp_gain %.1f amp_unity_mhz %.2f kv_pole_mhz %.1f tuning_cpu_s %.1f} {
+        amp_gain %.1f amp_unity_mhz %.2f kv_pole_mhz %.1f tuning_cpu_s %.1f amp_offset_mv %.3f offset_cell_ua %.4f
+        settle_held_mv %.3f settle_control_mv %.3f settle_step_mhz %.3f settle_tau_ns %.2f settle_final_mhz %.3f
+        settle_cpu_s %.1f} {
     puts [format "$name = $format" [dict get $figures $name]]
 }
 puts [format "model_f0_mhz = %.3f" [expr {$model_f0 / 1e6}]]
 puts [format "model_start_error_mhz = %.3f" [expr {$start_error / 1e6}]]
 puts [format "core_arm_phase_deg = %.1f" $core_arm_phase]
 puts [format "model_phase_shift_deg = %.1f" $shift]
+puts "model_runs = [expr {min($pass, 4)}]"
 puts [format "model_arm_phase_deg = %.1f" $model_arm_phase]
 puts [format "model_blocks_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 set model_times [meas::column $model_table time]

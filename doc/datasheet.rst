@@ -131,8 +131,9 @@ samples whose magnitude is above half the settled one. The bits come out
 with one polarity per burst, which the radio resolves. No row limits the
 power at fast_cold, where the core draws 12.6 mW at 1.32 V. centre_drift_mhz
 is the VCO's distance from its free-running centre over the 8 ns before
-RELEASE, the figure of the project row ``release_drift``, which is not met
-(section 8).
+RELEASE, the figure of the project row ``release_drift``. Since run I the
+loop filter holds vctrl at its shorted integrator, and it reads 0.06 to
+0.92 MHz at +4 MHz at the four corners (design note 65).
 
 The figure below shows the +4 MHz burst at typ: the I and Q arms, vctrl
 against VMID, BITCLK and DATA (``doc/burst_acquisition.png``, drawn by
@@ -274,25 +275,33 @@ put FLIP 0.79 ns after the edge at the slow corner (setup slack 4.2068 ns).
 
 ``model/sikloop_loop.va`` is a baseband model of the loop for OpenVAF,
 continuous-time only. It takes the data as a +1/-1 envelope with 2 ns
-transitions, so no 2 GHz waveform is simulated, and holds the carrier's
-phase against the LO I, theta, on an internal node. Its equations are:
+transitions, so no 2 GHz waveform is simulated, and holds the LO I's phase
+against the carrier, theta, on an internal node, in the sense of the
+core's arms (atan(Q/I) = theta). Its equations are:
 
 .. code-block:: text
 
    arm_i + (1 / 2 pi f_i) d arm_i/dt = A d(t) cos(theta)
    arm_q + (1 / 2 pi f_q) d arm_q/dt = A d(t) sin(theta)
-   i_err = K tanh(arm_i / v_lim) arm_q + i_offset
+   i_err = i_offset - K tanh(arm_i / v_lim) arm_q
    R2 C d v_c/dt = R2 i_err                    (C held empty until RELEASE)
-   v_ctrl - VMID = amplifier(R2 i_err + v_c)   (gain and one pole)
-   d theta/dt = 2 pi (f_carrier - f0 - K_v (v_ctrl - VMID))
+   v_ctrl - VMID = amplifier(R2 i_err + v_c + v_os)   (gain and one pole)
+   tau_s d f_s/dt = -f_s                       (f_s = step at RELEASE)
+   d theta/dt = 2 pi (f0 + f_s + K_v (v_ctrl - VMID) - f_carrier)
 
 K and v_lim follow from K_d at A and from the limiting ratio (K_d at A/2
 over K_d at A). Every parameter comes from block runs at the same corner,
-run by each bench that uses the model and never cached: K_d, its limiting
-and its offset from the ``multiplier`` cell, f0 and K_v from ``vco_core``
-in the chosen band, A and the two arm poles from the front end and the
-mixers, and R2, C and the amplifier's gain and unity frequency from
-``loop_filter``. ``benches/blocks.tcl`` holds these runs.
+run by each bench that uses the model and never cached: K_d and its
+limiting from the ``multiplier`` cell, f0 and K_v from ``vco_core`` in the
+chosen band, A and the two arm poles from the front end and the mixers,
+and R2, C, the amplifier's gain and unity frequency from ``loop_filter``.
+A settling run holds the bias, the VCO, both mixers, the multiplier, the
+loop filter and rx_input with no carrier from an EN step to 17 ns after
+RELEASE. It gives the VCO's step f_s at RELEASE and its time constant
+tau_s, from 2 ns windows one ns apart, the amplifier's offset v_os as
+vctrl against VMID while held, and i_offset, the multiplier's offset as
+the core sees it, from the rise of vctrl once released, over R2 and the
+charge on C. ``benches/blocks.tcl`` holds these runs.
 
 ``model_prbs`` runs 32-bit PRBS bursts at 25 Mb/s over carrier offsets of
 -4 to +4 MHz in 1 MHz steps and start phases in 10 degree steps, 324 bursts
@@ -412,13 +421,11 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
-model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run I)     the model leaves out the VCO's
-                                                                               settling and the core's own K_d
-                                                                               (design note 28)
+model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run I);    the model of design notes 66 and
+                               0.2 to 21.8 % replayed on ``burst`` runs        68 has not yet run in the bench
+                               (design note 68)                                at every corner
 loop_crossover (project)       7.02 MHz at slow_hot, 11.13 at slow_cold,       K_d is 6.2 uA/rad at slow_hot
                                11.65 to 13.14 MHz elsewhere (run I)            against 12.1 at typ
-release_drift (project)        0.24 MHz at typ, 2.06 to 2.42 MHz elsewhere     VCO drift before RELEASE (design
-                               at +4 MHz (run I)                               notes 20, 33, 59)
 crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    crossed corners outside the locked
                                tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
 =============================  ==============================================  ==================================
