@@ -1,77 +1,74 @@
-arm bench: front end and both mixers from the 50 ohm source
+arm bench: front end, mixers and their loads as in the core, LO from the VCO core
 
 * ============================================================================
-* arm.sp        front-end gain, arm amplitude, pole and headroom
+* arm.sp        arm amplitude, poles, headroom and multiplier current in-core
 * ============================================================================
 
-.param frf   = 2e9
+* band below 0 searches for the band nearest 2 GHz in the run
+.param band  = -1
 .param rfamp = 0.1
-.param phi   = 0
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 * rx_input and the mixers run from their own sources, so their power reads
-* apart from the bias and the modulator's inverters
+* apart from the rest
 Vsup    vdd     0  {vdd}
 Vsup_rx vdd_rx  0  {vdd}
 Vsup_i  vdd_i   0  {vdd}
 Vsup_q  vdd_q   0  {vdd}
 
 * ----------------------------------------------------------------------------
-* Bias, enabled from the start
+* Bias from an enable step, VCO from READY
 * ----------------------------------------------------------------------------
-Xbias   vdd 0 vdd nbias pbias vmid vb_rf vb_lo vb_in ready release  bias
+Ven     en_src  0  pulse(0 {vdd} 1n 100p 100p 1 2)
+Ren     en_src  en 200
+Xbias   vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release  bias
+
+Vbsel   bsel    0  {band}
+Vband0  b0_src  0  {vdd*max(band - 2*floor(band/2), 0)}
+Vband1  b1_src  0  {vdd*max(floor(band/2) - 2*floor(band/4), 0)}
+Vband2  b2_src  0  {vdd*max(floor(band/4), 0)}
+Rband0  b0_src  band0  300
+Rband1  b1_src  band1  300
+Rband2  b2_src  band2  300
 
 * ----------------------------------------------------------------------------
-* RF source, 50 ohm, and FLIP through a resistor
+* Carrier from 50 ohm
 * ----------------------------------------------------------------------------
-Vrf     rfsrc   0  sin(0 {rfamp} {frf} 0 0 {phi})
+* Off until the VCO's frequency is known. The control section then sets
+* the frequency (GHz) and a phase (rad) that keeps the carrier continuous
+* at each change.
+Vgate   rf_gate 0  0
+Vfset   fset    0  2
+Vpset   pset    0  0
+Brf     rfsrc   0  v = rfamp * v(rf_gate) * sin(2 * pi * v(fset) * 1e9 * time + v(pset))
 Rrf     rfsrc   rfin  50
-Vflip   flipsrc 0  0
-Rflip   flipsrc flip  10k
+Rflip   flip    0  300
 
 * ----------------------------------------------------------------------------
-* Front end
+* Front end, mixers and VCO
 * ----------------------------------------------------------------------------
 Xmod    vdd    0  rfin flip vb_in gate_p gate_n  test_modulator
 Xrx     vdd_rx 0  gate_p gate_n nbias rf_p rf_n  rx_input
-
-* ----------------------------------------------------------------------------
-* Quadrature LO, 50 ps edges through 200 ohm
-* ----------------------------------------------------------------------------
-Vlo_ip  los_ip  0  pulse(0.05 {vdd-0.05} 350p 50p 50p 200p 500p)
-Vlo_in  los_in  0  pulse(0.05 {vdd-0.05} 100p 50p 50p 200p 500p)
-Vlo_qp  los_qp  0  pulse(0.05 {vdd-0.05} 475p 50p 50p 200p 500p)
-Vlo_qn  los_qn  0  pulse(0.05 {vdd-0.05} 225p 50p 50p 200p 500p)
-Rlo_ip  los_ip  lo_ip  200
-Rlo_in  los_in  lo_in  200
-Rlo_qp  los_qp  lo_qp  200
-Rlo_qn  los_qn  lo_qn  200
-
-* ----------------------------------------------------------------------------
-* Mixers
-* ----------------------------------------------------------------------------
 Xmix_i  vdd_i  0  rf_p rf_n lo_ip lo_in vb_rf vb_lo arm_ip arm_in  gilbert
 Xmix_q  vdd_q  0  rf_p rf_n lo_qp lo_qn vb_rf vb_lo arm_qp arm_qn  gilbert
+Xvco    vdd    0  ready band2 band1 band0 vctrl vmid nbias lo_ip lo_in lo_qp lo_qn  vco_core
 
 * ----------------------------------------------------------------------------
 * Arm loads
 * ----------------------------------------------------------------------------
-* multiplier gates
-Cmul_ip arm_ip  0  30f
-Cmul_in arm_in  0  30f
-Cmul_qp arm_qp  0  30f
-Cmul_qn arm_qn  0  30f
+* The multiplier drives the filter's summing node through a 0 V source
+* that reads its current. The filter stays held, so sum sits at its core
+* level and vctrl at vmid.
+Xmult   vdd 0  arm_ip arm_in arm_qp arm_qn nbias pbias mult_out  multiplier
+Vimult  mult_out sum  0
+Xfilter vdd 0  sum sum vmid 0 nbias pbias vctrl  loop_filter
 
-* comparator input network and gate, as in the comparator cell, which the
-* loop_gain bench that runs this deck does not list
-XRcmp_p arm_ip   cmp_gp  0  rsil w=0.5u l=1460u
-XRcmp_n arm_in   cmp_gn  0  rsil w=0.5u l=1460u
-XCcmp_p cmp_gp   0  cap_cmim w=18.3u l=18.3u
-XCcmp_n cmp_gn   0  cap_cmim w=18.3u l=18.3u
-Cgat_p  cmp_gp   0  20f
-Cgat_n  cmp_gn   0  20f
+* slicer clocked at 25 Mb/s
+Vclk    clk_src 0  pulse(0 {vdd} 12n 100p 100p 19.9n 40n)
+Rclk    clk_src bitclk 200
+Xslice  vdd 0  bitclk arm_ip arm_in data  comparator
 
 * ----------------------------------------------------------------------------
 * Wire loads, as estimated in sikloop_core
@@ -88,13 +85,14 @@ Cw_aip  arm_ip  0  10f
 Cw_ain  arm_in  0  10f
 Cw_aqp  arm_qp  0  10f
 Cw_aqn  arm_qn  0  10f
+Cw_sum  sum     0  10f
+Cw_ctl  vctrl   0  10f
 
 .control
 set noaskquit
-save time v(rfsrc) v(arm_ip) v(arm_in) v(arm_qp) v(arm_qn) v(rf_p) v(rf_n) v(vdd) i(vsup_rx) i(vsup_i) i(vsup_q)
+save time v(lo_ip) v(lo_in) v(arm_ip) v(arm_in) v(arm_qp) v(arm_qn) v(rf_p) v(rf_n) v(rfsrc) v(vdd) i(vsup_rx) i(vsup_i) i(vsup_q) i(vimult)
 
-* Every figure starts at -999 and keeps it when its run fails, so one
-* failed transient does not void the others.
+* Every figure starts at -999 and keeps it when a step fails
 let arm_mv         = -999
 let rx_gain        = -999
 let conv_gain      = -999
@@ -104,80 +102,207 @@ let rx_power_mw    = -999
 let mixer_power_mw = -999
 let arm_pole_mhz   = -999
 let arm_pole_i_mhz = -999
-let rf_peak = 0
-let arm_peak = 0
-
-* The 2 GHz components are taken over 60 to 70 ns, a whole number of
-* periods. The comparator's input network adds a slow tail to the I arm's
-* settling, which still takes 1% off the amplitude at 50 ns at slow_hot.
-let w_rf = 2*pi*2e9
+let lo_mhz         = -999
+let slip_from_ns   = -999
+let slip_to_ns     = -999
 
 * ----------------------------------------------------------------------------
-* Arm vector, rx gain, headroom and power
+* Timeline
 * ----------------------------------------------------------------------------
-tran 1p 70n 0 4p
-if time[length(time)-1] ge 69.9e-9
-  let arm_i  = v(arm_ip) - v(arm_in)
-  let arm_q  = v(arm_qp) - v(arm_qn)
+* The VCO starts from READY about 15 ns after EN at typ and 23 ns at
+* slow_hot, and runs at its final frequency some 10 ns later, so the first
+* frequency is read over 33 to 41 ns. A band search takes four more 8 ns
+* steps, each read over its last 4 ns. The carrier then slips past the LO
+* at f_slip for half a slip period after 20 ns of settling, and beats at
+* f_beat for half a beat period after 8 ns.
+let vdd_level = @vsup[dc]
+let f_slip    = 10e6
+let f_beat    = 30e6
+let target    = 2e9
+let search    = @vbsel[dc] lt 0
+let steps     = 4*search
+let t_first   = 41e-9
+let t_on      = t_first + 8e-9*steps
+let t_slip    = t_on + 20e-9
+let t_beat    = t_slip + 0.5/f_slip
+let t_pole    = t_beat + 8e-9
+let t_stop    = t_pole + 0.5/f_beat
+let t_end     = t_stop + 0.1e-9
+let t_next    = t_first
+let k = 0
+while k le steps
+  stop when time = $&t_next
+  let t_next = t_next + 8e-9
+  let k = k + 1
+end
+stop when time = $&t_beat
+
+* bisection from band 4, as blocks::nearest_band, then the nearest of the
+* last two
+let fb   = vector(8)*0 - 1
+let low  = 0
+let high = 7
+let cur  = 4
+if search
+  alter vband0 dc = 0
+  alter vband1 dc = 0
+  alter vband2 dc = $&vdd_level
+end
+
+* ----------------------------------------------------------------------------
+* VCO frequency and band search
+* ----------------------------------------------------------------------------
+tran 1p $&t_end 0 4p
+let k = 0
+let f_lo = -1
+while k le steps
+  let now = time[length(time)-1]
+  let lo = v(lo_ip) - v(lo_in)
+  let span = 4e-9 + 4e-9*(k eq 0)
+  let rises = 6 + 5*(k eq 0)
+  let t_from = now - span
+  let ta = -1
+  let tb = -1
+  meas tran ta when lo=0 rise=1 td=$&t_from
+  meas tran tb when lo=0 rise=$&rises td=$&t_from
+  if ta gt 0 and tb gt ta
+    let f_lo = (rises - 1)/(tb - ta)
+  else
+    let f_lo = -1
+  end
+  if search and k lt steps
+    let fb[cur] = f_lo
+    if high - low gt 1
+      if f_lo gt target
+        let high = cur
+      else
+        let low = cur
+      end
+    end
+    if high - low gt 1
+      let cur = floor((low + high + 1)/2)
+    else
+      if fb[low] lt 0
+        let cur = low
+      else
+        if fb[high] lt 0
+          let cur = high
+        else
+          let cur = low
+          if abs(fb[high] - target) lt abs(fb[low] - target)
+            let cur = high
+          end
+        end
+      end
+    end
+    let bit0 = cur - 2*floor(cur/2)
+    let bit1 = floor(cur/2) - 2*floor(cur/4)
+    let bit2 = floor(cur/4)
+    let lv0 = vdd_level*bit0
+    let lv1 = vdd_level*bit1
+    let lv2 = vdd_level*bit2
+    alter vband0 dc = $&lv0
+    alter vband1 dc = $&lv1
+    alter vband2 dc = $&lv2
+  end
+  let k = k + 1
+  if k le steps
+    resume
+  end
+end
+if search
+  echo "band = $&cur"
+end
+let lo_mhz = f_lo/1e6
+
+* ----------------------------------------------------------------------------
+* Slip, then beat
+* ----------------------------------------------------------------------------
+* arm offsets without a carrier, taken off the amplitudes below
+let arm_i = v(arm_ip) - v(arm_in)
+let arm_q = v(arm_qp) - v(arm_qn)
+let t_dc  = t_on - 4e-9
+meas tran dc_i avg arm_i from=$&t_dc to=$&t_on
+meas tran dc_q avg arm_q from=$&t_dc to=$&t_on
+
+let f_one = (f_lo + f_slip)/1e9
+alter vfset dc = $&f_one
+alter vgate dc = 1
+resume
+let f_two = (f_lo + f_beat)/1e9
+let p_two = 2*pi*(f_one - f_two)*1e9*t_beat
+let p_two = p_two - 2*pi*floor(p_two/(2*pi))
+alter vfset dc = $&f_two
+alter vpset dc = $&p_two
+resume
+
+* ----------------------------------------------------------------------------
+* Amplitude, poles, rx gain, headroom and power
+* ----------------------------------------------------------------------------
+* Each arm's mean square over half a slip period and over half a beat
+* period gives its amplitude at both beats, and a single pole through the
+* two gives its corner and the amplitude it settles at.
+if f_lo gt 0 and time[length(time)-1] ge t_stop
+  let arm_i  = v(arm_ip) - v(arm_in) - dc_i
+  let arm_q  = v(arm_qp) - v(arm_qn) - dc_q
+  let sq_i   = arm_i^2
+  let sq_q   = arm_q^2
+  meas tran slip_i2 avg sq_i from=$&t_slip to=$&t_beat
+  meas tran slip_q2 avg sq_q from=$&t_slip to=$&t_beat
+  meas tran beat_i2 avg sq_i from=$&t_pole to=$&t_stop
+  meas tran beat_q2 avg sq_q from=$&t_pole to=$&t_stop
+  let settled = 0
+  if slip_i2 gt beat_i2 and slip_q2 gt beat_q2
+    let pole_i2 = (beat_i2*f_beat^2 - slip_i2*f_slip^2)/(slip_i2 - beat_i2)
+    let pole_q2 = (beat_q2*f_beat^2 - slip_q2*f_slip^2)/(slip_q2 - beat_q2)
+    if pole_i2 gt 0 and pole_q2 gt 0
+      let arm_pole_i_mhz = sqrt(pole_i2)/1e6
+      let arm_pole_mhz   = sqrt(pole_q2)/1e6
+      let settled_i2 = 2*slip_i2*(1 + f_slip^2/pole_i2)
+      let settled_q2 = 2*slip_q2*(1 + f_slip^2/pole_q2)
+      let settled = sqrt((settled_i2 + settled_q2)/2)
+      let arm_mv = 1000*settled
+    end
+  end
+
+  * rx output at the carrier over a whole number of its periods
+  let w_rf   = 2*pi*f_one*1e9
+  let t_rf   = t_slip + floor(40e-9*f_one*1e9)/(f_one*1e9)
   let rf_d   = v(rf_p) - v(rf_n)
   let rf_c   = rf_d*cos(w_rf*time)
   let rf_s   = rf_d*sin(w_rf*time)
   let src_c  = v(rfsrc)*cos(w_rf*time)
   let src_s  = v(rfsrc)*sin(w_rf*time)
-  meas tran iarm   avg arm_i       from=60n to=70n
-  meas tran qarm   avg arm_q       from=60n to=70n
-  meas tran rfc    avg rf_c        from=60n to=70n
-  meas tran rfs    avg rf_s        from=60n to=70n
-  meas tran srcc   avg src_c       from=60n to=70n
-  meas tran srcs   avg src_s       from=60n to=70n
-  meas tran cm_ip  avg v(arm_ip)   from=60n to=70n
-  meas tran cm_in  avg v(arm_in)   from=60n to=70n
-  meas tran cm_qp  avg v(arm_qp)   from=60n to=70n
-  meas tran cm_qn  avg v(arm_qn)   from=60n to=70n
-  meas tran vsup   avg v(vdd)      from=60n to=70n
-  meas tran isup_r avg i(vsup_rx)  from=60n to=70n
-  meas tran isup_i avg i(vsup_i)   from=60n to=70n
-  meas tran isup_q avg i(vsup_q)   from=60n to=70n
+  meas tran rfc    avg rf_c        from=$&t_slip to=$&t_rf
+  meas tran rfs    avg rf_s        from=$&t_slip to=$&t_rf
+  meas tran srcc   avg src_c       from=$&t_slip to=$&t_rf
+  meas tran srcs   avg src_s       from=$&t_slip to=$&t_rf
+  meas tran cm_ip  avg v(arm_ip)   from=$&t_slip to=$&t_beat
+  meas tran cm_in  avg v(arm_in)   from=$&t_slip to=$&t_beat
+  meas tran cm_qp  avg v(arm_qp)   from=$&t_slip to=$&t_beat
+  meas tran cm_qn  avg v(arm_qn)   from=$&t_slip to=$&t_beat
+  meas tran vsup   avg v(vdd)      from=$&t_slip to=$&t_beat
+  meas tran isup_r avg i(vsup_rx)  from=$&t_slip to=$&t_beat
+  meas tran isup_i avg i(vsup_i)   from=$&t_slip to=$&t_beat
+  meas tran isup_q avg i(vsup_q)   from=$&t_slip to=$&t_beat
 
-  let arm_peak       = sqrt(iarm^2 + qarm^2)
   let rf_peak        = 2*sqrt(rfc^2 + rfs^2)
-  let arm_mv         = 1000*arm_peak
   let rx_gain        = rf_peak/(2*sqrt(srcc^2 + srcs^2))
-  let conv_gain      = arm_peak/rf_peak
+  let conv_gain      = settled/rf_peak
   let drop_i         = vsup - (cm_ip + cm_in)/2
   let drop_q         = vsup - (cm_qp + cm_qn)/2
   let load_drop_v    = (drop_i gt drop_q)*drop_i + (drop_i le drop_q)*drop_q
   let rx_power_mw    = -1000*vsup*isup_r
   let mixer_power_mw = -500*vsup*(isup_i + isup_q)
   let power_mw       = rx_power_mw + 2*mixer_power_mw
-end
-set arm_dc = "$&arm_peak"
+  let slip_from_ns   = t_slip*1e9
+  let slip_to_ns     = t_beat*1e9
 
-* ----------------------------------------------------------------------------
-* Arm pole from a 30 MHz beat
-* ----------------------------------------------------------------------------
-* Each arm's RMS over half a beat period, which holds a whole period of
-* the squared beat, against the settled amplitude gives its single-pole
-* corner. The loop's pole is the Q arm's. The I arm also carries the
-* comparator's input network and is printed apart.
-alterparam frf = 2.03e9
-reset
-tran 1p 71n 0 4p
-if time[length(time)-1] ge 70.9e-9
-  let arm_i2 = (v(arm_ip) - v(arm_in))^2
-  let arm_q2 = (v(arm_qp) - v(arm_qn))^2
-  meas tran beat_i2 avg arm_i2 from=54n to=70.667n
-  meas tran beat_q2 avg arm_q2 from=54n to=70.667n
-  let beat_i = sqrt(2*beat_i2)
-  let beat_q = sqrt(2*beat_q2)
-  if $arm_dc gt beat_q
-    let attn_q = $arm_dc/beat_q
-    let arm_pole_mhz = 30/sqrt(attn_q^2 - 1)
-  end
-  if $arm_dc gt beat_i
-    let attn_i = $arm_dc/beat_i
-    let arm_pole_i_mhz = 30/sqrt(attn_i^2 - 1)
-  end
+  * multiplier current against the arms over the slip, for blocks::arm
+  let mult_ua = i(vimult)*1e6
+  set wr_singlescale
+  set wr_vecnames
+  wrdata arm_slip.txt arm_i arm_q mult_ua
 end
 
 echo "arm_mv = $&arm_mv"
@@ -189,6 +314,10 @@ echo "rx_power_mw = $&rx_power_mw"
 echo "mixer_power_mw = $&mixer_power_mw"
 echo "arm_pole_mhz = $&arm_pole_mhz"
 echo "arm_pole_i_mhz = $&arm_pole_i_mhz"
+echo "lo_mhz = $&lo_mhz"
+echo "slip_from_ns = $&slip_from_ns"
+echo "slip_to_ns = $&slip_to_ns"
+rusage all
 
 .endc
 .end

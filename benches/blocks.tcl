@@ -106,13 +106,44 @@ cw$suffix     $control 0 10f
 # ----------------------------------------------------------------------------
 # Arms
 # ----------------------------------------------------------------------------
-# amplitude, both poles and the headroom from the arm deck
-proc blocks::arm {folder} {
-    set log [spice::run $folder arm [blocks::deck_body arm]]
-    set result [dict create]
-    foreach name {arm_mv arm_pole_mhz arm_pole_i_mhz load_drop_v} {
+# The arm deck runs the front end, both mixers and the VCO core of the
+# chosen band (or searches for it), with the multiplier into the held
+# filter and the clocked comparator as loads. It gives the amplitude, both
+# poles and the headroom, and its slip is fitted for the multiplier's
+# gain, limit ratio and offset as the core sees them.
+proc blocks::arm {folder {band ""}} {
+    set body [blocks::deck_body arm]
+    if {$band ne ""} {
+        if {![string is integer -strict $band] || $band < 0 || $band > 7} {
+            error "blocks: band $band is not 0 to 7"
+        }
+        if {![regsub -line {^\.param band\s+=.*$} $body ".param band  = $band" body]} {
+            error "blocks: the arm deck sets no band"
+        }
+    }
+    set log [spice::run $folder arm $body]
+    set result [dict create arm_cpu_s [spice::analysis_seconds $log]]
+    foreach name {arm_mv arm_pole_mhz arm_pole_i_mhz load_drop_v lo_mhz slip_from_ns slip_to_ns} {
         dict set result $name [blocks::figure $log $name]
     }
+
+    # detector over the slip, smoothed over two LO periods
+    set table [meas::read_table [file join $folder arm_slip.txt] time arm_i arm_q mult_ua]
+    set times [meas::column $table time]
+    set span [expr {2e-6 / [dict get $result lo_mhz]}]
+    set step 0.1e-9
+    set from [expr {[dict get $result slip_from_ns] * 1e-9 + $span}]
+    set to [expr {[dict get $result slip_to_ns] * 1e-9 - $span}]
+    set smoothed {}
+    foreach name {arm_i arm_q mult_ua} {
+        lappend smoothed [meas::smooth $times [meas::column $table $name] $step $span $from $to]
+    }
+    set fit [meas::multiplier_fit {*}$smoothed $step [expr {[dict get $result arm_mv] / 1000.0}]]
+    dict set result kd_ua_per_rad [dict get $fit kd]
+    dict set result limit_ratio [dict get $fit limit_ratio]
+    dict set result offset_ua [dict get $fit offset]
+    dict set result detector_lag_ns [expr {[dict get $fit lag] * 1e9}]
+    dict set result detector_rms_ua [dict get $fit rms_error]
     return $result
 }
 
@@ -272,10 +303,7 @@ echo "half_ua = \$&half"
 # the operating point only. Returns the table of fr, tr and ti.
 proc blocks::detector {folder arm_mv load_drop} {
     set body [subst {
-vdd    vdd 0 {vdd}
-ven    en_src 0 {vdd}
-ren    en_src en 200
-xbias  vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release bias
+[blocks::bias_lines]
 
 [blocks::arm_sources $load_drop [expr {$arm_mv / 1000.0}] "dc 0 ac 0.5"]
 xmult  vdd 0 i_p i_n q_p q_n nbias pbias sum multiplier
@@ -287,6 +315,7 @@ ldc    vctrl sum 1k
 [blocks::vco_load vctrl {}]
 
 .control
+[blocks::bias_hold]
 ac dec 40 1e5 1e9
 let tr = real(v(vctrl))
 let ti = imag(v(vctrl))
@@ -357,12 +386,11 @@ wrdata filter.txt fr gr gi zr zi
 # Loop model
 # ----------------------------------------------------------------------------
 # Every figure that the loop model takes, in the units printed. The VCO
-# runs at the given band, or at the band nearest 2.00 GHz.
+# runs at the given band, or at the band nearest 2.00 GHz, and the arm
+# deck runs the VCO core of that band.
 proc blocks::loop_figures {folder {band ""}} {
-    set figures [blocks::arm $folder]
-    set figures [dict merge $figures [blocks::vco $folder $band]]
-    set figures [dict merge $figures [blocks::multiplier $folder \
-        [dict get $figures arm_mv] [dict get $figures load_drop_v]]]
+    set figures [blocks::vco $folder $band]
+    set figures [dict merge $figures [blocks::arm $folder [dict get $figures band]]]
     set figures [dict merge $figures [blocks::filter $folder]]
     return $figures
 }

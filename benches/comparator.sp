@@ -34,7 +34,9 @@ cload  data 0 20f
 * kickback alone. FLIP inverts the carrier every bit, so both decisions are
 * made.
 vfe    vfe 0 {vdd}
-xbias  vfe 0 vfe nbias pbias vmid vb_rf vb_lo vb_in ready release bias
+ven    en_src 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+ren    en_src en_fe 200
+xbias  vfe 0 en_fe nbias pbias vmid vb_rf vb_lo vb_in ready release bias
 
 * carrier, 100 mV from 50 ohm, and FLIP toggling per bit
 vrf    rf_src 0 sin(0 0.1 2e9 0 0 90)

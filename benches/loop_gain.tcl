@@ -20,14 +20,14 @@ spice::write_init $run_folder
 # ----------------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------------
-set arm [blocks::arm $run_folder]
-set arm_mv [dict get $arm arm_mv]
-set arm_pole_mhz [dict get $arm arm_pole_mhz]
-set load_drop [dict get $arm load_drop_v]
-
 set vco [blocks::vco_band $run_folder]
 set kv_mhz_per_v [dict get $vco kv_mhz_per_v]
 set centre_mhz [dict get $vco f_centre_mhz]
+
+set arm [blocks::arm $run_folder [dict get $vco band]]
+set arm_mv [dict get $arm arm_mv]
+set arm_pole_mhz [dict get $arm arm_pole_mhz]
+set load_drop [dict get $arm load_drop_v]
 
 set kd_ua_per_rad [dict get [blocks::multiplier $run_folder $arm_mv $load_drop] kd_ua_per_rad]
 set table [blocks::detector $run_folder $arm_mv $load_drop]

@@ -139,7 +139,8 @@ if {[llength $bursts] != $expected} {
 # ----------------------------------------------------------------------------
 foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f load_drop_v %.4f
         band %d f_centre_mhz %.2f kv_mhz_per_v %.2f kd_ua_per_rad %.3f limit_ratio %.4f
-        offset_ua %.4f r2_kohm %.4f c_pf %.3f amp_gain %.1f amp_unity_mhz %.2f} {
+        offset_ua %.4f r2_kohm %.4f c_pf %.3f amp_gain %.1f amp_unity_mhz %.2f
+        lo_mhz %.2f detector_lag_ns %.3f detector_rms_ua %.3f arm_cpu_s %.1f} {
     puts [format "$name = $format" [dict get $figures $name]]
 }
 puts "rate_mbps = $rate_mbps"

@@ -111,8 +111,11 @@ proc spice::run {folder name body {circuit 1}} {
     if {$failed} {
         error "bench: ngspice run $name stopped, see $log"
     }
+    # A stop point in a transient reports through doAnalyses, at times with
+    # a stale code, and the run carries on once resumed.
+    set checked [regsub -all {(?n)^\d+: condition met: stop[^\n]*\ndoAnalyses:[^\n]*$} $text {}]
     foreach pattern {{(?n)^Error} {simulation\(s\) aborted} {(?i)timestep too small} {(?n)^doAnalyses:}} {
-        if {[regexp $pattern $text]} {
+        if {[regexp $pattern $checked]} {
             error "bench: ngspice run $name failed, see $log"
         }
     }

@@ -622,4 +622,89 @@ test network-10 {a zero gain fails} -body {
     meas::pi_network 1e6 -2200.0 3000.0 0.0 0.0
 } -returnCodes error -match glob -result {*gain is zero}
 
+# ----------------------------------------------------------------------------
+# Multiplier from a slipping carrier
+# ----------------------------------------------------------------------------
+# Arms of amplitude a slipping at 10 MHz over 50 ns, and the loop model's
+# detector s tanh(I / vlimit) Q + offset on them, delayed by lag
+proc slipping_detector {a scale vlimit offset {lag 0.0}} {
+    global pi
+    set arms_i {}
+    set arms_q {}
+    set currents {}
+    for {set sample 0} {$sample <= 500} {incr sample} {
+        set time [expr {$sample * 0.1e-9}]
+        set angle [expr {2.0 * $pi * 10e6 * $time + 0.3}]
+        set late [expr {$angle - 2.0 * $pi * 10e6 * $lag}]
+        lappend arms_i [expr {$a * cos($angle)}]
+        lappend arms_q [expr {$a * sin($angle)}]
+        lappend currents [expr {$scale * tanh($a * cos($late) / $vlimit) * $a * sin($late) + $offset}]
+    }
+    return [list $arms_i $arms_q $currents]
+}
+
+test multiplier-1 {gain, limit ratio and offset of the model's own detector} -body {
+    lassign [slipping_detector 0.16 500.0 0.05 -0.4] arms_i arms_q currents
+    set fit [meas::multiplier_fit $arms_i $arms_q $currents 0.1e-9 0.16]
+    set kd [expr {500.0 * 0.16 * tanh(0.16 / 0.05)}]
+    set ratio [expr {(1.0 + tanh(0.16 / 0.1) ** 2) / 4.0}]
+    list [near [dict get $fit kd] $kd [expr {0.005 * $kd}]] \
+        [near [dict get $fit limit_ratio] $ratio 0.002] \
+        [near [dict get $fit offset] -0.4 0.01]
+} -result {1 1 1}
+
+test multiplier-2 {a loop of the other sign keeps the gain and turns the offset} -body {
+    lassign [slipping_detector 0.16 -500.0 0.05 -0.4] arms_i arms_q currents
+    set fit [meas::multiplier_fit $arms_i $arms_q $currents 0.1e-9 0.16]
+    list [expr {round([dict get $fit kd])}] [format %.2f [dict get $fit offset]]
+} -result {80 0.40}
+
+test multiplier-3 {a linear I port reads near 0.25, a doubled current twice the gain} -body {
+    lassign [slipping_detector 0.16 100.0 2.0 0.0] arms_i arms_q currents
+    set single [meas::multiplier_fit $arms_i $arms_q $currents 0.1e-9 0.16]
+    set doubled {}
+    foreach current $currents {
+        lappend doubled [expr {2.0 * $current}]
+    }
+    set double [meas::multiplier_fit $arms_i $arms_q $doubled 0.1e-9 0.16]
+    list [near [dict get $single limit_ratio] 0.25 0.005] \
+        [near [expr {[dict get $double kd] / [dict get $single kd]}] 2.0 0.001]
+} -result {1 1}
+
+test multiplier-4 {a 0.3 ns delay of the current is lag, not offset} -body {
+    lassign [slipping_detector 0.16 500.0 0.05 0.0 0.3e-9] arms_i arms_q currents
+    set fit [meas::multiplier_fit $arms_i $arms_q $currents 0.1e-9 0.16]
+    list [near [dict get $fit offset] 0.0 0.05] [near [dict get $fit lag] 0.3e-9 0.05e-9]
+} -result {1 1}
+
+test multiplier-5 {unequal lists fail} -body {
+    meas::multiplier_fit {1 2 3} {1 2} {1 2 3} 1e-9 0.16
+} -returnCodes error -match glob -result {*equal I, Q and current*}
+
+test multiplier-6 {a garbled sample fails} -body {
+    lassign [slipping_detector 0.16 500.0 0.05 0.0] arms_i arms_q currents
+    meas::multiplier_fit $arms_i $arms_q [lreplace $currents 5 5 x1] 0.1e-9 0.16
+} -returnCodes error -match glob -result {*non-number*}
+
+test multiplier-7 {a current that ignores the arms fails} -body {
+    lassign [slipping_detector 0.16 500.0 0.05 0.0] arms_i arms_q currents
+    meas::multiplier_fit $arms_i $arms_q [lrepeat [llength $currents] 0.0] 0.1e-9 0.16
+} -returnCodes error -match glob -result {*does not follow*}
+
+test smooth-1 {a 4 GHz ripple on a ramp averages out over one period} -body {
+    set times {}
+    set values {}
+    for {set sample 0} {$sample <= 4000} {incr sample} {
+        set time [expr {$sample * 1e-12}]
+        lappend times $time
+        lappend values [expr {1e9 * $time + 0.2 * sin(2.0 * $pi * 4e9 * $time)}]
+    }
+    set smoothed [meas::smooth $times $values 0.5e-9 0.25e-9 1e-9 3e-9]
+    list [llength $smoothed] [format %.3f [lindex $smoothed 0]] [format %.3f [lindex $smoothed end]]
+} -result {5 1.000 3.000}
+
+test smooth-2 {a window past the waveform fails} -body {
+    meas::smooth {0 1e-9 2e-9} {0 1 2} 0.1e-9 0.5e-9 0.0 2e-9
+} -returnCodes error -match glob -result {*outside the waveform}
+
 cleanupTests

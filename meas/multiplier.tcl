@@ -1,0 +1,179 @@
+# ============================================================================
+# multiplier.tcl        detector gain from a slipping carrier
+# ============================================================================
+
+namespace eval meas {}
+
+# Samples every step over [from, to], each the mean of the waveform over
+# span centred on it, from the running trapezoid integral
+proc meas::smooth {times values step span from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "meas: smoothing needs equal time and value lists of two points or more"
+    }
+    if {$step <= 0 || $span <= 0 || $to <= $from} {
+        error "meas: smoothing needs a positive step, span and window"
+    }
+    set half [expr {$span / 2.0}]
+    if {$from - $half < [lindex $times 0] || $to + $half > [lindex $times end]} {
+        error "meas: smoothing window $from to $to outside the waveform"
+    }
+    set integral [list 0.0]
+    set total 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set previous [expr {$index - 1}]
+        set total [expr {$total + 0.5 * ([lindex $values $index] + [lindex $values $previous]) \
+            * ([lindex $times $index] - [lindex $times $previous])}]
+        lappend integral $total
+    }
+    set count [expr {int(floor(($to - $from) / $step + 1e-9))}]
+    set result {}
+    set found(0) 0
+    set found(1) 0
+    set last [expr {[llength $times] - 2}]
+    for {set sample 0} {$sample <= $count} {incr sample} {
+        set time [expr {$from + $sample * $step}]
+        set ends {}
+        foreach edge [list [expr {$time - $half}] [expr {$time + $half}]] side {0 1} {
+            set index $found($side)
+            while {$index < $last && [lindex $times [expr {$index + 1}]] <= $edge} {
+                incr index
+            }
+            set found($side) $index
+            set t0 [lindex $times $index]
+            set t1 [lindex $times [expr {$index + 1}]]
+            set v0 [lindex $values $index]
+            set v1 [lindex $values [expr {$index + 1}]]
+            set fraction [expr {$t1 == $t0 ? 0.0 : ($edge - $t0) / ($t1 - $t0)}]
+            set value [expr {$v0 + ($v1 - $v0) * $fraction}]
+            lappend ends [expr {[lindex $integral $index] + 0.5 * ($v0 + $value) * ($edge - $t0)}]
+        }
+        lappend result [expr {([lindex $ends 1] - [lindex $ends 0]) / $span}]
+    }
+    return $result
+}
+
+# Least squares of i = s (g - lag dg/dt) + offset with g = tanh(I / vlimit) Q,
+# the loop model's detector, over samples every step of a run in which the
+# carrier slips past the LO. The lag term takes up the multiplier's delay
+# against its inputs, which a one-way slip would otherwise read as offset.
+# vlimit is searched on a log scale. The gain per radian, the limit ratio
+# and the offset are given at the arm amplitude, in the sense of the error
+# (the sign of s is the loop's).
+proc meas::multiplier_fit {i_values q_values currents step amplitude} {
+    set count [llength $i_values]
+    if {[llength $q_values] != $count || [llength $currents] != $count} {
+        error "meas: multiplier fit needs equal I, Q and current lists"
+    }
+    if {$count < 16} {
+        error "meas: multiplier fit needs at least 16 samples, not $count"
+    }
+    if {$amplitude <= 0 || $step <= 0} {
+        error "meas: multiplier fit needs a positive amplitude and step"
+    }
+    foreach list [list $i_values $q_values $currents] {
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "meas: multiplier fit got a non-number ($value)"
+            }
+        }
+    }
+    set low [expr {log($amplitude / 20.0)}]
+    set high [expr {log($amplitude * 20.0)}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set left [expr {$high - $ratio * ($high - $low)}]
+    set right [expr {$low + $ratio * ($high - $low)}]
+    set fit_left [meas::detector_solve $i_values $q_values $currents $step [expr {exp($left)}]]
+    set fit_right [meas::detector_solve $i_values $q_values $currents $step [expr {exp($right)}]]
+    for {set round 0} {$round < 60} {incr round} {
+        if {[dict get $fit_left residual] < [dict get $fit_right residual]} {
+            set high $right
+            set right $left
+            set fit_right $fit_left
+            set left [expr {$high - $ratio * ($high - $low)}]
+            set fit_left [meas::detector_solve $i_values $q_values $currents $step [expr {exp($left)}]]
+        } else {
+            set low $left
+            set left $right
+            set fit_left $fit_right
+            set right [expr {$low + $ratio * ($high - $low)}]
+            set fit_right [meas::detector_solve $i_values $q_values $currents $step [expr {exp($right)}]]
+        }
+    }
+    set best [expr {[dict get $fit_left residual] < [dict get $fit_right residual] ? $fit_left : $fit_right}]
+    set vlimit [dict get $best vlimit]
+    set scale [dict get $best scale]
+    if {$scale == 0.0} {
+        error "meas: the multiplier current does not follow the arms"
+    }
+    set sign [expr {$scale > 0 ? 1.0 : -1.0}]
+    set edge [expr {$amplitude / (2.0 * $vlimit)}]
+    return [dict create \
+        kd [expr {abs($scale) * $amplitude * tanh($amplitude / $vlimit)}] \
+        limit_ratio [expr {(1.0 + tanh($edge) ** 2) / 4.0}] \
+        offset [expr {$sign * [dict get $best offset]}] \
+        vlimit $vlimit lag [dict get $best lag] \
+        rms_error [expr {sqrt([dict get $best residual] / $count)}]]
+}
+
+# Linear least squares at one vlimit: columns g, dg/dt and 1
+proc meas::detector_solve {i_values q_values currents step vlimit} {
+    set shape {}
+    foreach i $i_values q $q_values {
+        lappend shape [expr {tanh($i / $vlimit) * $q}]
+    }
+    set last [expr {[llength $shape] - 1}]
+    set slope {}
+    for {set index 0} {$index <= $last} {incr index} {
+        set before [expr {max($index - 1, 0)}]
+        set after [expr {min($index + 1, $last)}]
+        lappend slope [expr {([lindex $shape $after] - [lindex $shape $before]) / (($after - $before) * $step)}]
+    }
+    # normal equations
+    foreach name {aa ab ac bb bc cc ay by cy yy} {
+        set $name 0.0
+    }
+    foreach a $shape b $slope y $currents {
+        set aa [expr {$aa + $a * $a}]
+        set ab [expr {$ab + $a * $b}]
+        set ac [expr {$ac + $a}]
+        set bb [expr {$bb + $b * $b}]
+        set bc [expr {$bc + $b}]
+        set cc [expr {$cc + 1.0}]
+        set ay [expr {$ay + $a * $y}]
+        set by [expr {$by + $b * $y}]
+        set cy [expr {$cy + $y}]
+        set yy [expr {$yy + $y * $y}]
+    }
+    set solution [meas::solve3 [list [list $aa $ab $ac] [list $ab $bb $bc] [list $ac $bc $cc]] [list $ay $by $cy]]
+    lassign $solution scale scaled_lag offset
+    set residual 0.0
+    foreach a $shape b $slope y $currents {
+        set residual [expr {$residual + ($y - $scale * $a - $scaled_lag * $b - $offset) ** 2}]
+    }
+    set lag [expr {$scale == 0.0 ? 0.0 : -$scaled_lag / $scale}]
+    return [dict create vlimit $vlimit scale $scale lag $lag offset $offset residual $residual]
+}
+
+# 3 x 3 linear system by Cramer's rule
+proc meas::solve3 {matrix vector} {
+    set determinant [meas::determinant3 $matrix]
+    if {$determinant == 0.0} {
+        error "meas: singular fit, the samples do not span the detector's shape"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced {}
+        for {set row 0} {$row < 3} {incr row} {
+            lappend replaced [lreplace [lindex $matrix $row] $column $column [lindex $vector $row]]
+        }
+        lappend result [expr {[meas::determinant3 $replaced] / $determinant}]
+    }
+    return $result
+}
+
+proc meas::determinant3 {matrix} {
+    lassign [lindex $matrix 0] a b c
+    lassign [lindex $matrix 1] d e f
+    lassign [lindex $matrix 2] g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
