@@ -93,40 +93,43 @@ set noaskquit
 save time v(lo_ip) v(lo_in) v(arm_ip) v(arm_in) v(arm_qp) v(arm_qn) v(rf_p) v(rf_n) v(rfsrc) v(vdd) i(vsup_rx) i(vsup_i) i(vsup_q) i(vimult)
 
 * Every figure starts at -999 and keeps it when a step fails
-let arm_mv         = -999
 let rx_gain        = -999
-let conv_gain      = -999
+let rf_peak_mv     = -999
 let load_drop_v    = -999
 let power_mw       = -999
 let rx_power_mw    = -999
 let mixer_power_mw = -999
-let arm_pole_mhz   = -999
-let arm_pole_i_mhz = -999
 let lo_mhz         = -999
+let on_ns          = -999
 let slip_from_ns   = -999
-let slip_to_ns     = -999
+let beat_from_ns   = -999
+let end_ns         = -999
+let slip_mhz       = -999
+let beat_mhz       = -999
 
 * ----------------------------------------------------------------------------
 * Timeline
 * ----------------------------------------------------------------------------
 * The VCO starts from READY about 15 ns after EN at typ and 23 ns at
-* slow_hot, and runs at its final frequency some 10 ns later, so the first
-* frequency is read over 33 to 41 ns. A band search takes four more 8 ns
-* steps, each read over its last 4 ns. The carrier then slips past the LO
-* at f_slip for half a slip period after 20 ns of settling, and beats at
-* f_beat for half a beat period after 8 ns.
+* slow_hot, and runs at its final frequency some 10 ns later. A band search
+* reads its first band over 33 to 41 ns and takes four more 8 ns steps,
+* each read over its last 4 ns. Without a search the band is read over 65
+* to 73 ns. The carrier comes on at 73 ns in both cases, as RELEASE rises
+* at slow_hot, because at 41 ns the slow_hot front end had not settled
+* (arm amplitude 7% low). The carrier then slips past the LO
+* at f_slip for 10 ns and half a slip period, and beats at f_beat for
+* 20 ns. The fits model the arms' settling, so neither waits for it.
 let vdd_level = @vsup[dc]
 let f_slip    = 10e6
 let f_beat    = 30e6
 let target    = 2e9
 let search    = @vbsel[dc] lt 0
 let steps     = 4*search
-let t_first   = 41e-9
+let t_first   = 41e-9 + 32e-9*(1 - search)
 let t_on      = t_first + 8e-9*steps
-let t_slip    = t_on + 20e-9
+let t_slip    = t_on + 10e-9
 let t_beat    = t_slip + 0.5/f_slip
-let t_pole    = t_beat + 8e-9
-let t_stop    = t_pole + 0.5/f_beat
+let t_stop    = t_beat + 20e-9
 let t_end     = t_stop + 0.1e-9
 let t_next    = t_first
 let k = 0
@@ -218,13 +221,6 @@ let lo_mhz = f_lo/1e6
 * ----------------------------------------------------------------------------
 * Slip, then beat
 * ----------------------------------------------------------------------------
-* arm offsets without a carrier, taken off the amplitudes below
-let arm_i = v(arm_ip) - v(arm_in)
-let arm_q = v(arm_qp) - v(arm_qn)
-let t_dc  = t_on - 4e-9
-meas tran dc_i avg arm_i from=$&t_dc to=$&t_on
-meas tran dc_q avg arm_q from=$&t_dc to=$&t_on
-
 let f_one = (f_lo + f_slip)/1e9
 alter vfset dc = $&f_one
 alter vgate dc = 1
@@ -237,35 +233,12 @@ alter vpset dc = $&p_two
 resume
 
 * ----------------------------------------------------------------------------
-* Amplitude, poles, rx gain, headroom and power
+* rx gain, headroom and power
 * ----------------------------------------------------------------------------
-* Each arm's mean square over half a slip period and over half a beat
-* period gives its amplitude at both beats, and a single pole through the
-* two gives its corner and the amplitude it settles at.
+* The amplitude the arms settle at, their poles and the multiplier's gain
+* come from fits to the arms and the multiplier's current in the post
+* script (benches/arm_post.tcl), which reads arm_slip.txt.
 if f_lo gt 0 and time[length(time)-1] ge t_stop
-  let arm_i  = v(arm_ip) - v(arm_in) - dc_i
-  let arm_q  = v(arm_qp) - v(arm_qn) - dc_q
-  let sq_i   = arm_i^2
-  let sq_q   = arm_q^2
-  meas tran slip_i2 avg sq_i from=$&t_slip to=$&t_beat
-  meas tran slip_q2 avg sq_q from=$&t_slip to=$&t_beat
-  meas tran beat_i2 avg sq_i from=$&t_pole to=$&t_stop
-  meas tran beat_q2 avg sq_q from=$&t_pole to=$&t_stop
-  let settled = 0
-  if slip_i2 gt beat_i2 and slip_q2 gt beat_q2
-    let pole_i2 = (beat_i2*f_beat^2 - slip_i2*f_slip^2)/(slip_i2 - beat_i2)
-    let pole_q2 = (beat_q2*f_beat^2 - slip_q2*f_slip^2)/(slip_q2 - beat_q2)
-    if pole_i2 gt 0 and pole_q2 gt 0
-      let arm_pole_i_mhz = sqrt(pole_i2)/1e6
-      let arm_pole_mhz   = sqrt(pole_q2)/1e6
-      let settled_i2 = 2*slip_i2*(1 + f_slip^2/pole_i2)
-      let settled_q2 = 2*slip_q2*(1 + f_slip^2/pole_q2)
-      let settled = sqrt((settled_i2 + settled_q2)/2)
-      let arm_mv = 1000*settled
-    end
-  end
-
-  * rx output at the carrier over a whole number of its periods
   let w_rf   = 2*pi*f_one*1e9
   let t_rf   = t_slip + floor(40e-9*f_one*1e9)/(f_one*1e9)
   let rf_d   = v(rf_p) - v(rf_n)
@@ -287,36 +260,42 @@ if f_lo gt 0 and time[length(time)-1] ge t_stop
   meas tran isup_q avg i(vsup_q)   from=$&t_slip to=$&t_beat
 
   let rf_peak        = 2*sqrt(rfc^2 + rfs^2)
+  let rf_peak_mv     = 1000*rf_peak
   let rx_gain        = rf_peak/(2*sqrt(srcc^2 + srcs^2))
-  let conv_gain      = settled/rf_peak
   let drop_i         = vsup - (cm_ip + cm_in)/2
   let drop_q         = vsup - (cm_qp + cm_qn)/2
   let load_drop_v    = (drop_i gt drop_q)*drop_i + (drop_i le drop_q)*drop_q
   let rx_power_mw    = -1000*vsup*isup_r
   let mixer_power_mw = -500*vsup*(isup_i + isup_q)
   let power_mw       = rx_power_mw + 2*mixer_power_mw
+  let on_ns          = t_on*1e9
   let slip_from_ns   = t_slip*1e9
-  let slip_to_ns     = t_beat*1e9
+  let beat_from_ns   = t_beat*1e9
+  let end_ns         = t_stop*1e9
+  let slip_mhz       = f_slip/1e6
+  let beat_mhz       = f_beat/1e6
 
-  * multiplier current against the arms over the slip, for blocks::arm
+  let arm_i   = v(arm_ip) - v(arm_in)
+  let arm_q   = v(arm_qp) - v(arm_qn)
   let mult_ua = i(vimult)*1e6
   set wr_singlescale
   set wr_vecnames
   wrdata arm_slip.txt arm_i arm_q mult_ua
 end
 
-echo "arm_mv = $&arm_mv"
 echo "rx_gain = $&rx_gain"
-echo "conv_gain = $&conv_gain"
+echo "rf_peak_mv = $&rf_peak_mv"
 echo "load_drop_v = $&load_drop_v"
 echo "power_mw = $&power_mw"
 echo "rx_power_mw = $&rx_power_mw"
 echo "mixer_power_mw = $&mixer_power_mw"
-echo "arm_pole_mhz = $&arm_pole_mhz"
-echo "arm_pole_i_mhz = $&arm_pole_i_mhz"
 echo "lo_mhz = $&lo_mhz"
+echo "on_ns = $&on_ns"
 echo "slip_from_ns = $&slip_from_ns"
-echo "slip_to_ns = $&slip_to_ns"
+echo "beat_from_ns = $&beat_from_ns"
+echo "end_ns = $&end_ns"
+echo "slip_mhz = $&slip_mhz"
+echo "beat_mhz = $&beat_mhz"
 rusage all
 
 .endc

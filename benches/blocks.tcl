@@ -108,9 +108,8 @@ cw$suffix     $control 0 10f
 # ----------------------------------------------------------------------------
 # The arm deck runs the front end, both mixers and the VCO core of the
 # chosen band (or searches for it), with the multiplier into the held
-# filter and the clocked comparator as loads. It gives the amplitude, both
-# poles and the headroom, and its slip is fitted for the multiplier's
-# gain, limit ratio and offset as the core sees them.
+# filter and the clocked comparator as loads. The carrier comes on at a
+# slip from the VCO's measured frequency and then beats faster.
 proc blocks::arm {folder {band ""}} {
     set body [blocks::deck_body arm]
     if {$band ne ""} {
@@ -122,18 +121,44 @@ proc blocks::arm {folder {band ""}} {
         }
     }
     set log [spice::run $folder arm $body]
-    set result [dict create arm_cpu_s [spice::analysis_seconds $log]]
-    foreach name {arm_mv arm_pole_mhz arm_pole_i_mhz load_drop_v lo_mhz slip_from_ns slip_to_ns} {
+    set result [blocks::arm_figures $folder $log]
+    dict set result arm_cpu_s [spice::analysis_seconds $log]
+    return $result
+}
+
+# Figures of an arm deck run from its log and arm_slip.txt. Each arm is
+# fitted with a single pole over the whole carrier, which gives the
+# amplitude it settles at and its corner; the arm amplitude is the RMS of
+# the two. The multiplier's current over the slip, smoothed over two LO
+# periods, is fitted to the loop model's detector for K_d, the limit ratio
+# and the offset.
+proc blocks::arm_figures {folder log} {
+    set result [dict create]
+    foreach name {rx_gain rf_peak_mv load_drop_v lo_mhz on_ns slip_from_ns beat_from_ns end_ns slip_mhz beat_mhz} {
         dict set result $name [blocks::figure $log $name]
     }
-
-    # detector over the slip, smoothed over two LO periods
     set table [meas::read_table [file join $folder arm_slip.txt] time arm_i arm_q mult_ua]
     set times [meas::column $table time]
-    set span [expr {2e-6 / [dict get $result lo_mhz]}]
     set step 0.1e-9
+    set on [expr {[dict get $result on_ns] * 1e-9}]
+    set beat [expr {[dict get $result beat_from_ns] * 1e-9}]
+    set end [expr {[dict get $result end_ns] * 1e-9}]
+    set span [expr {2e-6 / [dict get $result lo_mhz]}]
+    set segments [list $on [expr {[dict get $result slip_mhz] * 1e6}] $beat [expr {[dict get $result beat_mhz] * 1e6}]]
+
+    set squares 0.0
+    foreach name {arm_i arm_q} figure {arm_pole_i_mhz arm_pole_mhz} {
+        set smoothed [meas::smooth $times [meas::column $table $name] $step $span $on [expr {$end - $span}]]
+        set fit [meas::arm_response [meas::sample_times $on $step [llength $smoothed]] $smoothed $step $on $segments \
+            [expr {$on + ([llength $smoothed] - 1) * $step}]]
+        dict set result $figure [expr {[dict get $fit pole] / 1e6}]
+        set squares [expr {$squares + [dict get $fit amplitude] ** 2}]
+    }
+    dict set result arm_mv [expr {1000.0 * sqrt($squares / 2.0)}]
+    dict set result conv_gain [expr {[dict get $result arm_mv] / [dict get $result rf_peak_mv]}]
+
     set from [expr {[dict get $result slip_from_ns] * 1e-9 + $span}]
-    set to [expr {[dict get $result slip_to_ns] * 1e-9 - $span}]
+    set to [expr {$beat - $span}]
     set smoothed {}
     foreach name {arm_i arm_q mult_ua} {
         lappend smoothed [meas::smooth $times [meas::column $table $name] $step $span $from $to]

@@ -177,3 +177,115 @@ proc meas::determinant3 {matrix} {
     lassign [lindex $matrix 2] g h i
     return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
+
+# Single-pole fit of one arm over a run in which the carrier, off until
+# t_on, beats against the LO at the frequencies of segments (a list of
+# start time and beat frequency, the first starting at t_on). The arm is
+# taken as c + the pole's response to a cos(theta) + b sin(theta), started
+# from rest at t_on, where theta runs at the beat frequency. The pole is
+# searched on a log scale, and the amplitude the arm settles at (zero beat)
+# is the length of (a, b).
+proc meas::arm_response {times values step t_on segments to} {
+    if {[llength $segments] < 2 || [llength $segments] % 2} {
+        error "meas: beat segments must be pairs of start time and frequency"
+    }
+    if {[lindex $segments 0] != $t_on} {
+        error "meas: the first beat segment must start at t_on"
+    }
+    set samples [meas::resample $times $values $step $t_on $to]
+    set pi [expr {acos(-1)}]
+    set drive_c {}
+    set drive_s {}
+    set angle 0.0
+    set count [llength $samples]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$t_on + $index * $step}]
+        set frequency [lindex $segments 1]
+        foreach {start value} $segments {
+            if {$time >= $start} {
+                set frequency $value
+            }
+        }
+        lappend drive_c [expr {cos($angle)}]
+        lappend drive_s [expr {sin($angle)}]
+        set angle [expr {$angle + 2.0 * $pi * $frequency * $step}]
+    }
+    set low [expr {log(0.5e-9)}]
+    set high [expr {log(100e-9)}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set left [expr {$high - $ratio * ($high - $low)}]
+    set right [expr {$low + $ratio * ($high - $low)}]
+    set fit_left [meas::pole_solve $samples $drive_c $drive_s $step [expr {exp($left)}]]
+    set fit_right [meas::pole_solve $samples $drive_c $drive_s $step [expr {exp($right)}]]
+    for {set round 0} {$round < 50} {incr round} {
+        if {[dict get $fit_left residual] < [dict get $fit_right residual]} {
+            set high $right
+            set right $left
+            set fit_right $fit_left
+            set left [expr {$high - $ratio * ($high - $low)}]
+            set fit_left [meas::pole_solve $samples $drive_c $drive_s $step [expr {exp($left)}]]
+        } else {
+            set low $left
+            set left $right
+            set fit_left $fit_right
+            set right [expr {$low + $ratio * ($high - $low)}]
+            set fit_right [meas::pole_solve $samples $drive_c $drive_s $step [expr {exp($right)}]]
+        }
+    }
+    set best [expr {[dict get $fit_left residual] < [dict get $fit_right residual] ? $fit_left : $fit_right}]
+    set tau [dict get $best tau]
+    set rms_error [expr {sqrt([dict get $best residual] / $count)}]
+    if {[dict get $best amplitude] < max(1e-4, 10.0 * $rms_error)} {
+        error "meas: the arm does not follow the carrier"
+    }
+    if {$tau < 0.6e-9 || $tau > 90e-9} {
+        error "meas: the arm's pole lies outside 1.8 to 265 MHz"
+    }
+    return [dict create amplitude [dict get $best amplitude] pole [expr {1.0 / (2.0 * $pi * $tau)}] \
+        dc [dict get $best dc] rms_error $rms_error]
+}
+
+# Linear least squares at one time constant: columns H cos, H sin and 1
+proc meas::pole_solve {samples drive_c drive_s step tau} {
+    set alpha [expr {exp(-$step / $tau)}]
+    set filtered_c [list 0.0]
+    set filtered_s [list 0.0]
+    set last_c 0.0
+    set last_s 0.0
+    for {set index 1} {$index < [llength $samples]} {incr index} {
+        set previous [expr {$index - 1}]
+        set last_c [expr {$alpha * $last_c + (1.0 - $alpha) * 0.5 * ([lindex $drive_c $previous] + [lindex $drive_c $index])}]
+        set last_s [expr {$alpha * $last_s + (1.0 - $alpha) * 0.5 * ([lindex $drive_s $previous] + [lindex $drive_s $index])}]
+        lappend filtered_c $last_c
+        lappend filtered_s $last_s
+    }
+    foreach name {aa ab ac bb bc cc ay by cy} {
+        set $name 0.0
+    }
+    foreach a $filtered_c b $filtered_s y $samples {
+        set aa [expr {$aa + $a * $a}]
+        set ab [expr {$ab + $a * $b}]
+        set ac [expr {$ac + $a}]
+        set bb [expr {$bb + $b * $b}]
+        set bc [expr {$bc + $b}]
+        set cc [expr {$cc + 1.0}]
+        set ay [expr {$ay + $a * $y}]
+        set by [expr {$by + $b * $y}]
+        set cy [expr {$cy + $y}]
+    }
+    lassign [meas::solve3 [list [list $aa $ab $ac] [list $ab $bb $bc] [list $ac $bc $cc]] [list $ay $by $cy]] a b c
+    set residual 0.0
+    foreach fc $filtered_c fs $filtered_s y $samples {
+        set residual [expr {$residual + ($y - $a * $fc - $b * $fs - $c) ** 2}]
+    }
+    return [dict create tau $tau amplitude [expr {hypot($a, $b)}] dc $c residual $residual]
+}
+
+# Times of count samples every step from start
+proc meas::sample_times {start step count} {
+    set times {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend times [expr {$start + $index * $step}]
+    }
+    return $times
+}

@@ -707,4 +707,54 @@ test smooth-2 {a window past the waveform fails} -body {
     meas::smooth {0 1e-9 2e-9} {0 1 2} 0.1e-9 0.5e-9 0.0 2e-9
 } -returnCodes error -match glob -result {*outside the waveform}
 
+# One arm behind a 25 MHz pole, carrier on at 50 ns beating at 10 MHz and
+# at 30 MHz from 120 ns
+proc beating_arm {amplitude pole offset} {
+    global pi
+    set tau [expr {1.0 / (2.0 * $pi * $pole)}]
+    set times {}
+    set values {}
+    set level 0.0
+    set angle 0.3
+    set step 4e-12
+    for {set sample 0} {$sample <= 37500} {incr sample} {
+        set time [expr {$sample * $step}]
+        set drive [expr {$time < 50e-9 ? 0.0 : $amplitude * cos($angle)}]
+        if {$time >= 50e-9} {
+            set angle [expr {$angle + 2.0 * $pi * ($time < 120e-9 ? 10e6 : 30e6) * $step}]
+        }
+        set level [expr {$level + ($drive - $level) * $step / $tau}]
+        lappend times $time
+        lappend values [expr {$level + $offset}]
+    }
+    return [list $times $values]
+}
+
+test arm-1 {settled amplitude and pole of a single-pole arm, switch-on included} -body {
+    lassign [beating_arm 0.15 25e6 0.01] times values
+    set fit [meas::arm_response $times $values 0.1e-9 50e-9 {50e-9 10e6 120e-9 30e6} 149e-9]
+    list [near [dict get $fit amplitude] 0.15 0.0008] [near [dict get $fit pole] 25e6 0.3e6] \
+        [near [dict get $fit dc] 0.01 0.0005]
+} -result {1 1 1}
+
+test arm-2 {a pole at half the frequency reads half} -body {
+    lassign [beating_arm 0.15 12.5e6 0.0] times values
+    set fit [meas::arm_response $times $values 0.1e-9 50e-9 {50e-9 10e6 120e-9 30e6} 149e-9]
+    near [dict get $fit pole] 12.5e6 0.2e6
+} -result 1
+
+test arm-3 {segments that do not start at the carrier fail} -body {
+    lassign [beating_arm 0.15 25e6 0.0] times values
+    meas::arm_response $times $values 0.1e-9 50e-9 {60e-9 10e6} 149e-9
+} -returnCodes error -match glob -result {*must start at t_on}
+
+test arm-4 {an arm that never moves fails} -body {
+    lassign [beating_arm 0.0 25e6 0.01] times values
+    meas::arm_response $times $values 0.1e-9 50e-9 {50e-9 10e6 120e-9 30e6} 149e-9
+} -returnCodes error -match glob -result {*does not follow the carrier}
+
+test arm-5 {sample times} -body {
+    meas::sample_times 1.0 0.5 3
+} -result {1.0 1.5 2.0}
+
 cleanupTests
