@@ -102,6 +102,7 @@ let mixer_power_mw = -999
 let lo_mhz         = -999
 let on_ns          = -999
 let slip_from_ns   = -999
+let turn_ns        = -999
 let beat_from_ns   = -999
 let end_ns         = -999
 let slip_mhz       = -999
@@ -116,20 +117,23 @@ let beat_mhz       = -999
 * each read over its last 4 ns. Without a search the band is read over 65
 * to 73 ns. The carrier comes on at 73 ns in both cases, as RELEASE rises
 * at slow_hot, because at 41 ns the slow_hot front end had not settled
-* (arm amplitude 7% low). The carrier then slips past the LO
-* at f_slip for 10 ns and half a slip period, and beats at f_beat for
-* 20 ns. The fits model the arms' settling, so neither waits for it.
+* (arm amplitude 7% low). The carrier then slips past the LO at f_slip
+* for 8 ns and half a slip period, slips back as far at -f_slip, and beats
+* at f_beat for 12 ns. The fits model the arms' settling, so neither waits
+* for it. The slip runs both ways because the multiplier's lag reads as
+* offset in a slip one way, by 0.3 uA at slow_hot.
 let vdd_level = @vsup[dc]
-let f_slip    = 10e6
+let f_slip    = 15e6
 let f_beat    = 30e6
 let target    = 2e9
 let search    = @vbsel[dc] lt 0
 let steps     = 4*search
 let t_first   = 41e-9 + 32e-9*(1 - search)
 let t_on      = t_first + 8e-9*steps
-let t_slip    = t_on + 10e-9
-let t_beat    = t_slip + 0.5/f_slip
-let t_stop    = t_beat + 20e-9
+let t_slip    = t_on + 8e-9
+let t_turn    = t_slip + 0.5/f_slip
+let t_beat    = t_turn + 0.5/f_slip
+let t_stop    = t_beat + 12e-9
 let t_end     = t_stop + 0.1e-9
 let t_next    = t_first
 let k = 0
@@ -138,6 +142,7 @@ while k le steps
   let t_next = t_next + 8e-9
   let k = k + 1
 end
+stop when time = $&t_turn
 stop when time = $&t_beat
 
 * bisection from band 4, as blocks::nearest_band, then the nearest of the
@@ -225,8 +230,14 @@ let f_one = (f_lo + f_slip)/1e9
 alter vfset dc = $&f_one
 alter vgate dc = 1
 resume
+let f_back = (f_lo - f_slip)/1e9
+let p_back = 2*pi*(f_one - f_back)*1e9*t_turn
+let p_back = p_back - 2*pi*floor(p_back/(2*pi))
+alter vfset dc = $&f_back
+alter vpset dc = $&p_back
+resume
 let f_two = (f_lo + f_beat)/1e9
-let p_two = 2*pi*(f_one - f_two)*1e9*t_beat
+let p_two = p_back + 2*pi*(f_back - f_two)*1e9*t_beat
 let p_two = p_two - 2*pi*floor(p_two/(2*pi))
 alter vfset dc = $&f_two
 alter vpset dc = $&p_two
@@ -240,7 +251,7 @@ resume
 * script (benches/arm_post.tcl), which reads arm_slip.txt.
 if f_lo gt 0 and time[length(time)-1] ge t_stop
   let w_rf   = 2*pi*f_one*1e9
-  let t_rf   = t_slip + floor(40e-9*f_one*1e9)/(f_one*1e9)
+  let t_rf   = t_slip + floor(25e-9*f_one*1e9)/(f_one*1e9)
   let rf_d   = v(rf_p) - v(rf_n)
   let rf_c   = rf_d*cos(w_rf*time)
   let rf_s   = rf_d*sin(w_rf*time)
@@ -270,6 +281,7 @@ if f_lo gt 0 and time[length(time)-1] ge t_stop
   let power_mw       = rx_power_mw + 2*mixer_power_mw
   let on_ns          = t_on*1e9
   let slip_from_ns   = t_slip*1e9
+  let turn_ns        = t_turn*1e9
   let beat_from_ns   = t_beat*1e9
   let end_ns         = t_stop*1e9
   let slip_mhz       = f_slip/1e6
@@ -292,6 +304,7 @@ echo "mixer_power_mw = $&mixer_power_mw"
 echo "lo_mhz = $&lo_mhz"
 echo "on_ns = $&on_ns"
 echo "slip_from_ns = $&slip_from_ns"
+echo "turn_ns = $&turn_ns"
 echo "beat_from_ns = $&beat_from_ns"
 echo "end_ns = $&end_ns"
 echo "slip_mhz = $&slip_mhz"

@@ -129,12 +129,14 @@ proc blocks::arm {folder {band ""}} {
 # Figures of an arm deck run from its log and arm_slip.txt. Each arm is
 # fitted with a single pole over the whole carrier, which gives the
 # amplitude it settles at and its corner; the arm amplitude is the RMS of
-# the two. The multiplier's current over the slip, smoothed over two LO
-# periods, is fitted to the loop model's detector for K_d, the limit ratio
-# and the offset.
+# the two. The multiplier's current over the slip out and back, smoothed
+# over two LO periods, is fitted to the loop model's detector for the limit
+# ratio, and within 30 degrees of lock for K_d and the offset. The slip
+# passes the lock point both ways there, so the multiplier's own lag
+# (1 to 3 ns) separates from the offset.
 proc blocks::arm_figures {folder log} {
     set result [dict create]
-    foreach name {rx_gain rf_peak_mv load_drop_v lo_mhz on_ns slip_from_ns beat_from_ns end_ns slip_mhz beat_mhz} {
+    foreach name {rx_gain rf_peak_mv load_drop_v lo_mhz on_ns slip_from_ns turn_ns beat_from_ns end_ns slip_mhz beat_mhz} {
         dict set result $name [blocks::figure $log $name]
     }
     set table [meas::read_table [file join $folder arm_slip.txt] time arm_i arm_q mult_ua]
@@ -144,7 +146,9 @@ proc blocks::arm_figures {folder log} {
     set beat [expr {[dict get $result beat_from_ns] * 1e-9}]
     set end [expr {[dict get $result end_ns] * 1e-9}]
     set span [expr {2e-6 / [dict get $result lo_mhz]}]
-    set segments [list $on [expr {[dict get $result slip_mhz] * 1e6}] $beat [expr {[dict get $result beat_mhz] * 1e6}]]
+    set slip [expr {[dict get $result slip_mhz] * 1e6}]
+    set segments [list $on $slip [expr {[dict get $result turn_ns] * 1e-9}] [expr {-$slip}] \
+        $beat [expr {[dict get $result beat_mhz] * 1e6}]]
 
     set squares 0.0
     foreach name {arm_i arm_q} figure {arm_pole_i_mhz arm_pole_mhz} {
@@ -163,7 +167,7 @@ proc blocks::arm_figures {folder log} {
     foreach name {arm_i arm_q mult_ua} {
         lappend smoothed [meas::smooth $times [meas::column $table $name] $step $span $from $to]
     }
-    set fit [meas::multiplier_fit {*}$smoothed $step [expr {[dict get $result arm_mv] / 1000.0}]]
+    set fit [meas::multiplier_fit {*}$smoothed $step [expr {[dict get $result arm_mv] / 1000.0}] 30.0]
     dict set result kd_ua_per_rad [dict get $fit kd]
     dict set result limit_ratio [dict get $fit limit_ratio]
     dict set result offset_ua [dict get $fit offset]

@@ -59,7 +59,7 @@ proc meas::smooth {times values step span from to} {
 # vlimit is searched on a log scale. The gain per radian, the limit ratio
 # and the offset are given at the arm amplitude, in the sense of the error
 # (the sign of s is the loop's).
-proc meas::multiplier_fit {i_values q_values currents step amplitude} {
+proc meas::multiplier_fit {i_values q_values currents step amplitude {near_lock 0.0}} {
     set count [llength $i_values]
     if {[llength $q_values] != $count || [llength $currents] != $count} {
         error "meas: multiplier fit needs equal I, Q and current lists"
@@ -101,6 +101,31 @@ proc meas::multiplier_fit {i_values q_values currents step amplitude} {
     }
     set best [expr {[dict get $fit_left residual] < [dict get $fit_right residual] ? $fit_left : $fit_right}]
     set vlimit [dict get $best vlimit]
+    set rms_error [expr {sqrt([dict get $best residual] / $count)}]
+
+    # gain, lag and offset again from the samples within near_lock degrees
+    # of a lock point, where the limited I port is flat and only Q moves
+    if {$near_lock > 0.0} {
+        set pi [expr {acos(-1)}]
+        set kept {}
+        set index 0
+        foreach i $i_values q $q_values {
+            set angle [expr {atan2($q, $i) * 180.0 / $pi}]
+            set angle [expr {$angle - 180.0 * round($angle / 180.0)}]
+            if {abs($angle) < $near_lock} {
+                lappend kept $index
+            }
+            incr index
+        }
+        if {[llength $kept] < 16} {
+            error "meas: the slip passes no lock point"
+        }
+        set local [meas::detector_solve $i_values $q_values $currents $step $vlimit $kept]
+        dict set best scale [dict get $local scale]
+        dict set best lag [dict get $local lag]
+        dict set best offset [dict get $local offset]
+        set rms_error [expr {sqrt([dict get $local residual] / [llength $kept])}]
+    }
     set scale [dict get $best scale]
     if {$scale == 0.0} {
         error "meas: the multiplier current does not follow the arms"
@@ -112,11 +137,12 @@ proc meas::multiplier_fit {i_values q_values currents step amplitude} {
         limit_ratio [expr {(1.0 + tanh($edge) ** 2) / 4.0}] \
         offset [expr {$sign * [dict get $best offset]}] \
         vlimit $vlimit lag [dict get $best lag] \
-        rms_error [expr {sqrt([dict get $best residual] / $count)}]]
+        rms_error $rms_error]
 }
 
-# Linear least squares at one vlimit: columns g, dg/dt and 1
-proc meas::detector_solve {i_values q_values currents step vlimit} {
+# Linear least squares at one vlimit: columns g, dg/dt and 1, over the
+# samples listed in kept (all when empty)
+proc meas::detector_solve {i_values q_values currents step vlimit {kept {}}} {
     set shape {}
     foreach i $i_values q $q_values {
         lappend shape [expr {tanh($i / $vlimit) * $q}]
@@ -128,6 +154,12 @@ proc meas::detector_solve {i_values q_values currents step vlimit} {
         set after [expr {min($index + 1, $last)}]
         lappend slope [expr {([lindex $shape $after] - [lindex $shape $before]) / (($after - $before) * $step)}]
     }
+    if {[llength $kept]} {
+        set shape [lmap index $kept {lindex $shape $index}]
+        set slope [lmap index $kept {lindex $slope $index}]
+        set currents [lmap index $kept {lindex $currents $index}]
+    }
+
     # normal equations
     foreach name {aa ab ac bb bc cc ay by cy yy} {
         set $name 0.0

@@ -757,4 +757,37 @@ test arm-5 {sample times} -body {
     meas::sample_times 1.0 0.5 3
 } -result {1.0 1.5 2.0}
 
+# Out at 15 MHz for 180 degrees and back, current 2 ns late
+proc slip_out_and_back {a scale vlimit offset lag} {
+    global pi
+    set arms_i {}
+    set arms_q {}
+    set currents {}
+    for {set sample 0} {$sample <= 666} {incr sample} {
+        set time [expr {$sample * 0.1e-9}]
+        set turn 33.3e-9
+        set travel [expr {$time < $turn ? $time : 2.0 * $turn - $time}]
+        set late [expr {($time - $lag) < $turn ? ($time - $lag) : 2.0 * $turn - ($time - $lag)}]
+        set angle [expr {2.0 * $pi * 15e6 * $travel - 1.2}]
+        set angle_late [expr {2.0 * $pi * 15e6 * $late - 1.2}]
+        lappend arms_i [expr {$a * cos($angle)}]
+        lappend arms_q [expr {$a * sin($angle)}]
+        lappend currents [expr {$scale * tanh($a * cos($angle_late) / $vlimit) * $a * sin($angle_late) + $offset}]
+    }
+    return [list $arms_i $arms_q $currents]
+}
+
+test multiplier-8 {near lock, out and back: a 2 ns lag leaves the offset alone} -body {
+    lassign [slip_out_and_back 0.15 400.0 0.05 -0.4 2e-9] arms_i arms_q currents
+    set fit [meas::multiplier_fit $arms_i $arms_q $currents 0.1e-9 0.15 30.0]
+    set kd [expr {400.0 * 0.15 * tanh(0.15 / 0.05)}]
+    list [near [dict get $fit offset] -0.4 0.05] [near [dict get $fit kd] $kd [expr {0.02 * $kd}]]
+} -result {1 1}
+
+test multiplier-9 {a slip that passes no lock point fails} -body {
+    lassign [slipping_detector 0.16 500.0 0.05 0.0] arms_i arms_q currents
+    set quarter [lrange $arms_i 100 130]
+    meas::multiplier_fit $quarter [lrange $arms_q 100 130] [lrange $currents 100 130] 0.1e-9 0.16 5.0
+} -returnCodes error -match glob -result {*passes no lock point}
+
 cleanupTests
