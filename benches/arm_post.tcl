@@ -1,5 +1,5 @@
 # ============================================================================
-# arm_post.tcl        arm amplitude, poles and detector from the arm deck
+# arm_post.tcl        arm amplitude and poles from the arm deck
 # ============================================================================
 
 set root [pwd]
@@ -17,7 +17,6 @@ set log [read $channel]
 close $channel
 
 set figures [blocks::arm_figures $folder $log]
-foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f conv_gain %.4f
-        kd_ua_per_rad %.3f limit_ratio %.4f offset_ua %.4f detector_lag_ns %.3f detector_rms_ua %.3f} {
+foreach {name format} {arm_mv %.2f arm_pole_mhz %.2f arm_pole_i_mhz %.2f conv_gain %.4f} {
     puts [format "$name = $format" [dict get $figures $name]]
 }

@@ -109,7 +109,9 @@ cw$suffix     $control 0 10f
 # The arm deck runs the front end, both mixers and the VCO core of the
 # chosen band (or searches for it), with the multiplier into the held
 # filter and the clocked comparator as loads. The carrier comes on at a
-# slip from the VCO's measured frequency and then beats faster.
+# slip from the VCO's measured frequency, slips back and then beats faster.
+# The limit ratio comes from the cell's DC sweep at the deck's amplitude
+# and common mode, since the slip does not give it steadily.
 proc blocks::arm {folder {band ""}} {
     set body [blocks::deck_body arm]
     if {$band ne ""} {
@@ -122,34 +124,28 @@ proc blocks::arm {folder {band ""}} {
     }
     set log [spice::run $folder arm $body]
     set result [blocks::arm_figures $folder $log]
+    set sweep [blocks::multiplier $folder [dict get $result arm_mv] [dict get $result load_drop_v]]
+    set ratio [expr {min(max([dict get $sweep limit_ratio], 0.2501), 0.4999)}]
+    set result [dict merge $result [blocks::detector_figures $folder $log [dict get $result arm_mv] $ratio]]
     dict set result arm_cpu_s [spice::analysis_seconds $log]
     return $result
 }
 
-# Figures of an arm deck run from its log and arm_slip.txt. Each arm is
-# fitted with a single pole over the whole carrier, which gives the
+# Arm figures of an arm deck run from its log and arm_slip.txt. Each arm
+# is fitted with a single pole over the whole carrier, which gives the
 # amplitude it settles at and its corner; the arm amplitude is the RMS of
-# the two. The multiplier's current over the slip out and back, smoothed
-# over two LO periods, is fitted to the loop model's detector for the limit
-# ratio, and within 30 degrees of lock for K_d and the offset. The slip
-# passes the lock point both ways there, so the multiplier's own lag
-# (1 to 3 ns) separates from the offset.
+# the two.
 proc blocks::arm_figures {folder log} {
-    set result [dict create]
-    foreach name {rx_gain rf_peak_mv load_drop_v lo_mhz on_ns slip_from_ns turn_ns beat_from_ns end_ns slip_mhz beat_mhz} {
-        dict set result $name [blocks::figure $log $name]
-    }
-    set table [meas::read_table [file join $folder arm_slip.txt] time arm_i arm_q mult_ua]
+    set result [blocks::arm_printed $log]
+    set table [meas::read_table [file join $folder arm_slip.txt] time arm_i arm_q]
     set times [meas::column $table time]
     set step 0.1e-9
     set on [expr {[dict get $result on_ns] * 1e-9}]
-    set beat [expr {[dict get $result beat_from_ns] * 1e-9}]
     set end [expr {[dict get $result end_ns] * 1e-9}]
     set span [expr {2e-6 / [dict get $result lo_mhz]}]
     set slip [expr {[dict get $result slip_mhz] * 1e6}]
     set segments [list $on $slip [expr {[dict get $result turn_ns] * 1e-9}] [expr {-$slip}] \
-        $beat [expr {[dict get $result beat_mhz] * 1e6}]]
-
+        [expr {[dict get $result beat_from_ns] * 1e-9}] [expr {[dict get $result beat_mhz] * 1e6}]]
     set squares 0.0
     foreach name {arm_i arm_q} figure {arm_pole_i_mhz arm_pole_mhz} {
         set smoothed [meas::smooth $times [meas::column $table $name] $step $span $on [expr {$end - $span}]]
@@ -160,20 +156,38 @@ proc blocks::arm_figures {folder log} {
     }
     dict set result arm_mv [expr {1000.0 * sqrt($squares / 2.0)}]
     dict set result conv_gain [expr {[dict get $result arm_mv] / [dict get $result rf_peak_mv]}]
+    return $result
+}
 
-    set from [expr {[dict get $result slip_from_ns] * 1e-9 + $span}]
-    set to [expr {$beat - $span}]
+proc blocks::arm_printed {log} {
+    set result [dict create]
+    foreach name {rx_gain rf_peak_mv load_drop_v lo_mhz on_ns slip_from_ns turn_ns beat_from_ns end_ns slip_mhz beat_mhz} {
+        dict set result $name [blocks::figure $log $name]
+    }
+    return $result
+}
+
+# K_d and offset of the multiplier as the core sees it: its current over
+# the slip out and back, smoothed over two LO periods, fitted to the loop
+# model's detector at the given limit ratio within 30 degrees of lock. The
+# slip passes the lock point both ways there, so the multiplier's own lag
+# (1 to 3 ns) separates from the offset.
+proc blocks::detector_figures {folder log arm_mv limit_ratio} {
+    set printed [blocks::arm_printed $log]
+    set table [meas::read_table [file join $folder arm_slip.txt] time arm_i arm_q mult_ua]
+    set times [meas::column $table time]
+    set step 0.1e-9
+    set span [expr {2e-6 / [dict get $printed lo_mhz]}]
+    set from [expr {[dict get $printed slip_from_ns] * 1e-9 + $span}]
+    set to [expr {[dict get $printed beat_from_ns] * 1e-9 - $span}]
     set smoothed {}
     foreach name {arm_i arm_q mult_ua} {
         lappend smoothed [meas::smooth $times [meas::column $table $name] $step $span $from $to]
     }
-    set fit [meas::multiplier_fit {*}$smoothed $step [expr {[dict get $result arm_mv] / 1000.0}] 30.0]
-    dict set result kd_ua_per_rad [dict get $fit kd]
-    dict set result limit_ratio [dict get $fit limit_ratio]
-    dict set result offset_ua [dict get $fit offset]
-    dict set result detector_lag_ns [expr {[dict get $fit lag] * 1e9}]
-    dict set result detector_rms_ua [dict get $fit rms_error]
-    return $result
+    set fit [meas::multiplier_fit {*}$smoothed $step [expr {$arm_mv / 1000.0}] 30.0 $limit_ratio]
+    return [dict create kd_ua_per_rad [dict get $fit kd] limit_ratio [dict get $fit limit_ratio] \
+        offset_ua [dict get $fit offset] detector_lag_ns [expr {[dict get $fit lag] * 1e9}] \
+        detector_rms_ua [dict get $fit rms_error]]
 }
 
 # ----------------------------------------------------------------------------

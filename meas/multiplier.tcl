@@ -59,7 +59,7 @@ proc meas::smooth {times values step span from to} {
 # vlimit is searched on a log scale. The gain per radian, the limit ratio
 # and the offset are given at the arm amplitude, in the sense of the error
 # (the sign of s is the loop's).
-proc meas::multiplier_fit {i_values q_values currents step amplitude {near_lock 0.0}} {
+proc meas::multiplier_fit {i_values q_values currents step amplitude {near_lock 0.0} {limit_ratio 0.0}} {
     set count [llength $i_values]
     if {[llength $q_values] != $count || [llength $currents] != $count} {
         error "meas: multiplier fit needs equal I, Q and current lists"
@@ -77,14 +77,29 @@ proc meas::multiplier_fit {i_values q_values currents step amplitude {near_lock 
             }
         }
     }
+    # a limit ratio given fixes vlimit
+    if {$limit_ratio > 0.0} {
+        if {$limit_ratio <= 0.25 || $limit_ratio >= 0.5} {
+            error "meas: a limit ratio of $limit_ratio lies outside 0.25 to 0.5"
+        }
+        set edge [expr {sqrt(4.0 * $limit_ratio - 1.0)}]
+        set vlimit [expr {$amplitude / log((1.0 + $edge) / (1.0 - $edge))}]
+        set fit_left [meas::detector_solve $i_values $q_values $currents $step $vlimit]
+        set fit_right $fit_left
+        set rounds 0
+    } else {
+        set rounds 60
+    }
     set low [expr {log($amplitude / 20.0)}]
     set high [expr {log($amplitude * 20.0)}]
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
     set left [expr {$high - $ratio * ($high - $low)}]
     set right [expr {$low + $ratio * ($high - $low)}]
-    set fit_left [meas::detector_solve $i_values $q_values $currents $step [expr {exp($left)}]]
-    set fit_right [meas::detector_solve $i_values $q_values $currents $step [expr {exp($right)}]]
-    for {set round 0} {$round < 60} {incr round} {
+    if {$rounds} {
+        set fit_left [meas::detector_solve $i_values $q_values $currents $step [expr {exp($left)}]]
+        set fit_right [meas::detector_solve $i_values $q_values $currents $step [expr {exp($right)}]]
+    }
+    for {set round 0} {$round < $rounds} {incr round} {
         if {[dict get $fit_left residual] < [dict get $fit_right residual]} {
             set high $right
             set right $left

@@ -790,4 +790,18 @@ test multiplier-9 {a slip that passes no lock point fails} -body {
     meas::multiplier_fit $quarter [lrange $arms_q 100 130] [lrange $currents 100 130] 0.1e-9 0.16 5.0
 } -returnCodes error -match glob -result {*passes no lock point}
 
+test multiplier-10 {a limit ratio given holds vlimit and is returned} -body {
+    lassign [slip_out_and_back 0.15 400.0 0.05 -0.4 2e-9] arms_i arms_q currents
+    set ratio [expr {(1.0 + tanh(0.15 / 0.1) ** 2) / 4.0}]
+    set fit [meas::multiplier_fit $arms_i $arms_q $currents 0.1e-9 0.15 30.0 $ratio]
+    set kd [expr {400.0 * 0.15 * tanh(0.15 / 0.05)}]
+    list [near [dict get $fit vlimit] 0.05 1e-6] [near [dict get $fit limit_ratio] $ratio 1e-9] \
+        [near [dict get $fit kd] $kd [expr {0.03 * $kd}]]
+} -result {1 1 1}
+
+test multiplier-11 {a limit ratio outside 0.25 to 0.5 fails} -body {
+    lassign [slip_out_and_back 0.15 400.0 0.05 -0.4 2e-9] arms_i arms_q currents
+    meas::multiplier_fit $arms_i $arms_q $currents 0.1e-9 0.15 30.0 0.55
+} -returnCodes error -match glob -result {*outside 0.25 to 0.5}
+
 cleanupTests
