@@ -194,8 +194,9 @@ proc blocks::detector_figures {folder log arm_mv limit_ratio} {
 # VCO
 # ----------------------------------------------------------------------------
 # Frequency of one band with vctrl at VDD/2 + step, from the LO I pair over
-# 12 to 20 ns after an enable step that starts the bias and the VCO
-# together. Both mixers load the LO as in the core.
+# 12 to 20 ns after enable. Both mixers load the LO as in the core. The
+# bias is enabled from the start: started by the VCO's enable step, it
+# left the ring 6 to 10 MHz fast at 20 ns (design note 71).
 proc blocks::vco_frequency {folder band step} {
     set name [format "vco_b%d_%s" $band [expr {$step < 0 ? "low" : ($step > 0 ? "high" : "mid")}]]
     set lines {}
@@ -205,9 +206,10 @@ proc blocks::vco_frequency {folder band step} {
     }
     set body [subst {
 vsup   vdd 0 {vdd}
+xbias  vdd 0 vdd nbias pbias vmid vb_rf vb_lo vb_in ready release bias
+
 ven    en_src 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)
 ren    en_src en 100
-xbias  vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release bias
 [join $lines "\n"]
 vtune  tune_src 0 {vdd/2[format %+.4f $step]}
 rtune  tune_src vctrl 1k

@@ -19,10 +19,10 @@ vco_band: VCO core band search at both control limits
 Vsup   sup   0    {vdd}
 Vcore  sup   core 0
 
-* bias cell, started by the enable step with the core
+* bias cell, enabled from the start so the operating point holds it
 * Where bias is a listed cell, signoff drops this copy and supplies its own.
 .include ../spice/bias.spice
-Xbias  sup 0 en nb pb mid vbrf lob vbin ready release bias
+Xbias  sup 0 sup nb pb mid vbrf lob vbin ready release bias
 
 * ----------------------------------------------------------------------------
 * Control, band pins and enable

@@ -1175,3 +1175,111 @@ runs and 129 s of model blocks, and the whole CI took 77 minutes (4629 s):
 65 minutes of benches and 7.5 of planted faults in ``signoff/sikloop.toml``,
 against 95 minutes in run H. The crossed path read flip_first_bit_ns 28.4
 and flip_bits_after 18 there.
+
+70. Arm deck with the core's own LO and loads
+=============================================
+
+**Seen.** The arm deck drove the mixers from an ideal rail-to-rail LO
+pulse at 2 GHz, loaded the arms with 30 fF for the multiplier and a hand
+copy of the comparator's input network, and enabled the bias from time 0,
+so that the bias came from a DC operating point (note 17). The core's arms
+settle at about 155 mV at typ where the deck read 170 mV.
+
+**Fix.** ``benches/arm.sp`` now holds the front end, both gilbert mixers,
+the vco_core of a band given as ``.param band`` (or, below 0, the band
+nearest 2 GHz found in the run by bisection), the multiplier into the
+summing node of the real loop_filter held (its release pin low, so sum
+sits at its core level and vctrl at vmid), and the comparator clocked by a
+25 MHz BITCLK, with the core's wire estimates. The bias starts from an EN
+step at 1 ns and the VCO from READY. The VCO's frequency is read in the
+run over the 8 ns before 73 ns, where the carrier comes on at that
+frequency plus 15 MHz. It slips for 8 ns and half a slip period, slips back
+as far at -15 MHz, and beats at +30 MHz for 12 ns, with its phase kept
+continuous at each change (stop points, ``alter`` and ``resume``). The post
+script ``benches/arm_post.tcl`` fits each arm with one pole driven by the
+known beat over the whole carrier, switch-on included, which gives the
+amplitude the arm settles at and its corner. ``arm_mv`` is the RMS of the
+two arms' settled amplitudes. ``blocks::arm`` runs the same deck at the
+band of ``blocks::vco`` and returns the same figures. The ``arm`` bench
+lists every cell it now holds. The figures of the first version, which
+put the carrier on at 41 ns without a search and took the amplitudes from
+mean squares over half a beat period, moved between runs of one corner by
+7% in amplitude and by up to 40% in the poles at slow_hot, because the
+slow_hot front end had not settled at 41 ns and the mean squares took the
+switch-on transient as signal.
+
+The figures of the new deck are given in the table below, against the
+stand-in deck of run I (``.ci/run`` on a clean clone of f94f202). The
+slow_hot column is ``signoff sim signoff/sikloop.toml arm --corner
+slow_hot`` at commit 6d511ac (band search in the run, band 5, LO 2001.2
+MHz), and the typ column is a copy of the deck run by hand at band 1 on
+the header and netlist of ``signoff sim signoff/sikloop.toml model_prbs
+--corner typ`` (LO 1879.1 MHz, working tree of 6d511ac, the same arm
+deck). Both are schematic cells with the extracted VCO core.
+
+=====================  =========  =========  ============  ============
+Figure                 run I typ  new typ    run I s_hot   new s_hot
+=====================  =========  =========  ============  ============
+arm_mv                 169.99     153.83     148.11        138.38
+arm_pole_mhz (Q)       30.17      30.73      20.70         19.93
+arm_pole_i_mhz         26.60      28.29      19.17         20.13
+load_drop_v            0.2647     0.2565     0.2421        0.2367
+rx_gain                1.670      1.675      1.58          1.562
+CPU s of the deck      63         231.7      not printed   217.3
+=====================  =========  =========  ============  ============
+
+The in-core amplitude at typ is 0.905 of the stand-in deck's and matches
+the 155 mV that the core's arms settle at. The deck costs 217 to 232 CPU
+seconds at typ and slow_hot against 63 s for the stand-in deck and a few
+for the multiplier's DC sweeps. Fitted without the 12 ns beat, the two
+runs gave the same amplitudes and poles within 0.8%, which would save
+about 17 s.
+
+71. Enable steps in the decks
+=============================
+
+**Seen.** Besides the arm deck, ``blocks::vco_frequency``, ``vco_band``,
+``comparator``, ``pi_filter`` and ``blocks::detector`` enabled the bias
+from time 0, so their bias came from a DC operating point, which note 17
+found to have more than one solution at slow_cold.
+
+**Fix.** The comparator deck starts its bias with an EN step at 1 ns,
+59 ns before its first kickback window. ``pi_filter`` and
+``blocks::detector`` are AC runs, so they take nbias, pbias and vmid from a
+400 ns start-up transient with an EN step and hold them on the pins, as
+``blocks::filter`` and the multiplier deck already did. ``bias_start``,
+``vco_start``, the multiplier deck, ``blocks::multiplier`` and
+``blocks::filter`` already stepped EN.
+
+**Attempt.** The two VCO decks were given the VCO's own EN step (0.2 ns)
+for the bias, with their windows unchanged. Copies of the
+``blocks::vco_frequency`` deck run to 30 ns at vctrl = VDD/2 (header and
+netlist of ``signoff sim signoff/sikloop.toml model_prbs``, commit
+daad462, schematic cells with the extracted VCO core; slow_hot on a copy
+of the typ header with the slow_hot libraries, 85 C and 1.08 V) read the
+frequencies in the table below. Started with the VCO, the bias had not
+settled by 20 ns and the ring ran 6 to 25 MHz fast over the deck's 12 to
+20 ns window, where from the DC operating point it was within 2 MHz of
+its final frequency. The whole-core band search (``burst``) read 1879 to
+1880 MHz at typ and 2003 MHz at slow_hot in run I.
+
+=========================  ================  ================
+Frequency (MHz)            typ, band 1       slow_hot, band 5
+=========================  ================  ================
+DC operating point, 12 ns  1883.68           2004.15
+DC operating point, 20 ns  1884.98           2005.87
+EN step, 12 ns             1901.21           2028.34
+EN step, 20 ns             1890.98           2014.25
+=========================  ================  ================
+
+**State.** Both VCO decks keep the bias enabled from the start. An EN
+step there needs its window moved past the bias's settling, about 10 ns
+later, which costs 40 to 60% more per VCO run (five or six of them in each
+``model_prbs`` and ``test_mode`` block run), and was not made. They
+therefore still rest on a DC operating point, which was right at typ and
+slow_hot and was not checked at slow_cold. The ``burst`` run of note 73
+was started at commit 32f3b1b, before this was put back, so its band
+search and K_v come from the EN-step version (K_v 1% from run I's at
+slow_hot in ``model_prbs``). ``comparator``, ``pi_filter`` and
+``loop_gain`` (which holds ``blocks::detector``) were not run after the
+change, so kickback_mv, pm_deg and fc_mhz are unchecked on it.
