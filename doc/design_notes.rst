@@ -1283,3 +1283,27 @@ search and K_v come from the EN-step version (K_v 1% from run I's at
 slow_hot in ``model_prbs``). ``comparator``, ``pi_filter`` and
 ``loop_gain`` (which holds ``blocks::detector``) were not run after the
 change, so kickback_mv, pm_deg and fc_mhz are unchecked on it.
+
+72. Arm amplitude at slow_hot with the core's loads
+===================================================
+
+**Seen.** ``signoff sim signoff/sikloop.toml arm --corner slow_hot`` at
+commit 6d511ac (note 70, schematic cells with the extracted VCO core) read
+arm_mv 138.38 against the project row's 140.8 to 179.2 mV, where the
+stand-in deck read 148.11 in run I. At typ the deck reads 153.83 against
+169.99.
+
+**Cause, as far as it was followed.** The front end's gain is unchanged
+(rx_gain 1.675 against 1.670 at typ, 1.562 against 1.577 at slow_hot), so
+the loss is in the mixers and their loads. The conversion gain (arm
+amplitude over the rx output) fell from 1.018 to 0.918 at typ and from
+0.939 to 0.886 at slow_hot. The mixers now switch on the ring's own LO at
+the band's frequency (1879 MHz at typ, 2001 MHz at slow_hot) in place of a
+rail-to-rail pulse with 50 ps edges, and the arms carry the multiplier's
+real inputs and the comparator cell. Which of these takes the amplitude
+was not separated.
+
+**State.** ``arm_amplitude`` is listed in ``signoff/pending`` with these
+figures. slow_cold and fast_cold were not run on the new deck. The loop
+model takes the lower amplitude, which is what the core's arms carry
+(about 155 mV at typ, DR20).
