@@ -290,14 +290,17 @@ K and v_lim follow from K_d at A and from the limiting ratio (K_d at A/2
 over K_d at A). Every parameter comes from block runs at the same corner,
 run by each bench that uses the model and never cached: f0 and K_v from
 ``vco_core`` in the chosen band, and R2, C and the amplifier's gain and
-unity frequency from ``loop_filter``. A, the two arm poles, K_d, its
-limiting and its offset come from one run of the arm deck
-(``benches/arm.sp``), which holds the front end, both mixers, the VCO core
-of the chosen band as LO, the multiplier into the held loop filter and the
-clocked comparator, with the bias started by an enable step. Its carrier
-slips 10 MHz past the free-running VCO for half a slip period and then
-beats at 30 MHz, and the multiplier's current over the slip is fitted to
-the model's detector against the arm voltages (design notes 70 and 71).
+unity frequency from ``loop_filter``. A, the two arm poles, K_d and its
+offset come from one run of the arm deck (``benches/arm.sp``), which holds
+the front end, both mixers, the VCO core of the chosen band as LO, the
+multiplier into the held loop filter and the clocked comparator, with the
+bias started by an enable step. Its carrier slips 15 MHz past the
+free-running VCO for half a slip period, slips back as far and then beats
+at 30 MHz. Each arm is fitted with one pole over the whole carrier, and
+the multiplier's current within 30 degrees of lock, passed both ways, is
+fitted to the model's detector against the arm voltages (design notes 70
+and 73). The limiting comes from DC sweeps of the ``multiplier`` cell at
+the arm deck's amplitude and common mode.
 ``benches/blocks.tcl`` holds these runs.
 
 ``model_prbs`` runs 32-bit PRBS bursts at 25 Mb/s over carrier offsets of
