@@ -1307,3 +1307,60 @@ was not separated.
 figures. slow_cold and fast_cold were not run on the new deck. The loop
 model takes the lower amplitude, which is what the core's arms carry
 (about 155 mV at typ, DR20).
+
+73. K_d and offset from a slipping carrier
+==========================================
+
+**Seen.** ``blocks::multiplier`` took K_d, the limit ratio and the offset
+from DC sweeps of the multiplier driven from ideal arm sources into an
+ideal output level, and the model with them locked faster than the core
+(note 28).
+
+**Fix.** The arm deck of note 70 saves the multiplier's current into the
+held filter's summing node, and ``blocks::arm`` fits it against the arm
+voltages with ``meas::multiplier_fit``: the loop model's detector
+i = s tanh(I / v_lim) Q + offset, with a lag term s tau dg/dt, over the
+samples within 30 degrees of a lock point (data +1 or -1, whichever the
+slip passes), at the limit ratio of the cell's DC sweep taken at the
+deck's own amplitude and common mode. K_d is s A tanh(A / v_lim) at the
+arm amplitude A. Three steps led there, each on runs of the arm deck at
+slow_hot (schematic cells with the extracted VCO core, offline fits with
+the procs of the commit named):
+
+1. A slip one way at 10 MHz, fitted over the whole slip (commit
+   5e79a73, ``signoff sim signoff/sikloop.toml model_prbs --corner
+   slow_hot``): offset -0.69 uA and a lag of 2.7 ns. The same deck with
+   the slip reversed read -0.07 uA. The multiplier's output lags its
+   inputs by 1 to 3 ns (a pole near 60 MHz), and one way of slip cannot
+   tell that lag from an offset, so the slip now goes out and back at
+   15 MHz.
+2. Out and back, fitted over the whole slip (commit 6d511ac): the rms
+   error rose from 0.06 to 0.34 uA. Near I = 0 the limited I port lags
+   more than Q, which one lag cannot follow. Within 30 degrees of lock,
+   where I sits at its limit, both legs gave K_d 5.47 and 5.46 uA/rad and
+   together offset -0.38 uA, the mean of the two one-way readings.
+3. The limit ratio from the fit over each leg moved from 0.30 to 0.39
+   between two runs of one corner, with the slip passing different arcs,
+   so it is taken from the cell's DC sweep, which the slip cannot give
+   steadily. K_d then agreed within 0.6% between the two runs and the
+   offset within 0.1 uA.
+
+The figures that the model takes are given in the table below:
+``signoff sim signoff/sikloop.toml model_prbs --corner typ --at
+rate_mbps=25`` at commit 8d429e3 and ``--corner slow_hot --at
+rate_mbps=25`` at commit 32f3b1b (schematic cells with the extracted VCO
+core), against run I's DC sweeps on the stand-in deck's amplitude.
+
+==================  =========  =========  ============  ============
+Figure              run I typ  new typ    run I s_hot   new s_hot
+==================  =========  =========  ============  ============
+arm_mv              169.99     153.83     148.11        138.27
+kd_ua_per_rad       12.114     10.814     6.183         5.375
+limit_ratio         0.4428     0.4249     0.3850        0.3721
+offset_ua           -0.045     0.041      -0.444        -0.377
+detector_lag_ns     (none)     1.00       (none)        1.26
+==================  =========  =========  ============  ============
+
+The model's K_d is 0.89 and 0.87 of run I's, and with the lower amplitude
+the error gain per radian is as the core's arms give it. The multiplier's
+lag of about 1 ns, 4 degrees at a 12 MHz crossover, is not in the model.
