@@ -1364,3 +1364,57 @@ detector_lag_ns     (none)     1.00       (none)        1.26
 The model's K_d is 0.89 and 0.87 of run I's, and with the lower amplitude
 the error gain per radian is as the core's arms give it. The multiplier's
 lag of about 1 ns, 4 degrees at a 12 MHz crossover, is not in the model.
+
+74. Model runs on the in-core figures
+=====================================
+
+**Seen.** The runs below took the loop model's figures from the in-core
+arm deck (notes 70 and 73). All are ``signoff sim signoff/sikloop.toml``
+with schematic cells and the extracted VCO core.
+
+==========================================  =======  ======  =========  ===========
+Run                                         commit   errors  unlocked   lock_max_ns
+==========================================  =======  ======  =========  ===========
+model_prbs typ, 25 Mb/s                     8d429e3  0       0 of 324   119.7
+model_prbs slow_hot, 25 Mb/s                32f3b1b  0       0 of 324   511.3
+model_prbs typ, 25 Mb/s, mirror_half fault  c9463c7  10368   324 of 324 none
+==========================================  =======  ======  =========  ===========
+
+Run I read 0 errors and lock_max_ns 112.2 at typ and 473.8 at slow_hot.
+Under the planted fault ``multiplier_mirror_half`` (a copy of the
+project with ``tests/faults/multiplier_mirror_half.patch`` applied) the
+slip read offset_ua -10.50 and K_d 8.28 uA/rad, and no burst locked, so
+the fault is still caught through model_decode. Two earlier versions of
+the deck failed model_prbs at slow_hot: 448 errors (14 bursts unlocked)
+with the mean-square amplitudes of note 70, whose Q arm pole read 16.6 MHz,
+and 96 errors (three +4 MHz bursts unlocked) with the one-way slip of note
+73, whose offset read -0.69 uA.
+
+``signoff sim signoff/sikloop.toml burst --corner typ --at
+offset_mhz=-4`` at commit 32f3b1b read lock_ns 178.5, model_lock_ns 84.2
+and lock_error_pct 52.83, against 181.4, 126.0 and 30.52 in run I. The
+model with the lower in-core K_d and amplitude locks faster than before,
+not slower. That run's band search still had the VCO-alone runs of note
+71's attempt, whose probe carrier sat 17 MHz above the in-core centre
+(vco_alone_mhz 1900.2 against centre_mhz 1881.5), and it read
+first_bit_ns 28.5, bits_after 18 and centre_drift_mhz 2.30, where run I
+read 68.4, 17 and 0.90. Its model used K_v 509.06 MHz/V against 504.76 at
+HEAD.
+
+**Cause, as far as it was followed.** The DC-sweep K_d was not what made
+the model fast: with K_d 0.89 of before the model gains time. Lock time
+depends strongly on the start phase near a cycle slip (note 28), and the
+model still leaves out the multiplier's lag (1.0 ns at typ), the VCO's
+tuning lag (DR22) and its settling after RELEASE (DR21).
+
+**State.** ``model_agreement`` stays in ``signoff/pending``. The burst at
+typ -4 MHz was not run again after the VCO decks were put back.
+
+**Cost.** The in-core arm deck replaces the stand-in deck (about 63 CPU
+seconds at typ) and the multiplier's DC sweeps, which remain for the limit
+ratio. It read 231.7 CPU seconds at typ with one other simulation on the
+machine, and 262.6 to 351.0 s inside ``model_prbs`` and ``burst`` with
+five to six loaded cores (280.8 s in the burst above), against the about
+213 s that the 150 s allowance gives. Dropping the 12 ns beat (note 70)
+would save about 17 s. ``blocks::loop_figures`` runs it once per call, so
+each of the about 21 calls in CI grows by about 170 s at typ.
