@@ -1376,11 +1376,20 @@ with schematic cells and the extracted VCO core.
 Run                                         commit   errors  unlocked   lock_max_ns
 ==========================================  =======  ======  =========  ===========
 model_prbs typ, 25 Mb/s                     8d429e3  0       0 of 324   119.7
+model_prbs typ, 50 Mb/s                     ee8f74a  0       0 of 324   155.6
 model_prbs slow_hot, 25 Mb/s                32f3b1b  0       0 of 324   511.3
+model_prbs slow_hot, 50 Mb/s                ee8f74a  192     6 of 324   547.3
+model_prbs slow_hot, 50 Mb/s, stand-in      d211354  32      1 of 324   448.1
 model_prbs typ, 25 Mb/s, mirror_half fault  c9463c7  10368   324 of 324 none
 ==========================================  =======  ======  =========  ===========
 
-Run I read 0 errors and lock_max_ns 112.2 at typ and 473.8 at slow_hot.
+Run I read 0 errors and lock_max_ns 112.2 at typ and 473.8 at slow_hot
+(25 Mb/s), and 0 errors and 141.7 ns at typ at 50 Mb/s. CI judges 50 Mb/s
+at typ only (``model_50mbps``), but ``signoff sim`` runs it at every
+corner. At slow_hot and 50 Mb/s the project before this change (commit
+d211354, the stand-in figures) already missed by one +4 MHz burst that
+did not lock within its 640 ns, and with the in-core figures six +4 MHz
+bursts lock after 570 ns or not at all.
 Under the planted fault ``multiplier_mirror_half`` (a copy of the
 project with ``tests/faults/multiplier_mirror_half.patch`` applied) the
 slip read offset_ua -10.50 and K_d 8.28 uA/rad, and no burst locked, so
