@@ -348,7 +348,10 @@ echo "half_ua = \$&half"
 # the operating point only. Returns the table of fr, tr and ti.
 proc blocks::detector {folder arm_mv load_drop} {
     set body [subst {
-[blocks::bias_lines]
+vdd    vdd 0 {vdd}
+ven    en_src 0 {vdd}
+ren    en_src en 200
+xbias  vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release bias
 
 [blocks::arm_sources $load_drop [expr {$arm_mv / 1000.0}] "dc 0 ac 0.5"]
 xmult  vdd 0 i_p i_n q_p q_n nbias pbias sum multiplier
@@ -360,7 +363,6 @@ ldc    vctrl sum 1k
 [blocks::vco_load vctrl {}]
 
 .control
-[blocks::bias_hold]
 ac dec 40 1e5 1e9
 let tr = real(v(vctrl))
 let ti = imag(v(vctrl))

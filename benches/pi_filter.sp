@@ -7,15 +7,9 @@ pi_filter: loop gain of the loop-filter amplifier in its PI network
 
 * supply and bias
 vdd    vdd 0 {vdd}
-ven    en_src 0 pulse(0 {vdd} 10n 1n 1n 1 2)
+ven    en_src 0 {vdd}
 ren    en_src en 200
-xbias  vdd 0 en nbias_ref pbias_ref vmid_ref vb_rf vb_lo vb_in ready release bias
-
-* The bias reaches more than one DC solution, so its levels are taken from
-* a start-up transient and held on the pins for the AC runs.
-vnbias nbias 0 0.5
-vpbias pbias 0 0.5
-vvmid  vmid 0 0.6
+xbias  vdd 0 en nbias pbias vmid vb_rf vb_lo vb_in ready release bias
 
 * multiplier as the current source, arms at their quiescent level
 vacm   arm_src 0 {vdd-0.2}
@@ -51,21 +45,11 @@ xvco   vdd 0 0 band2 band1 band0 vctrl vmid nbias lo_i_p lo_i_n lo_q_p lo_q_n vc
 cw     vctrl 0 20f
 
 .control
-tran 1n 400n
-let nb = v(nbias_ref)[length(v(nbias_ref)) - 1]
-let pb = v(pbias_ref)[length(v(pbias_ref)) - 1]
-let vm = v(vmid_ref)[length(v(vmid_ref)) - 1]
-alter vnbias dc = nb
-alter vpbias dc = pb
-alter vvmid dc = vm
 ac dec 20 1e5 2e9
 let tv = -v(sum)/v(inn)
 alterparam va=0
 alterparam ia=1
 reset
-alter vnbias dc = nb
-alter vpbias dc = pb
-alter vvmid dc = vm
 ac dec 20 1e5 2e9
 let iv = i(vinj)
 let ti = iv/(1-iv)

@@ -1244,12 +1244,24 @@ from time 0, so their bias came from a DC operating point, which note 17
 found to have more than one solution at slow_cold.
 
 **Fix.** The comparator deck starts its bias with an EN step at 1 ns,
-59 ns before its first kickback window. ``pi_filter`` and
-``blocks::detector`` are AC runs, so they take nbias, pbias and vmid from a
-400 ns start-up transient with an EN step and hold them on the pins, as
-``blocks::filter`` and the multiplier deck already did. ``bias_start``,
-``vco_start``, the multiplier deck, ``blocks::multiplier`` and
-``blocks::filter`` already stepped EN.
+59 ns before its first kickback window. ``signoff sim
+signoff/sikloop.toml comparator --corner typ`` at commit fc8448f then read
+kickback_mv 1.70, decision_ns 0.474 and no sign errors, against 1.72,
+0.474 and none in run I. ``bias_start``, ``vco_start``, the multiplier
+deck, ``blocks::multiplier`` and ``blocks::filter`` already stepped EN.
+
+**Attempt on the AC decks.** ``pi_filter`` and ``blocks::detector`` run in
+AC, so they were given nbias, pbias and vmid from a 400 ns start-up
+transient with an EN step, held on the pins by sources, as
+``blocks::filter`` and the multiplier deck already do. ``signoff sim
+signoff/sikloop.toml pi_filter --corner typ`` (commit fc8448f with the
+change) read pm_deg 77.77 and unity_mhz 225.6 against 76.64 and 216.0 in
+run I, with the same DC gain (46.98 dB): the sources take away the bias
+pins' own AC impedance, which the amplifier's tail and vmid see. The
+margin read 1.1 degrees better for a reason that is not in the circuit,
+so both AC decks keep their DC operating point, and a start that keeps
+the bias cell in the AC path (a transient start-up whose node voltages
+seed the operating point) is open.
 
 **Attempt.** The two VCO decks were given the VCO's own EN step (0.2 ns)
 for the bias, with their windows unchanged. Copies of the
@@ -1280,9 +1292,9 @@ therefore still rest on a DC operating point, which was right at typ and
 slow_hot and was not checked at slow_cold. The ``burst`` run of note 73
 was started at commit 32f3b1b, before this was put back, so its band
 search and K_v come from the EN-step version (K_v 1% from run I's at
-slow_hot in ``model_prbs``). ``comparator``, ``pi_filter`` and
-``loop_gain`` (which holds ``blocks::detector``) were not run after the
-change, so kickback_mv, pm_deg and fc_mhz are unchecked on it.
+slow_hot in ``model_prbs``). ``loop_gain`` now runs the arm deck at the
+band that ``vco_band`` chose, with its K_d still from the DC sweep, and
+was not run.
 
 72. Arm amplitude at slow_hot with the core's loads
 ===================================================
