@@ -1254,8 +1254,9 @@ deck, ``blocks::multiplier`` and ``blocks::filter`` already stepped EN.
 AC, so they were given nbias, pbias and vmid from a 400 ns start-up
 transient with an EN step, held on the pins by sources, as
 ``blocks::filter`` and the multiplier deck already do. ``signoff sim
-signoff/sikloop.toml pi_filter --corner typ`` (commit fc8448f with the
-change) read pm_deg 77.77 and unity_mhz 225.6 against 76.64 and 216.0 in
+signoff/sikloop.toml pi_filter --corner typ`` (commit fc8448f, whose
+held levels the deck lost at its ``reset``, with that fixed in the working
+tree) read pm_deg 77.77 and unity_mhz 225.6 against 76.64 and 216.0 in
 run I, with the same DC gain (46.98 dB): the sources take away the bias
 pins' own AC impedance, which the amplifier's tail and vmid see. The
 margin read 1.1 degrees better for a reason that is not in the circuit,
@@ -1419,8 +1420,8 @@ not slower. That run's band search still had the VCO-alone runs of note
 71's attempt, whose probe carrier sat 17 MHz above the in-core centre
 (vco_alone_mhz 1900.2 against centre_mhz 1881.5), and it read
 first_bit_ns 28.5, bits_after 18 and centre_drift_mhz 2.30, where run I
-read 68.4, 17 and 0.90. Its model used K_v 509.06 MHz/V against 504.76 at
-HEAD.
+read 68.4, 17 and 0.90. Its model used K_v 509.06 MHz/V against 504.76
+with the bias enabled from the start (commit 8d429e3).
 
 **Cause, as far as it was followed.** The DC-sweep K_d was not what made
 the model fast: with K_d 0.89 of before the model gains time. Lock time
