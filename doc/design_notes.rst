@@ -1618,3 +1618,285 @@ bit came at 228.8 ns against 250 ns. A carrier 4 MHz from f0 is 5.9 MHz
 from the freed VCO once the amplifier's and the multiplier's offsets (3.5
 mV on vctrl, 1.86 MHz) are added, which alone exceeds the start-error
 budget of 1.5 MHz.
+
+70. Arm deck with the core's own LO and loads
+=============================================
+
+**Seen.** The arm deck drove the mixers from an ideal rail-to-rail LO
+pulse at 2 GHz, loaded the arms with 30 fF for the multiplier and a hand
+copy of the comparator's input network, and enabled the bias from time 0,
+so that the bias came from a DC operating point (note 17). The core's arms
+settle at about 155 mV at typ where the deck read 170 mV.
+
+**Fix.** ``benches/arm.sp`` now holds the front end, both gilbert mixers,
+the vco_core of a band given as ``.param band`` (or, below 0, the band
+nearest 2 GHz found in the run by bisection), the multiplier into the
+summing node of the real loop_filter held (its release pin low, so sum
+sits at its core level and vctrl at vmid), and the comparator clocked by a
+25 MHz BITCLK, with the core's wire estimates. The bias starts from an EN
+step at 1 ns and the VCO from READY. The VCO's frequency is read in the
+run over the 8 ns before 73 ns, where the carrier comes on at that
+frequency plus 15 MHz. It slips for 8 ns and half a slip period, slips back
+as far at -15 MHz, and beats at +30 MHz for 12 ns, with its phase kept
+continuous at each change (stop points, ``alter`` and ``resume``). The post
+script ``benches/arm_post.tcl`` fits each arm with one pole driven by the
+known beat over the whole carrier, switch-on included, which gives the
+amplitude the arm settles at and its corner. ``arm_mv`` is the RMS of the
+two arms' settled amplitudes. ``blocks::arm`` runs the same deck at the
+band of ``blocks::vco`` and returns the same figures. The ``arm`` bench
+lists every cell it now holds. The figures of the first version, which
+put the carrier on at 41 ns without a search and took the amplitudes from
+mean squares over half a beat period, moved between runs of one corner by
+7% in amplitude and by up to 40% in the poles at slow_hot, because the
+slow_hot front end had not settled at 41 ns and the mean squares took the
+switch-on transient as signal.
+
+The figures of the new deck are given in the table below, against the
+stand-in deck of run I (``.ci/run`` on a clean clone of f94f202). The
+slow_hot column is ``signoff sim signoff/sikloop.toml arm --corner
+slow_hot`` at commit 6d511ac (band search in the run, band 5, LO 2001.2
+MHz), and the typ column is a copy of the deck run by hand at band 1 on
+the header and netlist of ``signoff sim signoff/sikloop.toml model_prbs
+--corner typ`` (LO 1879.1 MHz, working tree of 6d511ac, the same arm
+deck). Both are schematic cells with the extracted VCO core.
+
+=====================  =========  =========  ============  ============
+Figure                 run I typ  new typ    run I s_hot   new s_hot
+=====================  =========  =========  ============  ============
+arm_mv                 169.99     153.83     148.11        138.38
+arm_pole_mhz (Q)       30.17      30.73      20.70         19.93
+arm_pole_i_mhz         26.60      28.29      19.17         20.13
+load_drop_v            0.2647     0.2565     0.2421        0.2367
+rx_gain                1.670      1.675      1.58          1.562
+CPU s of the deck      63         231.7      not printed   217.3
+=====================  =========  =========  ============  ============
+
+The in-core amplitude at typ is 0.905 of the stand-in deck's and matches
+the 155 mV that the core's arms settle at. The deck costs 217 to 232 CPU
+seconds at typ and slow_hot against 63 s for the stand-in deck and a few
+for the multiplier's DC sweeps. Fitted without the 12 ns beat, the two
+runs gave the same amplitudes and poles within 0.8%, which would save
+about 17 s.
+
+71. Enable steps in the decks
+=============================
+
+**Seen.** Besides the arm deck, ``blocks::vco_frequency``, ``vco_band``,
+``comparator``, ``pi_filter`` and ``blocks::detector`` enabled the bias
+from time 0, so their bias came from a DC operating point, which note 17
+found to have more than one solution at slow_cold.
+
+**Fix.** The comparator deck starts its bias with an EN step at 1 ns,
+59 ns before its first kickback window. ``signoff sim
+signoff/sikloop.toml comparator --corner typ`` at commit fc8448f then read
+kickback_mv 1.70, decision_ns 0.474 and no sign errors, against 1.72,
+0.474 and none in run I. ``bias_start``, ``vco_start``, the multiplier
+deck, ``blocks::multiplier`` and ``blocks::filter`` already stepped EN.
+
+**Attempt on the AC decks.** ``pi_filter`` and ``blocks::detector`` run in
+AC, so they were given nbias, pbias and vmid from a 400 ns start-up
+transient with an EN step, held on the pins by sources, as
+``blocks::filter`` and the multiplier deck already do. ``signoff sim
+signoff/sikloop.toml pi_filter --corner typ`` (commit fc8448f, whose
+held levels the deck lost at its ``reset``, with that fixed in the working
+tree) read pm_deg 77.77 and unity_mhz 225.6 against 76.64 and 216.0 in
+run I, with the same DC gain (46.98 dB): the sources take away the bias
+pins' own AC impedance, which the amplifier's tail and vmid see. The
+margin read 1.1 degrees better for a reason that is not in the circuit,
+so both AC decks keep their DC operating point, and a start that keeps
+the bias cell in the AC path (a transient start-up whose node voltages
+seed the operating point) is open.
+
+**Attempt.** The two VCO decks were given the VCO's own EN step (0.2 ns)
+for the bias, with their windows unchanged. Copies of the
+``blocks::vco_frequency`` deck run to 30 ns at vctrl = VDD/2 (header and
+netlist of ``signoff sim signoff/sikloop.toml model_prbs``, commit
+daad462, schematic cells with the extracted VCO core; slow_hot on a copy
+of the typ header with the slow_hot libraries, 85 C and 1.08 V) read the
+frequencies in the table below. Started with the VCO, the bias had not
+settled by 20 ns and the ring ran 6 to 25 MHz fast over the deck's 12 to
+20 ns window, where from the DC operating point it was within 2 MHz of
+its final frequency. The whole-core band search (``burst``) read 1879 to
+1880 MHz at typ and 2003 MHz at slow_hot in run I.
+
+=========================  ================  ================
+Frequency (MHz)            typ, band 1       slow_hot, band 5
+=========================  ================  ================
+DC operating point, 12 ns  1883.68           2004.15
+DC operating point, 20 ns  1884.98           2005.87
+EN step, 12 ns             1901.21           2028.34
+EN step, 20 ns             1890.98           2014.25
+=========================  ================  ================
+
+**State.** Both VCO decks keep the bias enabled from the start. An EN
+step there needs its window moved past the bias's settling, about 10 ns
+later, which costs 40 to 60% more per VCO run (five or six of them in each
+``model_prbs`` and ``test_mode`` block run), and was not made. They
+therefore still rest on a DC operating point, which was right at typ and
+slow_hot and was not checked at slow_cold. The ``burst`` run of note 73
+was started at commit 32f3b1b, before this was put back, so its band
+search and K_v come from the EN-step version (K_v 1% from run I's at
+slow_hot in ``model_prbs``). ``loop_gain`` now runs the arm deck at the
+band that ``vco_band`` chose, with its K_d still from the DC sweep, and
+was not run.
+
+72. Arm amplitude at slow_hot with the core's loads
+===================================================
+
+**Seen.** ``signoff sim signoff/sikloop.toml arm --corner slow_hot`` at
+commit 6d511ac (note 70, schematic cells with the extracted VCO core) read
+arm_mv 138.38 against the project row's 140.8 to 179.2 mV, where the
+stand-in deck read 148.11 in run I. At typ the deck reads 153.83 against
+169.99.
+
+**Cause, as far as it was followed.** The front end's gain is unchanged
+(rx_gain 1.675 against 1.670 at typ, 1.562 against 1.577 at slow_hot), so
+the loss is in the mixers and their loads. The conversion gain (arm
+amplitude over the rx output) fell from 1.018 to 0.918 at typ and from
+0.939 to 0.886 at slow_hot. The mixers now switch on the ring's own LO at
+the band's frequency (1879 MHz at typ, 2001 MHz at slow_hot) in place of a
+rail-to-rail pulse with 50 ps edges, and the arms carry the multiplier's
+real inputs and the comparator cell. Which of these takes the amplitude
+was not separated.
+
+**State.** ``arm_amplitude`` is listed in ``signoff/pending`` with these
+figures. slow_cold and fast_cold were not run on the new deck. The loop
+model takes the lower amplitude, which is what the core's arms carry
+(about 155 mV at typ, DR20).
+
+73. K_d and offset from a slipping carrier
+==========================================
+
+**Seen.** ``blocks::multiplier`` took K_d, the limit ratio and the offset
+from DC sweeps of the multiplier driven from ideal arm sources into an
+ideal output level, and the model with them locked faster than the core
+(note 28).
+
+**Fix.** The arm deck of note 70 saves the multiplier's current into the
+held filter's summing node, and ``blocks::arm`` fits it against the arm
+voltages with ``meas::multiplier_fit``: the loop model's detector
+i = s tanh(I / v_lim) Q + offset, with a lag term s tau dg/dt, over the
+samples within 30 degrees of a lock point (data +1 or -1, whichever the
+slip passes), at the limit ratio of the cell's DC sweep taken at the
+deck's own amplitude and common mode. K_d is s A tanh(A / v_lim) at the
+arm amplitude A. Three steps led there, each on runs of the arm deck at
+slow_hot (schematic cells with the extracted VCO core, offline fits with
+the procs of the commit named):
+
+1. A slip one way at 10 MHz, fitted over the whole slip (commit
+   5e79a73, ``signoff sim signoff/sikloop.toml model_prbs --corner
+   slow_hot``): offset -0.69 uA and a lag of 2.7 ns. The same deck with
+   the slip reversed read -0.07 uA. The multiplier's output lags its
+   inputs by 1 to 3 ns (a pole near 60 MHz), and one way of slip cannot
+   tell that lag from an offset, so the slip now goes out and back at
+   15 MHz.
+2. Out and back, fitted over the whole slip (commit 6d511ac): the rms
+   error rose from 0.06 to 0.34 uA. Near I = 0 the limited I port lags
+   more than Q, which one lag cannot follow. Within 30 degrees of lock,
+   where I sits at its limit, both legs gave K_d 5.47 and 5.46 uA/rad and
+   together offset -0.38 uA, the mean of the two one-way readings.
+3. The limit ratio from the fit over each leg moved from 0.30 to 0.39
+   between two runs of one corner, with the slip passing different arcs,
+   so it is taken from the cell's DC sweep, which the slip cannot give
+   steadily. K_d then agreed within 0.6% between the two runs and the
+   offset within 0.1 uA.
+
+The figures that the model takes are given in the table below:
+``signoff sim signoff/sikloop.toml model_prbs --corner typ --at
+rate_mbps=25`` at commit 8d429e3 and ``--corner slow_hot --at
+rate_mbps=25`` at commit 32f3b1b (schematic cells with the extracted VCO
+core), against run I's DC sweeps on the stand-in deck's amplitude.
+
+==================  =========  =========  ============  ============
+Figure              run I typ  new typ    run I s_hot   new s_hot
+==================  =========  =========  ============  ============
+arm_mv              169.99     153.83     148.11        138.27
+kd_ua_per_rad       12.114     10.814     6.183         5.375
+limit_ratio         0.4428     0.4249     0.3850        0.3721
+offset_ua           -0.045     0.041      -0.444        -0.377
+detector_lag_ns     (none)     1.00       (none)        1.26
+==================  =========  =========  ============  ============
+
+The model's K_d is 0.89 and 0.87 of run I's, and with the lower amplitude
+the error gain per radian is as the core's arms give it. The multiplier's
+lag of about 1 ns, 4 degrees at a 12 MHz crossover, is not in the model.
+
+74. Model runs on the in-core figures
+=====================================
+
+**Seen.** The runs below took the loop model's figures from the in-core
+arm deck (notes 70 and 73). All are ``signoff sim signoff/sikloop.toml``
+with schematic cells and the extracted VCO core.
+
+==========================================  =======  ======  =========  ===========
+Run                                         commit   errors  unlocked   lock_max_ns
+==========================================  =======  ======  =========  ===========
+model_prbs typ, 25 Mb/s                     8d429e3  0       0 of 324   119.7
+model_prbs typ, 50 Mb/s                     ee8f74a  0       0 of 324   155.6
+model_prbs slow_hot, 25 Mb/s                32f3b1b  0       0 of 324   511.3
+model_prbs slow_hot, 50 Mb/s                ee8f74a  192     6 of 324   547.3
+model_prbs slow_hot, 50 Mb/s, stand-in      d211354  32      1 of 324   448.1
+model_prbs typ, 25 Mb/s, mirror_half fault  c9463c7  10368   324 of 324 none
+==========================================  =======  ======  =========  ===========
+
+Run I read 0 errors and lock_max_ns 112.2 at typ and 473.8 at slow_hot
+(25 Mb/s), and 0 errors and 141.7 ns at typ at 50 Mb/s. CI judges 50 Mb/s
+at typ only (``model_50mbps``), but ``signoff sim`` runs it at every
+corner. At slow_hot and 50 Mb/s the project before this change (commit
+d211354, the stand-in figures) already missed by one +4 MHz burst that
+did not lock within its 640 ns, and with the in-core figures six +4 MHz
+bursts lock after 570 ns or not at all.
+Under the planted fault ``multiplier_mirror_half`` (a copy of the
+project with ``tests/faults/multiplier_mirror_half.patch`` applied) the
+slip read offset_ua -10.50 and K_d 8.28 uA/rad, and no burst locked, so
+the fault is still caught through model_decode. Two earlier versions of
+the deck failed model_prbs at slow_hot: 448 errors (14 bursts unlocked)
+with the mean-square amplitudes of note 70, whose Q arm pole read 16.6 MHz,
+and 96 errors (three +4 MHz bursts unlocked) with the one-way slip of note
+73, whose offset read -0.69 uA.
+
+``signoff sim signoff/sikloop.toml burst --corner typ --at
+offset_mhz=-4`` at commit 32f3b1b read lock_ns 178.5, model_lock_ns 84.2
+and lock_error_pct 52.83, against 181.4, 126.0 and 30.52 in run I. The
+model with the lower in-core K_d and amplitude locks faster than before,
+not slower. That run's band search still had the VCO-alone runs of note
+71's attempt, whose probe carrier sat 17 MHz above the in-core centre
+(vco_alone_mhz 1900.2 against centre_mhz 1881.5), and it read
+first_bit_ns 28.5, bits_after 18 and centre_drift_mhz 2.30, where run I
+read 68.4, 17 and 0.90. Its model used K_v 509.06 MHz/V against 504.76
+with the bias enabled from the start (commit 8d429e3).
+
+**Cause, as far as it was followed.** The DC-sweep K_d was not what made
+the model fast: with K_d 0.89 of before the model gains time. Lock time
+depends strongly on the start phase near a cycle slip (note 28), and the
+model still leaves out the multiplier's lag (1.0 ns at typ), the VCO's
+tuning lag (DR22) and its settling after RELEASE (DR21).
+
+**State.** ``model_agreement`` stays in ``signoff/pending``. The burst at
+typ -4 MHz was not run again after the VCO decks were put back.
+
+**Cost.** The in-core arm deck replaces the stand-in deck (about 63 CPU
+seconds at typ) and the multiplier's DC sweeps, which remain for the limit
+ratio. It read 231.7 CPU seconds at typ with one other simulation on the
+machine, and 262.6 to 351.0 s inside ``model_prbs`` and ``burst`` with
+five to six loaded cores (280.8 s in the burst above), against the about
+213 s that the 150 s allowance gives. Dropping the 12 ns beat (note 70)
+would save about 17 s. ``blocks::loop_figures`` runs it once per call, so
+each of the about 21 calls in CI grows by about 170 s at typ.
+
+75. In-core arm deck held on its branch
+=======================================
+
+**State.** The in-core arm deck of notes 70, 72, 73 and 74 (branch
+``incore``, commit eff6496) was not taken into the project, for three
+reasons. With it the ``arm_amplitude`` row reads 138.38 mV at slow_hot
+against its 140.8 mV minimum, so the front end's gain must be raised first,
+and any change of that gain moves the crossover that note 64 set. Its burst
+and model runs were made before the model's Q arm was turned to the core's
+sense (note 66), so their lock times say nothing about the corrected
+model. It also costs about 170 CPU seconds more per block run than the
+stand-in deck. The project keeps the stand-in arm deck and the multiplier's
+DC sweep for K_d and the limit ratio, and takes both offsets from the
+settling run of note 68, which holds the core's mixers, multiplier and
+filter. Of that branch only the comparator deck's EN step (note 71) was
+taken. DR20 stays open.
