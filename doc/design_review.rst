@@ -8,8 +8,8 @@ sikloop design review
 The plan was reviewed before any circuit existed, by reading it against the
 specification and working concrete cases through it. A second reading added
 DR10 to DR18, and a reading of the landed core added DR19 on the test
-mode, DR21 and DR25 on the loop model and the static phase, and DR23 and
-DR24 on the drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
+mode, DR20 to DR22 and DR25 on the loop model, its block runs and the
+static phase, and DR23 and DR24 on the drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
 earlier text, and a review of the netlists at the worst corners added WC1 to
 WC13 (section 4). No limit was eased for any finding. Each row below gives
 the failing case in short, its severity, the fix, where the design or bench
@@ -198,6 +198,21 @@ The findings are listed in the table below.
        (first_bit_ns 28.4, bits_after 18, commit e7e6d5f, extracted VCO
        core). Run I (``.ci/run`` on a clean clone of f94f202) read the same
        at every corner.
+   * - DR20
+     - The arm deck drove the mixers from an ideal LO pulse into capacitor
+       loads, and the multiplier's K_d came from ideal arm sources, so the
+       model took arms of 170 mV where the core's settle near 155 mV.
+     - serious
+     - Open. An arm deck with the VCO core as LO, the multiplier into the
+       held filter and the clocked comparator, with K_d and the offset
+       fitted over a slipping carrier, was built on a branch (design notes
+       70 to 74). It reads 138.38 mV at slow_hot against the
+       ``arm_amplitude`` row's 140.8 mV and costs about 170 CPU seconds
+       more per block run, so it was not taken (design note 75). The
+       offsets now come from the settling run, which holds the core's
+       mixers, multiplier and filter (DR21), and the comparator deck starts
+       its bias with an EN step.
+     - ``arm`` and ``model_prbs`` on the branch (design notes 72 and 74).
    * - DR21
      - The model's VCO sat at f0 after RELEASE while the core's settled and
        carried the filter's offsets, and the model's Q arm had the opposite
@@ -214,6 +229,17 @@ The findings are listed in the table below.
        ``model_agreement``: 0.2 to 21.8 % at the eight runs, from the
        model replayed on each run's core waveforms (design note 68), and
        ``model_prbs`` 0 errors at slow_hot (``signoff sim``, commit 4ebb6b7).
+   * - DR22
+     - ``loop_gain`` took K_v as flat, while the tuning path through pctl
+       and its kick capacitor lags.
+     - serious
+     - ``blocks::vco_tuning`` puts three 10 mV tones (37.5, 62.5 and 87.5
+       MHz) on vctrl, demodulates the LO and fits a pole of 204 to 362 MHz
+       over the corners. ``loop_gain`` and the model take it. With the lag
+       in, C went from 50 to 70 pF and R2 from 1.82 to 1.95 kohm (design
+       notes 62 to 64).
+     - ``loop_stability`` at every corner, 46.61 degrees at slow_cold the
+       lowest (``signoff sim`` at commit 80d6c26, extracted VCO core).
    * - DR23
      - ``vco_start`` ran band 0 at vctrl 0.30 V from a DC operating point, so
        the slow start of band 7 at slow_cold and a restart after a short
