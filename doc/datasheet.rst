@@ -287,14 +287,17 @@ core's arms (atan(Q/I) = theta). Its equations are:
    R2 C d v_c/dt = R2 i_err                    (C held empty until RELEASE)
    v_ctrl - VMID = amplifier(R2 i_err + v_c + v_os)   (gain and one pole)
    tau_s d f_s/dt = -f_s                       (f_s = step at RELEASE)
-   d theta/dt = 2 pi (f0 + f_s + K_v (v_ctrl - VMID) - f_carrier)
+   v_t + (1 / 2 pi f_p) d v_t/dt = v_ctrl - VMID      (tuning lag)
+   d theta/dt = 2 pi (f0 + f_s + K_v v_t - f_carrier)
 
 K and v_lim follow from K_d at A and from the limiting ratio (K_d at A/2
 over K_d at A). Every parameter comes from block runs at the same corner,
 run by each bench that uses the model and never cached: K_d and its
 limiting from the ``multiplier`` cell, f0 and K_v from ``vco_core`` in the
-chosen band, A and the two arm poles from the front end and the mixers,
-and R2, C, the amplifier's gain and unity frequency from ``loop_filter``.
+chosen band, the tuning lag's pole f_p from three small tones on vctrl
+(37.5, 62.5 and 87.5 MHz) with the LO's frequency demodulated, A and the
+two arm poles from the front end and the mixers, and R2, C, the
+amplifier's gain and unity frequency from ``loop_filter``.
 A settling run holds the bias, the VCO, both mixers, the multiplier, the
 loop filter and rx_input with no carrier from an EN step to 17 ns after
 RELEASE. It gives the VCO's step f_s at RELEASE and its time constant

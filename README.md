@@ -13,7 +13,7 @@ RFIN --> test_modulator --> rx_input --+--> gilbert (I) --> arm I --+--> compara
  bias --> every block, READY (VCO start), RELEASE (loop filter free)          BAND[2:0], enable
 ```
 
-The bias is constant-gm, the multiplier's I port limits, the loop filter takes the multiplier's output current with no input resistor, and the VCO's tuning current is a fixed share of its band current, so that the loop gain is a ratio of like quantities. The arm amplitude and the multiplier's gain still spread over the corners, and the crossover with them (results below). The loop filter's two-stage amplifier drives R2 and C from a low impedance, and holds vctrl at vmid with the capacitor empty until RELEASE, which follows READY once the VCO has settled. The VCO core is drawn in Magic and signed off on its own (`signoff/vco_core.toml`), and every transistor run of `signoff/sikloop.toml` simulates its extraction. The digital block `bist` (`rtl/bist.sv`) runs the test mode: it sends a PRBS-7 sequence on FLIP, so that the test modulator flips the tester's carrier, and compares DATA with it; it goes through the kit's stock OpenROAD flow. A Verilog-A model of the loop (`model/sikloop_loop.va`), with its parameters taken from block runs at each corner, runs the long PRBS and test-mode benches. The datasheet is `doc/datasheet.rst`.
+The bias is constant-gm, the multiplier's I port limits, the loop filter takes the multiplier's output current with no input resistor, and the VCO's tuning current is a fixed share of its band current, so that the loop gain is a ratio of like quantities. The arm amplitude and the multiplier's gain still spread over the corners, and the crossover with them (results below). The loop filter's two-stage amplifier drives R2 and C from a low impedance, and holds vctrl at its own shorted integrator, with the capacitor empty, until RELEASE, which follows READY once the VCO has settled. The VCO core is drawn in Magic and signed off on its own (`signoff/vco_core.toml`), and every transistor run of `signoff/sikloop.toml` simulates its extraction. The digital block `bist` (`rtl/bist.sv`) runs the test mode: it sends a PRBS-7 sequence on FLIP, so that the test modulator flips the tester's carrier, and compares DATA with it; it goes through the kit's stock OpenROAD flow. A Verilog-A model of the loop (`model/sikloop_loop.va`), with its parameters taken from block runs at each corner, runs the long PRBS and test-mode benches. The datasheet is `doc/datasheet.rst`.
 
 ## Ports
 
