@@ -96,8 +96,8 @@ burst.
 =============================
 
 Every figure in this section was made by ``signoff run
-signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit f94f202
-(run I), with the extracted VCO core in every transistor run and the other
+signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit 88a0168
+(run J), with the extracted VCO core in every transistor run and the other
 cells on their schematics with estimated wire loads, unless a row says
 otherwise. The corners are those of section 3.
 
@@ -115,15 +115,15 @@ that only correct bits follow, and bits_after counts those bits in the
 =================  =============  =============  =============  =============  ===================
 Figure             typ            slow_cold      slow_hot       fast_cold      Limit
 =================  =============  =============  =============  =============  ===================
-first_bit_ns       28.4 / 68.4    28.6 / 108.7   108.6 / 108.6  28.2 / 68.2    at most 250 ns
-bits_after         18 / 17        18 / 16        16 / 16        18 / 17        at least 8
-lock_ns            104.1 / 181.4  86.8 / 188.9   283.8 / 289.6  71.0 / 113.7   none
-power_mw           8.26 / 8.24    8.03 / 8.00    6.85 / 6.83    12.63 / 12.59  at most 10 mW (typ)
-phase_error_deg    8.93 / 8.80    7.32 / 7.22    9.39 / 8.85    9.85 / 9.86    none
+first_bit_ns       68.4 / 28.4    108.7 / 28.6   108.6 / 108.6  68.2 / 28.2    at most 250 ns
+bits_after         17 / 18        16 / 18        16 / 16        17 / 18        at least 8
+lock_ns            189.7 / 116.4  153.4 / 84.3   287.0 / 298.9  118.0 / 63.1   none
+power_mw           8.27 / 8.25    8.03 / 8.01    6.85 / 6.83    12.62 / 12.59  at most 10 mW (typ)
+phase_error_deg    9.13 / 8.84    7.43 / 7.19    10.74 / 7.79   9.86 / 9.86    none
 band chosen        1              7              5              0              none
-band centre (MHz)  1878.9         2025.9         2003.2         2282.3         none
-release_ns         48.7           56.7           73.5           30.4           none
-centre_drift_mhz   0.24 / 0.90    2.42 / 0.82    2.06 / 1.75    2.41 / 0.33    at most 1.5 MHz
+band centre (MHz)  1880.5         2025.5         2003.1         2280.6         none
+release_ns         48.8           56.7           73.5           30.4           none
+centre_drift_mhz   0.03 / 0.02    0.95 / 0.92    0.67 / 0.67    0.74 / 0.43    at most 1.5 MHz
 =================  =============  =============  =============  =============  ===================
 
 lock_ns is the time after which atan(Q/I) stays within 20 degrees, from
@@ -131,9 +131,11 @@ samples whose magnitude is above half the settled one. The bits come out
 with one polarity per burst, which the radio resolves. No row limits the
 power at fast_cold, where the core draws 12.6 mW at 1.32 V. centre_drift_mhz
 is the VCO's distance from its free-running centre over the 8 ns before
-RELEASE, the figure of the project row ``release_drift``. Since run I the
-loop filter holds vctrl at its shorted integrator, and it reads 0.06 to
-0.92 MHz at +4 MHz at the four corners (design note 65).
+RELEASE, the figure of the project row ``release_drift``. The loop filter
+holds vctrl at its shorted integrator, and the band search's probe stops
+as RELEASE's second delay stage starts (design note 65). The phase error is
+read at the mixer's gates, and about 8.5 degrees of it at typ is a delay
+inside the Gilbert cell, in both mixers alike (design note 67).
 
 The figure below shows the +4 MHz burst at typ: the I and Q arms, vctrl
 against VMID, BITCLK and DATA (``doc/burst_acquisition.png``, drawn by
@@ -147,13 +149,13 @@ With an unmodulated carrier and the PRBS-7 pattern on FLIP, the typical
 +4 MHz ``burst`` run also runs the crossed path on the same band search. It
 drives FLIP through 300 ohm with 100 ps edges, each bit changing 1 ns after
 the BITCLK edge that samples the bit before it, as bist launches it, and
-gave the figures in the table below in run I.
+gave the figures in the table below in run J.
 
 ==================  =====  ==============
 Figure              typ    Limit
 ==================  =====  ==============
-flip_first_bit_ns   28.4   at most 250 ns
-flip_bits_after     18     at least 8
+flip_first_bit_ns   108.4  at most 250 ns
+flip_bits_after     16     at least 8
 ==================  =====  ==============
 
 4.2 Blocks
@@ -172,20 +174,21 @@ Figure                             typ     slow_cold  slow_hot  fast_cold  Limit
 =================================  ======  =========  ========  =========  ==============
 vco_band cover_margin_mhz          77.7    129.4      103.0     117.0      at least 0 MHz
 vco_band K_v at VMID (MHz/V)       580     873        505       546        none
+loop_gain kv_pole_mhz (tuning lag)  311.7   337.1      204.0     362.0      none
 vco_start start_ns (-40 C)         7.81    8.39       8.39      5.73       at most 10 ns
 vco_start sleep_ua (-40 C)         54      36         36        74         none
 bias_start settle_ns               8.77    15.06      15.69     5.05       at most 30 ns
 bias_start ramp_current_pct        100.0   100.0      100.0     100.0      at least 90 %
 bias_start release_ns              53.18   65.66      81.69     32.54      none
-pi_filter pm_deg                   76.6    81.1       85.4      64.1       at least 60 deg
-loop_gain pm_deg                   50.15   46.80      52.16     54.98      at least 45 deg
-loop_gain fc_mhz                   11.65   11.13      7.02      13.14      11.5 to 14 MHz
+pi_filter pm_deg                   75.1    79.7       83.9      62.7       at least 60 deg
+loop_gain pm_deg                   49.68   46.63      52.40     56.30      at least 45 deg
+loop_gain fc_mhz                   12.26   11.71      7.39      13.78      11.5 to 14 MHz
 loop_gain kd_ua_per_rad            12.11   9.50       6.18      20.19      none
 arm arm_mv                         170.0   161.9      148.1     168.3      140.8 to 179.2 mV
 arm rx_gain at 2 GHz               1.67    1.68       1.58      1.61       none
 arm arm_pole_mhz (Q arm)           30.2    30.3       20.7      48.5       none
 comparator decision_ns             0.47    0.96       0.81      0.31       none
-comparator kickback_mv             1.72    1.24       1.15      2.59       at most 5 mV
+comparator kickback_mv             1.70    1.22       1.12      2.59       at most 5 mV
 =================================  ======  =========  ========  =========  ==============
 
 The band curves of the VCO at the four corners and the loop gain T of the
@@ -210,16 +213,15 @@ figures in the table below (rows ``acquire_mismatch`` and the stretch row
 ======  ============  ==========  ===============  =======  ================  ===============
 Sample  first_bit_ns  bits_after  phase_error_deg  lock_ns  centre_drift_mhz  release_step_mv
 ======  ============  ==========  ===============  =======  ================  ===============
-1       28.4          18          13.37            107.6    1.50              13.39
-2       68.4          17          21.22            625.5    0.98              6.53
-3       28.4          18          15.19            113.3    1.69              12.33
-4       108.4         16          4.38             537.8    9.22              16.78
+1       68.4          17          20.22            283.0    1.42              -1.97
+2       68.3          17          14.10            204.2    1.03              0.07
+3       68.4          17          1.06             142.6    1.73              6.78
+4       28.5          18          2.46             141.1    1.21              6.83
 ======  ============  ==========  ===============  =======  ================  ===============
 
 All four samples deliver correct bits within 250 ns. The static phase error
-exceeds 10 degrees in three of them, so the stretch row ``static_phase`` is
-missed; samples 2 and 4 settle slowly after their first correct bits
-(lock_ns above 500 ns). ``make mismatch`` runs 30 samples outside CI; it
+exceeds 10 degrees in two of them, so the stretch row ``static_phase`` is
+missed. ``make mismatch`` runs 30 samples outside CI; it
 has not been run on this design (section 8).
 
 5. Test mode
@@ -247,9 +249,8 @@ The figures of the test mode are given in the table below.
 arms, the transistor comparator, the bias cell for RELEASE and bist in
 Icarus under d_cosim, with EN, TEST and RST_N rising together at 2 ns, a
 carrier 4 MHz from the band centre and the arm phase at 80 degrees. Its
-figures from ``signoff sim signoff/sikloop.toml test_mode --corner C``
-(commit 6618de9 at typ, 5939910 at the other corners, comparator
-schematic) are given in the table below.
+figures in run J (comparator schematic, loop model from block runs on the
+extracted VCO core) are given in the table below.
 
 ==================  =====  =========  ========  =========  =========
 Figure              typ    slow_cold  slow_hot  fast_cold  Limit
@@ -309,7 +310,7 @@ charge on C. ``benches/blocks.tcl`` holds these runs.
 ``model_prbs`` runs 32-bit PRBS bursts at 25 Mb/s over carrier offsets of
 -4 to +4 MHz in 1 MHz steps and start phases in 10 degree steps, 324 bursts
 a corner, each from the next 32 bits of the PRBS-7 pattern, and counts the
-wrong bits after lock in every burst. Its figures in run F are given in the
+wrong bits after lock in every burst. Its figures in run J are given in the
 table below.
 
 =======================  =====  =========  ========  =========  ===========
@@ -317,34 +318,40 @@ Figure                   typ    slow_cold  slow_hot  fast_cold  typ 50 Mb/s
 =======================  =====  =========  ========  =========  ===========
 bursts                   324    324        324       324        324
 bursts not locked        0      0          0         0          0
-bits judged after lock   10184  10258      9766      10293      9781
+bits judged after lock   10175  10203      9468      10315      9698
 errors                   0      0          0         0          0
-latest lock (ns)         111.6  103.2      477.7     73.8       140.2
+latest lock (ns)         144.7  143.9      816.3     68.9       164.2
 K_d (uA/rad)             12.11  9.50       6.18      20.19      12.11
-K_v (MHz/V)              510    950        547       546        510
+K_v (MHz/V)              505    879        531       550        505
 =======================  =====  =========  ========  =========  ===========
 
 The rows ``model_decode`` (every corner) and the stretch row
 ``model_50mbps`` (typ) are met. At slow_hot, where K_d is lowest, the latest
-burst locks after 478 ns of its 1280 ns.
+burst locks after 816 ns of its 1280 ns, and ``signoff sim`` at 50 Mb/s
+there (not a CI row) read errors in bursts that did not lock (design notes
+69 and 74).
 
 The ``burst`` bench runs the model on its own burst from the core's
 RELEASE time and arm phase, with the VCO held at the band search's start
 error until RELEASE, and takes both lock times from the same procedure. The
-model's lock time against the core's is given in the table below, as
-+4 MHz / -4 MHz (run F).
+model's start phase is corrected until its arm phase at RELEASE is within
+0.2 degrees of the core's. The model's lock time against the core's is
+given in the table below, as +4 MHz / -4 MHz (run J).
 
 ====================  =============  =============  =============  ============
 Figure                typ            slow_cold      slow_hot       fast_cold
 ====================  =============  =============  =============  ============
-core lock_ns          190.3 / 137.3  113.2 / 132.2  294.4 / 276.7  54.4 / 108.1
-model_lock_ns         132.4 / 111.3  126.4 / 103.2  none / 180.8   69.5 / 100.8
-lock_error_pct        30.4 / 19.0    11.7 / 21.9    none / 34.7    27.8 / 6.7
+core lock_ns          189.7 / 116.4  153.4 / 84.3   287.0 / 298.9  118.0 / 63.1
+model_lock_ns         183.0 / 105.8  145.3 / 84.1   277.8 / 295.8  109.6 / 61.8
+lock_error_pct        3.53 / 9.05    5.24 / 0.28    3.22 / 1.04    7.15 / 2.04
 ====================  =============  =============  =============  ============
 
-The row ``model_agreement`` (at most 25 %) is not met at four of the eight
-runs. At slow_hot +4 MHz the model did not lock within the 760 ns window,
-where the core locked at 294 ns. Design note 28 records the attempts.
+The row ``model_agreement`` (at most 25 %) is met at all eight runs. In run
+I it read 9.1 to 59.2 %, before the model's Q arm was turned to the core's
+sense and the VCO's settling and the offsets as the core sees them were put
+in (design notes 66 and 68). The model's K_d and arm amplitude still come
+from the stand-in arm deck and the multiplier's DC sweep (DR20, design note
+75).
 
 7. Layout of the VCO core
 =========================
@@ -411,7 +418,7 @@ CPU time (s)           397    398        375       445
 
 Every transistor run of ``signoff/sikloop.toml`` simulates the VCO core's
 extraction, which holds 164 MOS fingers (311 before the fingers were
-widened). In run I the VCO core's DRC found no violation, LVS matched, and
+widened). In run J the VCO core's DRC found no violation, LVS matched, and
 ``band_cover`` read 77.7 to 129.4 MHz of margin in both configurations.
 
 8. Rows still open
@@ -424,17 +431,16 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
-model_agreement                9.1 to 59.2 %, 27.2 / 30.5 % at typ (run I);    the model of design notes 66 and
-                               0.2 to 21.8 % replayed on ``burst`` runs        68 has not yet run in the bench
-                               (design note 68)                                at every corner
-loop_crossover (project)       7.02 MHz at slow_hot, 11.13 at slow_cold,       K_d is 6.2 uA/rad at slow_hot
-                               11.65 to 13.14 MHz elsewhere (run I)            against 12.1 at typ
+loop_crossover (project)       7.39 MHz at slow_hot, 11.71 to 13.78 MHz        K_d is 6.2 uA/rad at slow_hot
+                               elsewhere (run J)                               against 12.1 at typ, and 1.7
+                                                                               times the loop gain there would
+                                                                               leave 38.7 degrees of margin
 crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    crossed corners outside the locked
                                tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
 =============================  ==============================================  ==================================
 
-The stretch row ``static_phase`` is missed (0.92 to 20.05 degrees over the
-four mismatch samples, run I, extracted VCO core) and gates nothing. ``make mismatch``, the
+The stretch row ``static_phase`` is missed (1.06 to 20.22 degrees over the
+four mismatch samples, run J, extracted VCO core) and gates nothing. ``make mismatch``, the
 30-sample record of the burst under mismatch, has not been run on this
 design. The K_v that the loop-gain and model benches take differs with the
 band each chooses: ``vco_band`` and ``loop_gain`` take the band that covers

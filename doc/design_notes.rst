@@ -1900,3 +1900,27 @@ DC sweep for K_d and the limit ratio, and takes both offsets from the
 settling run of note 68, which holds the core's mixers, multiplier and
 filter. Of that branch only the comparator deck's EN step (note 71) was
 taken. DR20 stays open.
+
+80. Model agreement met, and a stale pending row
+================================================
+
+**Seen.** Run J (``.ci/run`` on a clean clone of commit 88a0168, 8 cores)
+was the first CI run with the tuning lag, R2 at 1.95 kohm and C at 70 pF
+(notes 62 to 64), the loop filter's hold from its shorted integrator and
+the model of notes 66 and 68. Every row of ``signoff/sikloop.toml`` was met
+except ``loop_crossover`` (7.388 MHz at slow_hot), and ``model_agreement``
+read 0.28 to 9.05 % over its eight runs. Its spec stage still failed,
+because ``signoff/pending`` listed ``model_agreement``, and signoff fails a
+pending row under which nothing fails. The benches took 4326 s, against
+3879 s in run I. Run J was stopped in its planted faults, after
+``bias_startup_gate`` and ``bist_polarity_before_wait`` had been caught.
+
+**Fix.** The row was removed from ``signoff/pending`` (commit 910a113),
+and the header of the ``multiplier_mirror_half`` patch names the settling
+run, which now reads the fault's standing current as offset_ua.
+
+The crossed path read flip_first_bit_ns 108.4 and flip_bits_after 16 in run
+J, against 28.4 and 18 in run I. The first correct bits of the nominal
+bursts moved between the two offsets in the same way (typ: 68.4 ns at
++4 MHz and 28.4 ns at -4 MHz in run J, 28.4 and 68.4 in run I), with the
+new loop filter.

@@ -225,10 +225,10 @@ The findings are listed in the table below.
        and time constant after RELEASE and both offsets as the core sees
        them from a settling run at the corner (``blocks::vco_settle``,
        design notes 65, 66 and 68).
-     - ``release_drift``: 0.06 to 0.92 MHz at +4 MHz at the four corners.
-       ``model_agreement``: 0.2 to 21.8 % at the eight runs, from the
-       model replayed on each run's core waveforms (design note 68), and
-       ``model_prbs`` 0 errors at slow_hot (``signoff sim``, commit 4ebb6b7).
+     - ``release_drift``: 0.03 to 0.95 MHz at +4 MHz at the four corners,
+       and ``model_agreement``: 0.28 to 9.05 % at the eight runs, both in
+       run J (``.ci/run`` on a clean clone of 88a0168, extracted VCO
+       core), with ``model_prbs`` at 0 errors at every corner.
    * - DR22
      - ``loop_gain`` took K_v as flat, while the tuning path through pctl
        and its kick capacitor lags.
@@ -238,8 +238,8 @@ The findings are listed in the table below.
        over the corners. ``loop_gain`` and the model take it. With the lag
        in, C went from 50 to 70 pF and R2 from 1.82 to 1.95 kohm (design
        notes 62 to 64).
-     - ``loop_stability`` at every corner, 46.61 degrees at slow_cold the
-       lowest (``signoff sim`` at commit 80d6c26, extracted VCO core).
+     - ``loop_stability`` at every corner, 46.63 degrees at slow_cold the
+       lowest (run J, extracted VCO core).
    * - DR23
      - ``vco_start`` ran band 0 at vctrl 0.30 V from a DC operating point, so
        the slow start of band 7 at slow_cold and a restart after a short

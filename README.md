@@ -33,44 +33,38 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit f94f202 (run I, 8 cores, 77 minutes). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS and `signoff/sikloop.toml` in SIGNOFF OPEN, with model_agreement, loop_crossover and release_drift missed and pending. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit 88a0168 (run J, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. In `signoff/sikloop.toml` every row was met except loop_crossover, which is pending, but the spec stage failed because the pending row of model_agreement, now met, was still listed; run J was stopped in its planted faults after two of the three had been caught. RUN_K_SENTENCE Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
 | acquire_typical | burst.first_bit_ns | at most 250 ns | 68.4 | | | | met, extracted VCO core |
 | acquire | burst.first_bit_ns | at most 250 ns | 68.4 | 108.7 | 108.6 | 68.2 | met, extracted VCO core |
 | track | burst.bits_after | at least 8 | 17 | 16 | 16 | 17 | met, extracted VCO core |
-| power | burst.power_mw | at most 10 mW | 8.26 | | | | met, extracted VCO core |
-| acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 108.5, 108.4, 108.4, 68.4 | | | | met, extracted VCO core |
-| static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 20.05, 13.93, 0.92, 3.83 | | | | missed (stretch, gates nothing), extracted VCO core |
+| power | burst.power_mw | at most 10 mW | 8.27 | | | | met, extracted VCO core |
+| acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 68.4, 68.3, 68.4, 28.5 | | | | met, extracted VCO core |
+| static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 20.22, 14.10, 1.06, 2.46 | | | | missed (stretch, gates nothing), extracted VCO core |
 | band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 77.7 | 129.4 | 103.0 | 117.0 | met on the extracted core, in both configurations |
 | vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.81 | 8.39 | 8.39 | 5.73 | met, extracted VCO core |
-| filter_stability | pi_filter.pm_deg | at least 60 deg | 76.6 | 81.1 | 85.4 | 64.1 | met, extracted VCO core as the filter's load |
-| loop_stability | loop_gain.pm_deg | at least 45 deg | 50.15 | 46.80 | 52.16 | 54.98 | met, extracted VCO core |
+| filter_stability | pi_filter.pm_deg | at least 60 deg | 75.1 | 79.7 | 83.9 | 62.7 | met, extracted VCO core as the filter's load |
+| loop_stability | loop_gain.pm_deg | at least 45 deg | 49.68 | 46.63 | 52.40 | 56.30 | met, extracted VCO core, with the VCO's tuning lag |
 | bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met (schematic cells, no VCO core in the deck) |
 | bias_power_up | bias_start.ramp_current_pct | at least 90 % | 100.0 | 100.0 | 100.0 | 100.0 | met (schematic cells, no VCO core in the deck) |
-| model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 27.2 / 30.5 | 59.2 / 37.6 | 56.1 / 31.6 | 40.7 / 9.1 | pending (design notes 28 and 59) |
+| model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 3.53 / 9.05 | 5.24 / 0.28 | 3.22 / 1.04 | 7.15 / 2.04 | met (model against the extracted VCO core's burst; design notes 66 and 68) |
 | model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model, block runs on the extracted VCO core) |
 | model_50mbps (stretch) | model_prbs.errors at 50 Mb/s | 0 | 0 | | | | met (model) |
-| test_pass | test_mode.pass | 1 | 1 | 1 | 1 | 1 | met, model with logic and the transistor comparator, with FLIP on BITCLK's rising edge (design note 43); 0 at slow_hot in run H |
+| test_pass | test_mode.pass | 1 | 1 | 1 | 1 | 1 | met, model with logic and the transistor comparator, with FLIP on BITCLK's rising edge (design note 43) |
 | test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met (model with logic) |
 | logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus) |
 | logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.2068 ns, 0.1438 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
-| arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met (schematic cells, no VCO core in the deck) |
-| comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.72 | 1.24 | 1.15 | 2.59 | met (schematic cells, no VCO core in the deck) |
-| loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 11.65 | 11.13 | 7.02 | 13.14 | pending: missed at slow_cold and slow_hot |
-| release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.24 | 2.42 | 2.06 | 2.41 | pending: met at typ only (design notes 20, 33 and 59) |
-| flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as from bist |
+| arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met (schematic cells, ideal LO, no VCO core in the deck; 138.4 mV at slow_hot with the core's own LO and loads, design note 72) |
+| comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.70 | 1.22 | 1.12 | 2.59 | met (schematic cells, no VCO core in the deck) |
+| loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 12.26 | 11.71 | 7.39 | 13.78 | pending: missed at slow_hot (design notes 60 to 64) |
+| release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.03 | 0.95 | 0.67 | 0.74 | met, extracted VCO core (design note 65) |
+| flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 108.4, 16 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as bist launches it |
 
-Since run I, `loop_gain` and the loop model take the VCO's tuning lag as a pole fitted to tones on vctrl (`blocks::vco_tuning`, 204 to 362 MHz), and the loop filter's C and R2 went to 70 pF and 1.95 kohm to keep the margin with that lag (design notes 62 to 64). No CI run has been made of these changes. `signoff sim signoff/sikloop.toml loop_gain` at commit 80d6c26 (extracted VCO core) read the figures below.
+Since run I, the loop filter's C and R2 went to 70 pF and 1.95 kohm to keep the margin with the VCO's tuning lag, which `loop_gain` and the loop model take as a pole fitted to tones on vctrl (`blocks::vco_tuning`, 204 to 362 MHz in `loop_gain`, design notes 62 to 64). The loop filter holds vctrl at its shorted integrator until RELEASE, and the band search's probe carrier stops as RELEASE's second delay stage starts (design note 65). The model's Q arm now has the core's sense, and the model takes the VCO's settling after RELEASE and both offsets from a settling block run at the corner (`blocks::vco_settle`, design notes 66 and 68).
 
-| Figure | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| loop_gain.pm_deg | 49.68 | 46.61 | 52.40 | 56.31 |
-| loop_gain.fc_mhz | 12.26 | 11.71 | 7.39 | 13.78 |
-| loop_gain.kv_pole_mhz | 311.7 | 337.1 | 204.0 | 362.0 |
-
-In run I, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation and whose LVS matched 78 devices and 13 ports. The three planted faults of `signoff/sikloop.toml` were caught there too: `bias_startup_gate` by bias_start, `multiplier_mirror_half` by model_decode and `bist_polarity_before_wait` by logic_bench.
+RUN_K_FAULTS
 
 ### CPU time
 
