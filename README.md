@@ -33,7 +33,7 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit 88a0168 (run J, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. In `signoff/sikloop.toml` every row was met except loop_crossover, which is pending, but the spec stage failed because the pending row of model_agreement, now met, was still listed; run J was stopped in its planted faults after two of the three had been caught. RUN_K_SENTENCE Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit 88a0168 (run J, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. In `signoff/sikloop.toml` every row was met except loop_crossover, which is pending, but the spec stage failed because the pending row of model_agreement, now met, was still listed; run J was stopped in its planted faults after two of the three had been caught. Run K (`.ci/run` on a clean clone of 910a113, which differs from 88a0168 only in `signoff/pending` and the header of one fault patch) was still running when this table was written; every burst row it had printed by then read as in run J. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -64,24 +64,22 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 
 Since run I, the loop filter's C and R2 went to 70 pF and 1.95 kohm to keep the margin with the VCO's tuning lag, which `loop_gain` and the loop model take as a pole fitted to tones on vctrl (`blocks::vco_tuning`, 204 to 362 MHz in `loop_gain`, design notes 62 to 64). The loop filter holds vctrl at its shorted integrator until RELEASE, and the band search's probe carrier stops as RELEASE's second delay stage starts (design note 65). The model's Q arm now has the core's sense, and the model takes the VCO's settling after RELEASE and both offsets from a settling block run at the corner (`blocks::vco_settle`, design notes 66 and 68).
 
-RUN_K_FAULTS
+In run J, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation, and `bias_startup_gate` and `bist_polarity_before_wait` were caught before the run was stopped; `multiplier_mirror_half` was not run to its end there.
 
 ### CPU time
 
-Run I took 77 minutes (4629 s) from start to end on 8 cores: `make test`, the layout and `signoff run signoff/vco_core.toml` took 5 minutes, and `signoff run signoff/sikloop.toml` 72 minutes, of which 65 minutes (3879 s) were benches and 7.5 minutes (452 s) the planted faults. Run H, before the changes below, took 95 minutes, and the CI run of commit 09f8cbc 97 minutes (5846 s).
+Run K had not ended when this was written. In run J, `signoff run signoff/sikloop.toml` spent 4326 s (72 minutes) on its benches, against 3879 s in run I: the tuning and settling runs, added to the model's block runs since run I, are paid in every burst, `loop_gain`, `model_prbs` and `test_mode` run.
 
-The CPU seconds of each burst run in run I, with the machine's 8 cores shared, are given in the table below. The typical +4 MHz run also runs the crossed path (pattern on FLIP) on the same band search, in 1177 s more. Mismatch samples run no model.
+The CPU seconds of each burst run in run J, with the machine's 8 cores shared, are given in the table below. The typical +4 MHz run also runs the crossed path (pattern on FLIP) on the same band search, in 1279 s more. Mismatch samples run no model.
 
-| Run | Band search and centre run | 760 ns transient | Model's block runs |
-|---|---|---|---|
-| nominal, 8 runs | 287 to 339 s | 1207 to 1415 s | 122 to 135 s |
-| mismatch, 4 samples | 240 to 250 s | 1163 to 1216 s | none |
+| Run | Band search and centre run | 760 ns transient | Model's block runs | of which tuning and settling |
+|---|---|---|---|---|
+| nominal, 8 runs | 282 to 378 s | 1331 to 1413 s | 258 to 357 s | 67 to 101 s and 63 to 156 s |
+| mismatch, 4 samples | 250 to 259 s | 1120 to 1268 s | none | none |
 
-The tuning run added since run I costs 57 to 95 CPU seconds in every call of the model's block runs (21 in CI); a burst at slow_hot read 210.8 s of model blocks with it.
+The long transient is 760 ns at the 4 ps maximum step (190828 timepoints, so the step, not the error control, sets it) on about 340 MOS evaluations, and is three quarters of every burst run. Three changes took CI from 97 minutes to the 77 of run I. signoff queues a run at the first row that needs it, locked rows first, so the crossed path's run of its own started after every other burst and ran alone at the end; it now shares the typical +4 MHz burst run, which starts with the first bursts (design note 58). The arm deck, run in every model's block runs, no longer simulates FLIP high, which no figure took. The burst's band choice comes from VCO-alone runs and one 110 ns centre run. The layout cannot give fewer fingers: the rail sources hold 52 of the extraction's 164, and the kit's PMOS model loses current per um in fingers beyond about 14 um (design note 48), while 8 fewer ring fingers bought no measurable time.
 
-The long transient is 760 ns at the 4 ps maximum step (190828 timepoints, so the step, not the error control, sets it) on about 340 MOS evaluations, and is three quarters of every burst run. Three changes took CI from 97 to 77 minutes. signoff queues a run at the first row that needs it, locked rows first, so the crossed path's run of its own started after every other burst and ran alone at the end; it now shares the typical +4 MHz burst run, which starts with the first bursts (design note 58). The arm deck, run in every model's block runs, no longer simulates FLIP high, which no figure took. The burst's band choice comes from VCO-alone runs and one 110 ns centre run. The layout cannot give fewer fingers: the rail sources hold 52 of the extraction's 164, and the kit's PMOS model loses current per um in fingers beyond about 14 um (design note 48), while 8 fewer ring fingers bought no measurable time.
-
-CI aims at 30 minutes. What stands between run I and that aim is the critical path of the queue: the four `vco_start` runs (12 to 20 minutes each under load, band search and six wake cases on the extraction) take the first slots with `vco_band`, so four bursts wait for them; the 12 burst runs (about 20 to 30 minutes each under load) need two waves on 8 cores, the typical +4 MHz run with its crossed path about 50 minutes; and the planted faults add 7.5 minutes after the benches. Reaching 30 minutes would take a burst run of under about 10 minutes, which needs fewer MOS evaluations in the long transient (the other blocks' 176 schematic instances) or a shorter simulated window than the 760 ns that DR8 set.
+CI aims at 30 minutes. What stands between run J and that aim is the critical path of the queue: the four `vco_start` runs (12 to 20 minutes each under load, band search and six wake cases on the extraction) take the first slots with `vco_band`, so four bursts wait for them; the 12 burst runs (about 20 to 30 minutes each under load) need two waves on 8 cores, the typical +4 MHz run with its crossed path about 55 minutes; and the planted faults add about 8 minutes after the benches. Reaching 30 minutes would take a burst run of under about 10 minutes, which needs fewer MOS evaluations in the long transient (the other blocks' 176 schematic instances) or a shorter simulated window than the 760 ns that DR8 set.
 
 ## Use
 
