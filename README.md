@@ -33,7 +33,7 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit 88a0168 (run J, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. In `signoff/sikloop.toml` every row was met except loop_crossover, which is pending, but the spec stage failed because the pending row of model_agreement, now met, was still listed; run J was stopped in its planted faults after two of the three had been caught. Run K (`.ci/run` on a clean clone of 910a113, which differs from 88a0168 only in `signoff/pending` and the header of one fault patch) was still running when this table was written; every burst row it had printed by then read as in run J. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit 88a0168 (run J, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. In `signoff/sikloop.toml` every row was met except loop_crossover, which is pending, but the spec stage failed because the pending row of model_agreement, now met, was still listed; run J was stopped in its planted faults after two of the three had been caught. Run K (`.ci/run` on a clean clone of 910a113, which differs from 88a0168 only in `signoff/pending` and the header of one fault patch) ended its spec stage in OPEN (25 of 26 items passed in 4860 s, loop_crossover the one miss, pending) with the same figures as run J; its planted faults were still running when this was written. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
