@@ -86,9 +86,9 @@ Carrier offset         within 4 MHz        from the centre of the chosen band
 Data rate              25 Mb/s             BITCLK at 25 MHz
 =====================  ==================  ===============================
 
-The band centres lie about 100 MHz apart and move with the corner, so the
-radio must choose BAND, and its own frequency plan, so that the carrier falls
-within a few MHz of a band centre. The loop does not pull in from further
+The band centres lie several hundred MHz apart (section 4.2) and move with
+the corner, so the radio must choose BAND, and its own frequency plan, so
+that the carrier falls within a few MHz of a band centre. The loop does not pull in from further
 away. Offsets are untrimmed, and the data is recovered up to one polarity per
 burst.
 
@@ -105,11 +105,13 @@ otherwise. The corners are those of section 3.
 ----------------------------
 
 Each burst is 100 mV of 25 Mb/s PRBS-7 BPSK, 4 MHz above or below the
-centre of the band that the bench's own search chose, with the arm phase at
-RELEASE set to +80 degrees at +4 MHz and -80 degrees at -4 MHz, the slower
-side. first_bit_ns counts from the burst's start to the first correct bit
-that only correct bits follow, and bits_after counts those bits in the
-760 ns window. The figures of ``burst`` are given in the table below, as
+centre of the band that the bench's own search chose. The carrier's phase
+puts the LO against the carrier at the I mixer's gates at +80 degrees at
+RELEASE for +4 MHz and at -80 degrees for -4 MHz, and the figures below are
+for that one start phase per offset. Starts on the other side of the slip
+boundary slip a cycle and give a later first bit. first_bit_ns counts from
+the burst's start to the first correct bit that only correct bits follow,
+and bits_after counts those bits in the 760 ns window. The figures of ``burst`` are given in the table below, as
 +4 MHz / -4 MHz.
 
 =================  =============  =============  =============  =============  ===================

@@ -11,10 +11,10 @@ set_timing_derate -late  1.05
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-# DATA comes from the comparator latched on the same rising edge, 0.46 to
-# 0.91 ns later over the corners.
+# DATA comes from the comparator latched on the same rising edge, so it
+# can't change before that edge.
 set_input_delay -clock bitclk -max 1.0 [get_ports data]
-set_input_delay -clock bitclk -min 0.4 [get_ports data]
+set_input_delay -clock bitclk -min 0.0 [get_ports data]
 
 set_input_delay -clock bitclk -max 4.0 [get_ports {test rst_n}]
 set_input_delay -clock bitclk -min 1.0 [get_ports {test rst_n}]

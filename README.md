@@ -37,9 +37,9 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
-| acquire_typical | burst.first_bit_ns | at most 250 ns | 68.4 | | | | met, extracted VCO core |
-| acquire | burst.first_bit_ns | at most 250 ns | 68.4 | 108.7 | 108.6 | 68.2 | met, extracted VCO core |
-| track | burst.bits_after | at least 8 | 17 | 16 | 16 | 17 | met, extracted VCO core |
+| acquire_typical | burst.first_bit_ns | at most 250 ns | 68.4 | | | | met, extracted VCO core, at one start phase per offset (+80 and -80 degrees) |
+| acquire | burst.first_bit_ns | at most 250 ns | 68.4 | 108.7 | 108.6 | 68.2 | met, extracted VCO core, at one start phase per offset (+80 and -80 degrees) |
+| track | burst.bits_after | at least 8 | 17 | 16 | 16 | 17 | met, extracted VCO core, at one start phase per offset (+80 and -80 degrees) |
 | power | burst.power_mw | at most 10 mW | 8.27 | | | | met, extracted VCO core |
 | acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 68.4, 68.3, 68.4, 28.5 | | | | met, extracted VCO core |
 | static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 20.22, 14.10, 1.06, 2.46 | | | | missed (stretch, gates nothing), extracted VCO core |
@@ -94,7 +94,7 @@ Two commands do all the set-up and work. Both need the chip machine's tools: ngs
 
 More targets run outside CI. `make model` compiles `model/sikloop_loop.va` into `build/osdi/`, `make logic` runs bist's Icarus bench, and `make flow` runs the stock OpenROAD flow on bist with its slack figures; `make check` builds the model first, and signoff's logic_bench and logic_flow benches run the other two. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed. `make plots` runs vco_band, loop_gain and a typical burst into `build/plots/` and draws the datasheet's PNGs with `doc/plots.py`; it makes a Python virtual environment in `build/venv` and installs matplotlib into it from the Python package index, so it needs `python3-venv` and a network connection.
 
-The burst rows place the carrier 4 MHz from the centre of a band. The band centres lie about 100 MHz apart and move with the corner, so the radio must choose BAND, and its own frequency plan, so that the carrier falls within a few MHz of a band centre. The loop does not pull in from further away.
+The burst rows place the carrier 4 MHz from the centre of a band. The band centres lie several hundred MHz apart (`doc/datasheet.rst`, section 4.2) and move with the corner, so the radio must choose BAND, and its own frequency plan, so that the carrier falls within a few MHz of a band centre. The loop does not pull in from further away.
 
 The layout of the project is as follows:
 
