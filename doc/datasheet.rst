@@ -111,8 +111,8 @@ RELEASE for +4 MHz and at -80 degrees for -4 MHz, and the figures below are
 for that one start phase per offset. Starts on the other side of the slip
 boundary slip a cycle and give a later first bit. first_bit_ns counts from
 the burst's start to the first correct bit that only correct bits follow,
-and bits_after counts those bits in the 760 ns window. The figures of ``burst`` are given in the table below, as
-+4 MHz / -4 MHz.
+and bits_after counts those bits in the 760 ns window. The figures of
+``burst`` are given in the table below, as +4 MHz / -4 MHz.
 
 =================  =============  =============  =============  =============  ===================
 Figure             typ            slow_cold      slow_hot       fast_cold      Limit
