@@ -6,7 +6,7 @@ CONFIG  := signoff/sikloop.toml
 OFFSET  ?= 4
 JOBS    ?= $(shell nproc)
 
-.PHONY: demo check test signoff pending prbs mismatch crossings layout model logic flow plots
+.PHONY: demo check test signoff pending prbs mismatch crossings slip layout model logic flow plots
 
 # signoff sim exits non-zero when a row is missed, which is not a failed
 # run, so the figures are printed whenever the run printed them.
@@ -89,6 +89,21 @@ crossings:
 	    bias_start:settle_ns,ramp_current_pct vco_start:start_ns vco_band:cover_margin_mhz,kv_mhz_per_v \
 	    pi_filter:pm_deg arm:arm_mv,rx_gain,arm_pole_mhz multiplier:kd_ua_per_rad,offset_ua,limit_ratio \
 	    comparator:decision_ns > doc/crossings.rst
+
+# The burst's start phase in 0.5 degree steps across the slip boundary,
+# which the loop model finds first, at both offsets. A corner's two runs
+# take about an hour on eight cores.
+SLIP_CORNERS ?= slow_hot
+
+slip: layout model
+	-signoff sim signoff/slip.toml slip_sweep --corner $(SLIP_CORNERS) -j 2 --out build/slip
+	tclsh doc/tabulate.tcl build/slip "Burst start phase across the slip boundary, extracted VCO core" \
+	    slip_sweep:worst_first_bit_ns,worst_bits_after,bracketed,boundary_release_phase_deg,model_boundary_arm_deg,model_worst_first_bit_ns,grid_cpu_s \
+	    > doc/slip_sweep.rst
+	@for log in build/slip/spec/slip_sweep/*/command.log; do \
+	    printf '\n%s\n\n::\n\n' "$$(basename $$(dirname $$log))"; \
+	    grep '^step_' $$log | sed 's/^/    /' || echo "    no core run ended"; \
+	done >> doc/slip_sweep.rst
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

@@ -111,6 +111,76 @@ rusage all
     return $body
 }
 
+# Deck of one run on the chosen band and carrier at a carrier phase; the
+# burst's bits go on the envelope, and flip_bits, when given, on FLIP
+proc long_body {name bits flip_bits phase_deg stop} {
+    global chosen carrier_hz search_saves search_lets
+    set saves "$search_saves v(xcore.arm_i_p) v(xcore.arm_i_n) v(xcore.arm_q_p) v(xcore.arm_q_n) v(data) v(bitclk) v(xcore.vctrl) v(xcore.vmid) i(vsupply)"
+    set body [core_deck $name $chosen $carrier_hz $phase_deg $bits $stop $saves $flip_bits]
+    append body "$search_lets
+let arm_i = v(xcore.arm_i_p) - v(xcore.arm_i_n)
+let arm_q = v(xcore.arm_q_p) - v(xcore.arm_q_n)
+let data = v(data)
+let bitclk = v(bitclk)
+let control = v(xcore.vctrl) - v(xcore.vmid)
+let supply_current = -i(vsupply)
+wrdata $name.txt lo carrier release ready arm_i arm_q data bitclk control supply_current
+.endc
+"
+    return $body
+}
+
+# Table of a finished run, with its last point, which rounding can put a
+# hair before the asked stop
+proc long_table {name stop} {
+    global run_folder
+    set table [meas::read_table [file join $run_folder $name.txt] time lo carrier release ready arm_i arm_q data bitclk control supply_current]
+    set times [meas::column $table time]
+    if {[lindex $times end] < $stop - 10e-12} {
+        error "burst: the $name run ended at [lindex $times end], before $stop"
+    }
+    return $table
+}
+
+# One run over the whole window unless a stop is given
+proc long_run {name bits flip_bits phase_deg {stop ""}} {
+    global burst_start window run_folder
+    if {$stop eq ""} {
+        set stop [expr {$burst_start + $window}]
+    }
+    set log [spice::run $run_folder $name [long_body $name $bits $flip_bits $phase_deg $stop]]
+    return [dict create table [long_table $name $stop] cpu [spice::analysis_seconds $log]]
+}
+
+# Bits read just before the next BITCLK edge, judged against sent
+proc read_bits {table} {
+    global sent bit_count supply window burst_start
+    set times [meas::column $table time]
+    set stop [lindex $times end]
+    set edges [meas::crossings $times [meas::column $table bitclk] [expr {$supply / 2.0}] rise]
+    if {[llength $edges] != $bit_count} {
+        error "burst: [llength $edges] BITCLK edges, expected $bit_count"
+    }
+    set data [meas::column $table data]
+    set received {}
+    foreach edge $edges next [concat [lrange $edges 1 end] [list {}]] {
+        set read_time [expr {$next eq "" ? $stop : $next - 1e-9}]
+        lappend received [meas::logic_level [meas::value_at $times $data $read_time] $supply]
+    }
+    set verdict [meas::judge_bits $sent $received]
+    set first [dict get $verdict first]
+    if {$first < 0} {
+        set first_bit_ns [expr {$window * 1e9}]
+        set bits_after 0
+    } else {
+        set delay [meas::clock_to_data $edges $times $data $supply]
+        set first_bit_ns [expr {([lindex $edges $first] + $delay - $burst_start) * 1e9}]
+        set bits_after [dict get $verdict after]
+    }
+    return [dict create received $received polarity [dict get $verdict polarity] \
+        first_bit_ns $first_bit_ns bits_after $bits_after]
+}
+
 # ----------------------------------------------------------------------------
 # Band search
 # ----------------------------------------------------------------------------
@@ -186,71 +256,69 @@ set centre [dict get $search centre]
 set release [dict get $search release]
 set carrier_hz [expr {$centre + $offset_mhz * 1e6}]
 
-# carrier phase for the chosen arm phase at release (carrier minus LO I)
-set carrier_at_release [expr {360.0 * $carrier_hz * ($release - $burst_start) + [dict get $search path]}]
-set phase_deg [meas::wrap [expr {$target_deg + [dict get $search lo_phase] - $carrier_at_release}] 360.0]
+# Carrier phase that puts the LO against the carrier at the I mixer's
+# gates at target degrees at RELEASE
+proc carrier_phase {target} {
+    global carrier_hz release burst_start search
+    set carrier_at_release [expr {360.0 * $carrier_hz * ($release - $burst_start) + [dict get $search path]}]
+    return [meas::wrap [expr {$target + [dict get $search lo_phase] - $carrier_at_release}] 360.0]
+}
+set phase_deg [carrier_phase $target_deg]
 
-# ----------------------------------------------------------------------------
-# Long runs
-# ----------------------------------------------------------------------------
-# One run of the whole window on the chosen band, carrier and phase; the
-# burst's bits go on the envelope, and flip_bits, when given, on FLIP
-proc long_run {name bits flip_bits} {
-    global chosen carrier_hz phase_deg burst_start window search_saves search_lets run_folder
-    set stop [expr {$burst_start + $window}]
-    set saves "$search_saves v(xcore.arm_i_p) v(xcore.arm_i_n) v(xcore.arm_q_p) v(xcore.arm_q_n) v(data) v(bitclk) v(xcore.vctrl) v(xcore.vmid) i(vsupply)"
-    set body [core_deck $name $chosen $carrier_hz $phase_deg $bits $stop $saves $flip_bits]
-    append body "$search_lets
-let arm_i = v(xcore.arm_i_p) - v(xcore.arm_i_n)
-let arm_q = v(xcore.arm_q_p) - v(xcore.arm_q_n)
-let data = v(data)
-let bitclk = v(bitclk)
-let control = v(xcore.vctrl) - v(xcore.vmid)
-let supply_current = -i(vsupply)
-wrdata $name.txt lo carrier release ready arm_i arm_q data bitclk control supply_current
+# Loop model at the chosen band. f0 is the VCO at vctrl = VMID: the band
+# search's centre less K_v times the control voltage that the loop already
+# held in the centre's window, where the far carrier and the filter's
+# offsets leave it some mV off VMID. Until RELEASE the VCO runs at the
+# centre plus the search's drift, and the model's phase turns at that slip
+# from time 0, so that its arm filters carry the same lag as the core's
+# when the loop is freed. A model held still until RELEASE starts with its
+# arms some 15 degrees further on, and at +4 MHz its lock time then jumped
+# between 135 and 173 ns for changes of 0.3 degrees in the start phase.
+proc model_setup {} {
+    global run_folder chosen centre search
+    set osdi [model::compile $run_folder]
+    spice::write_init $run_folder [list $osdi]
+    set figures [blocks::loop_figures $run_folder $chosen]
+    set f0 [expr {$centre - [dict get $figures kv_mhz_per_v] * 1e6 * [dict get $search control]}]
+    dict set figures f_centre_mhz [expr {$f0 / 1e6}]
+    dict set figures start_error_hz [expr {$centre + [dict get $search drift] - $f0}]
+    return $figures
+}
+
+# Model bursts that differ in their start phase alone, one deck; starts
+# holds instance names and start phases
+proc model_run {name figures starts} {
+    global supply release sent burst_start bit_time carrier_hz window run_folder
+    set offset [expr {$carrier_hz - [dict get $figures f_centre_mhz] * 1e6}]
+    set lines [list [model::card loop $figures $supply] \
+        "vreleased released 0 pwl(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 10e-12}]] [format %.4f $supply])"]
+    set vectors {}
+    set names {}
+    foreach {instance phase} $starts {
+        lappend lines [model::instance $instance loop [spice::envelope $sent $burst_start $bit_time] released \
+            $offset $phase [dict get $figures start_error_hz]]
+        lappend vectors [model::arm_vectors $instance]
+        lappend names i_$instance q_$instance
+    }
+    set body [join $lines "\n"]
+    append body [subst {
+.options method=gear reltol=1e-4
+.control
+tran 1n [format %.6e [expr {$burst_start + $window}]] 0 0.25n
+[join $vectors "\n"]
+wrdata $name.txt [join $names " "]
 .endc
-"
-    set log [spice::run $run_folder $name $body]
-    set table [meas::read_table [file join $run_folder $name.txt] time lo carrier release ready arm_i arm_q data bitclk control supply_current]
-
-    # the run's last point, which rounding can put a hair before the asked stop
-    set times [meas::column $table time]
-    if {[lindex $times end] < $stop - 10e-12} {
-        error "burst: the $name run ended at [lindex $times end], before $stop"
-    }
-    return [dict create table $table cpu [spice::analysis_seconds $log]]
+}]
+    spice::run $run_folder $name $body 0
+    return [meas::read_table [file join $run_folder $name.txt] time {*}$names]
 }
 
-# Bits read just before the next BITCLK edge, judged against sent
-proc read_bits {table} {
-    global sent bit_count supply window burst_start
-    set times [meas::column $table time]
-    set stop [lindex $times end]
-    set edges [meas::crossings $times [meas::column $table bitclk] [expr {$supply / 2.0}] rise]
-    if {[llength $edges] != $bit_count} {
-        error "burst: [llength $edges] BITCLK edges, expected $bit_count"
-    }
-    set data [meas::column $table data]
-    set received {}
-    foreach edge $edges next [concat [lrange $edges 1 end] [list {}]] {
-        set read_time [expr {$next eq "" ? $stop : $next - 1e-9}]
-        lappend received [meas::logic_level [meas::value_at $times $data $read_time] $supply]
-    }
-    set verdict [meas::judge_bits $sent $received]
-    set first [dict get $verdict first]
-    if {$first < 0} {
-        set first_bit_ns [expr {$window * 1e9}]
-        set bits_after 0
-    } else {
-        set delay [meas::clock_to_data $edges $times $data $supply]
-        set first_bit_ns [expr {([lindex $edges $first] + $delay - $burst_start) * 1e9}]
-        set bits_after [dict get $verdict after]
-    }
-    return [dict create received $received polarity [dict get $verdict polarity] \
-        first_bit_ns $first_bit_ns bits_after $bits_after]
+# The start-phase sweep takes the band search and the procs alone
+if {[info exists burst_sweep]} {
+    return
 }
 
-set run [long_run burst $sent {}]
+set run [long_run burst $sent {} $phase_deg]
 set cpu [dict get $run cpu]
 set table [dict get $run table]
 set times [meas::column $table time]
@@ -312,7 +380,7 @@ puts [format "cpu_s = %.1f" $cpu]
 # typical at +4 MHz only, so that run alone makes it, on the same band
 # search. As a bench of its own it queued behind every other run in CI.
 if {$corner eq "typ" && $offset_mhz == 4 && !$sample} {
-    set flip [long_run flip [lrepeat $bit_count 1] $sent]
+    set flip [long_run flip [lrepeat $bit_count 1] $sent $phase_deg]
     set flip_bits [read_bits [dict get $flip table]]
     puts "flip bits received [join [dict get $flip_bits received] {}]"
     puts "flip_polarity = [dict get $flip_bits polarity]"
@@ -327,26 +395,13 @@ if {$corner eq "typ" && $offset_mhz == 4 && !$sample} {
 # Not in mismatch samples, which the model has no figures for. The model
 # takes its own block runs at the chosen band, the same burst, and this
 # run's RELEASE time and arm phase there.
-#
-# f0 is the VCO at vctrl = VMID: the band search's centre less K_v times
-# the control voltage that the loop already held in the centre's window,
-# where the far carrier and the filter's offsets leave it some mV off VMID.
-# Until RELEASE the VCO runs at the centre plus the search's drift, and the
-# model's phase turns at that slip from time 0, so that its arm filters
-# carry the same lag as the core's when the loop is freed. A model held
-# still until RELEASE starts with its arms some 15 degrees further on, and
-# at +4 MHz its lock time then jumped between 135 and 173 ns for changes
-# of 0.3 degrees in the start phase.
 if {$sample} {
     exit 0
 }
 set started [clock milliseconds]
-set osdi [model::compile $run_folder]
-spice::write_init $run_folder [list $osdi]
-set figures [blocks::loop_figures $run_folder $chosen]
-set model_f0 [expr {$centre - [dict get $figures kv_mhz_per_v] * 1e6 * [dict get $search control]}]
-dict set figures f_centre_mhz [expr {$model_f0 / 1e6}]
-set start_error [expr {$centre + [dict get $search drift] - $model_f0}]
+set figures [model_setup]
+set model_f0 [expr {[dict get $figures f_centre_mhz] * 1e6}]
+set start_error [dict get $figures start_error_hz]
 set slip [expr {$carrier_hz - $model_f0 - $start_error}]
 set start_phase [expr {$release_phase + 360.0 * $slip * $release}]
 
@@ -361,20 +416,7 @@ set start_phase [expr {$release_phase + 360.0 * $slip * $release}]
 set core_arm_phase [meas::arm_phase $times [meas::column $table arm_i] [meas::column $table arm_q] $release]
 set shift 0.0
 for {set pass 1} {$pass <= 4} {incr pass} {
-    set body [join [list [model::card loop $figures $supply] \
-        "vreleased released 0 pwl(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 10e-12}]] [format %.4f $supply])" \
-        [model::instance burst loop [spice::envelope $sent $burst_start $bit_time] released \
-            [expr {$carrier_hz - $model_f0}] [expr {$start_phase + $shift}] $start_error]] "\n"]
-    append body [subst {
-.options method=gear reltol=1e-4
-.control
-tran 1n [format %.6e $stop] 0 0.25n
-[model::arm_vectors burst]
-wrdata model.txt i_burst q_burst
-.endc
-}]
-    spice::run $run_folder model $body 0
-    set model_table [meas::read_table [file join $run_folder model.txt] time i_burst q_burst]
+    set model_table [model_run model $figures [list burst [expr {$start_phase + $shift}]]]
     set model_arm_phase [meas::arm_phase [meas::column $model_table time] [meas::column $model_table i_burst] \
         [meas::column $model_table q_burst] $release]
     set difference [meas::wrap [expr {$core_arm_phase - $model_arm_phase}] 180.0]

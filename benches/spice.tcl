@@ -85,11 +85,10 @@ proc spice::envelope {bits start bit_time {from_level 0}} {
     return $points
 }
 
-# One ngspice run of a deck body after the signoff header, netlist and top,
-# or of the body alone for a deck of behavioural models (circuit 0)
-proc spice::run {folder name body {circuit 1}} {
+# Deck of a body after the signoff header, netlist and top, or of the
+# body alone for a deck of behavioural models (circuit 0)
+proc spice::write_deck {folder name body circuit} {
     set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     set channel [open $deck w]
     puts $channel "$name"
     if {$circuit} {
@@ -100,11 +99,15 @@ proc spice::run {folder name body {circuit 1}} {
     puts $channel $body
     puts $channel ".end"
     close $channel
+    return $deck
+}
 
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
+# Log of a finished run, checked for the solver's failures
+proc spice::checked_log {folder name failed} {
+    set log [file join $folder $name.log]
+    if {![file readable $log]} {
+        error "bench: ngspice run $name left no log"
+    }
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -123,6 +126,64 @@ proc spice::run {folder name body {circuit 1}} {
         }
     }
     return $text
+}
+
+# One ngspice run of a deck body
+proc spice::run {folder name body {circuit 1}} {
+    set deck [spice::write_deck $folder $name $body $circuit]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& [file join $folder $name.log]} message]
+    cd $here
+    return [spice::checked_log $folder $name $failed]
+}
+
+# Several runs side by side, at most jobs at a time. runs is a list of
+# name and body pairs; the logs come back in a dict by name, and any run
+# that failed stops the bench once all have ended.
+proc spice::run_all {folder runs jobs {circuit 1}} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "bench: jobs must be a positive count, not $jobs"
+    }
+    set waiting {}
+    foreach {name body} $runs {
+        set deck [spice::write_deck $folder $name $body $circuit]
+        file delete [file join $folder $name.status]
+        lappend waiting $name $deck
+    }
+    set running {}
+    while {[llength $waiting] > 0 || [llength $running] > 0} {
+        while {[llength $running] < $jobs && [llength $waiting] > 0} {
+            set waiting [lassign $waiting name deck]
+            set script "cd '$folder' && ngspice -b '$deck' > '$name.log' 2>&1; echo \$? > '$name.status'"
+            exec sh -c $script &
+            lappend running $name
+        }
+        after 2000
+        set still {}
+        foreach name $running {
+            if {![file exists [file join $folder $name.status]]} {
+                lappend still $name
+            }
+        }
+        set running $still
+    }
+    set logs [dict create]
+    set errors {}
+    foreach {name body} $runs {
+        set channel [open [file join $folder $name.status] r]
+        set status [string trim [read $channel]]
+        close $channel
+        if {[catch {spice::checked_log $folder $name [expr {$status ne "0"}]} text]} {
+            lappend errors $text
+        } else {
+            dict set logs $name $text
+        }
+    }
+    if {[llength $errors] > 0} {
+        error [join $errors "\n"]
+    }
+    return $logs
 }
 
 proc spice::analysis_seconds {log} {

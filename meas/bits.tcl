@@ -128,3 +128,56 @@ proc meas::bit_errors {sent received from} {
     }
     return [tcl::mathfunc::min {*}$errors]
 }
+
+# Sign of an arm at each clock edge, as bits
+proc meas::sliced_bits {times values edges} {
+    if {[llength $edges] == 0} {
+        error "meas: no clock edge to slice at"
+    }
+    set bits {}
+    foreach edge $edges {
+        lappend bits [expr {[meas::value_at $times $values $edge] > 0 ? 1 : 0}]
+    }
+    return $bits
+}
+
+# Point of a sweep at which a figure is largest (kind max) or least (min);
+# returns its x and the figure, the first such point on a tie
+proc meas::extreme {xs ys kind} {
+    if {$kind ni {max min}} {
+        error "meas: extreme takes max or min, not $kind"
+    }
+    if {[llength $xs] == 0 || [llength $xs] != [llength $ys]} {
+        error "meas: [llength $xs] sweep points against [llength $ys] figures"
+    }
+    set best {}
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "meas: sweep point $x or figure $y is not a number"
+        }
+        if {$best eq "" || ($kind eq "max" && $y > [lindex $best 1]) || ($kind eq "min" && $y < [lindex $best 1])} {
+            set best [list $x $y]
+        }
+    }
+    return $best
+}
+
+# Largest step of a figure between neighbouring sweep points; returns the
+# midpoint of the two points and the size of the step
+proc meas::largest_jump {xs ys} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "meas: [llength $xs] sweep points against [llength $ys] figures, need 2 or more"
+    }
+    set midpoints {}
+    set steps {}
+    foreach x [lrange $xs 1 end] y [lrange $ys 1 end] last_x [lrange $xs 0 end-1] last_y [lrange $ys 0 end-1] {
+        foreach value [list $x $y $last_x $last_y] {
+            if {![string is double -strict $value]} {
+                error "meas: sweep value $value is not a number"
+            }
+        }
+        lappend midpoints [expr {($x + $last_x) / 2.0}]
+        lappend steps [expr {abs($y - $last_y)}]
+    }
+    return [meas::extreme $midpoints $steps max]
+}

@@ -773,4 +773,47 @@ test settling-7 {windows before the start fail} -body {
     meas::settling {1e-9 3e-9 5e-9 7e-9} {4 3 2 1} 2e-9 10e-9
 } -returnCodes error -match glob -result {*do not follow the start}
 
+# ----------------------------------------------------------------------------
+# Sweeps and slicing
+# ----------------------------------------------------------------------------
+test sliced-1 {an arm's sign at each edge, late edges included} -body {
+    meas::sliced_bits {0 1 2 3} {-1 1 1 -1} {0.2 1.0 2.9}
+} -result {0 1 0}
+
+test sliced-2 {no edge fails} -body {
+    meas::sliced_bits {0 1} {1 1} {}
+} -returnCodes error -match glob -result {*no clock edge*}
+
+test sliced-3 {an edge past the waveform fails} -body {
+    meas::sliced_bits {0 1} {1 1} {2}
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test extreme-1 {the latest and the fewest, in both orders} -body {
+    list [meas::extreme {1 2 3} {68.2 308.8 228.8} max] [meas::extreme {1 2 3} {228.8 308.8 68.2} max] \
+        [meas::extreme {1 2 3} {15 9 11} min] [meas::extreme {1 2 3} {11 9 15} min]
+} -result {{2 308.8} {2 308.8} {2 9} {2 9}}
+
+test extreme-2 {a tie keeps the first point} -body {
+    meas::extreme {-1 0 1} {5 7 7} max
+} -result {0 7}
+
+test extreme-3 {an unknown kind, unequal lists and a garbled figure fail} -body {
+    list [catch {meas::extreme {1} {2} worst}] [catch {meas::extreme {1 2} {2} max}] \
+        [catch {meas::extreme {1 2} {2 x} max}]
+} -result {1 1 1}
+
+test jump-1 {the slip boundary lies at the largest step, up or down} -body {
+    list [meas::largest_jump {54.5 55.0 55.5 56.0} {68.2 68.2 308.8 228.8}] \
+        [meas::largest_jump {54.5 55.0 55.5 56.0} {228.8 308.8 68.2 68.2}]
+} -result {{55.25 240.60000000000002} {55.25 240.60000000000002}}
+
+test jump-2 {a smaller step elsewhere is not taken} -body {
+    lindex [meas::largest_jump {0 1 2 3} {28 68 68 228}] 0
+} -result 2.5
+
+test jump-3 {one point, unequal lists and a garbled value fail} -body {
+    list [catch {meas::largest_jump {1} {2}}] [catch {meas::largest_jump {1 2} {2}}] \
+        [catch {meas::largest_jump {1 2} {2 y}}]
+} -result {1 1 1}
+
 cleanupTests
