@@ -90,19 +90,20 @@ crossings:
 	    pi_filter:pm_deg arm:arm_mv,rx_gain,arm_pole_mhz multiplier:kd_ua_per_rad,offset_ua,limit_ratio \
 	    comparator:decision_ns > doc/crossings.rst
 
-# The burst's start phase in 0.5 degree steps across the slip boundary,
-# which the loop model finds first, at both offsets. A corner's two runs
-# take about an hour on eight cores.
+# The burst's start phase across the slip boundary, at both offsets: the
+# loop model finds the boundary, six core runs 2.5 degrees apart bracket
+# it, and four more fill the bracket in 0.5 degree steps. A corner's two
+# runs take about an hour and a half on eight cores.
 SLIP_CORNERS ?= slow_hot
 
 slip: layout model
 	-signoff sim signoff/slip.toml slip_sweep --corner $(SLIP_CORNERS) -j 2 --out build/slip
 	tclsh doc/tabulate.tcl build/slip "Burst start phase across the slip boundary, extracted VCO core" \
-	    slip_sweep:worst_first_bit_ns,worst_bits_after,bracketed,boundary_release_phase_deg,model_boundary_arm_deg,model_worst_first_bit_ns,grid_cpu_s \
+	    slip_sweep:worst_first_bit_ns,worst_bits_after,bracketed,core_runs,boundary_target_deg,model_boundary_arm_deg,model_worst_first_bit_ns,grid_cpu_s \
 	    > doc/slip_sweep.rst
 	@for log in build/slip/spec/slip_sweep/*/command.log; do \
 	    printf '\n%s\n\n::\n\n' "$$(basename $$(dirname $$log))"; \
-	    grep '^step_' $$log | sed 's/^/    /' || echo "    no core run ended"; \
+	    grep -E '^(fine_)?step_' $$log | sed 's/^/    /' || echo "    no core run ended"; \
 	done >> doc/slip_sweep.rst
 
 # ----------------------------------------------------------------------------

@@ -12,6 +12,7 @@ source [file join [pwd] benches burst.tcl]
 # ----------------------------------------------------------------------------
 set jobs        [spice::environment SIGNOFF_JOBS]
 set step_deg    0.5         ;# core grid across the boundary
+set coarse_step 2.5         ;# core grid about the model's boundary
 set grid_points 6
 set model_step  0.5         ;# model sweep over every start
 set fine_step   0.05        ;# model refinement around its worst start
@@ -155,56 +156,87 @@ set boundary_target [meas::wrap [expr {$target_deg + [meas::wrap [expr {$boundar
 set boundary_check [lindex [arm_at_release [list $boundary_target]] 0]
 set boundary_target [meas::wrap [expr {$boundary_target + [meas::wrap [expr {$boundary_arm - $boundary_check}] 180.0] / $arm_slope}] 180.0]
 
-# grid in the bench's own phase, step_deg apart
-set runs {}
-set points {}
-for {set k 0} {$k < $grid_points} {incr k} {
-    set target [meas::wrap [expr {$boundary_target + ($k - ($grid_points - 1) / 2.0) * $step_deg}] 180.0]
-    set name step_$k
-    lappend runs $name [long_body $name $sent {} [carrier_phase $target] $stop]
-    lappend points $name $target
+# Core runs at the given bench phases, side by side; each run's line is
+# printed and its figures returned as a dict by target
+proc core_runs {prefix targets} {
+    global sent stop run_folder jobs release burst_start bit_time
+    set runs {}
+    set index 0
+    foreach target $targets {
+        lappend runs ${prefix}_$index [long_body ${prefix}_$index $sent {} [carrier_phase $target] $stop]
+        incr index
+    }
+    set logs [spice::run_all $run_folder $runs $jobs]
+    set results [dict create]
+    set index 0
+    foreach target $targets {
+        set name ${prefix}_$index
+        incr index
+        set table [long_table $name $stop]
+        set times [meas::column $table time]
+        set bits [read_bits $table]
+        set release_phase [meas::phase_difference $times [meas::column $table lo] $times \
+            [meas::column $table carrier] [expr {$release - 4e-9}] $release 180]
+        set arm [meas::arm_phase $times [meas::column $table arm_i] [meas::column $table arm_q] $release]
+        if {[catch {meas::lock_time $times [meas::column $table arm_i] [meas::column $table arm_q] \
+                $burst_start [lindex $times end] [expr {[lindex $times end] - 4 * $bit_time}]} lock]} {
+            set lock_text "none"
+        } else {
+            set lock_text [format %.1f [expr {($lock - $burst_start) * 1e9}]]
+        }
+        set polarity [expr {[dict get $bits bits_after] > 0 ? [dict get $bits polarity] : -1}]
+        dict set results $target [dict create first [dict get $bits first_bit_ns] after [dict get $bits bits_after] \
+            polarity $polarity cpu [spice::analysis_seconds [dict get $logs $name]]]
+        puts [format "%s target_deg %.2f release_phase_deg %.2f arm_deg %.2f first_bit_ns %.1f bits_after %d polarity %d lock_ns %s" \
+            $name $target $release_phase $arm [dict get $bits first_bit_ns] [dict get $bits bits_after] $polarity $lock_text]
+    }
+    return $results
 }
-set started [clock milliseconds]
-set logs [spice::run_all $run_folder $runs $jobs]
 
-set firsts {}
-set afters {}
-set arms_read {}
-set phases_read {}
-set polarities {}
+# Coarse grid about the model's boundary, whose start can lie some
+# degrees from the core's, then step_deg steps inside the coarse step
+# where the polarity changes. The targets are left unwrapped, since a
+# wrap turns the carrier over and with it the polarity.
+set started [clock milliseconds]
+set targets {}
+for {set k 0} {$k < $grid_points} {incr k} {
+    lappend targets [expr {$boundary_target + ($k - ($grid_points - 1) / 2.0) * $coarse_step}]
+}
+set results [core_runs step $targets]
+
+set judged [lsort -real [lmap target $targets {
+    if {[dict get $results $target polarity] < 0} {
+        continue
+    }
+    set target
+}]]
+set bracketed 0
+if {[llength $judged] >= 2} {
+    lassign [meas::largest_jump $judged [lmap target $judged {dict get $results $target polarity}]] middle change
+    if {$change > 0} {
+        set bracketed 1
+        set low [expr {$middle - $coarse_step / 2.0}]
+        set fine_targets {}
+        for {set k 1} {$k * $step_deg < $coarse_step - 1e-9} {incr k} {
+            lappend fine_targets [expr {$low + $k * $step_deg}]
+        }
+        set results [dict merge $results [core_runs fine_step $fine_targets]]
+    }
+}
+
+set steps [lsort -real [dict keys $results]]
+set firsts [lmap target $steps {dict get $results $target first}]
+set afters [lmap target $steps {dict get $results $target after}]
 set cpu 0.0
-foreach {name target} $points {
-    set table [long_table $name $stop]
-    set times [meas::column $table time]
-    set bits [read_bits $table]
-    set release_phase [meas::phase_difference $times [meas::column $table lo] $times \
-        [meas::column $table carrier] [expr {$release - 4e-9}] $release 180]
-    set core_arm [meas::arm_phase $times [meas::column $table arm_i] [meas::column $table arm_q] $release]
-    if {[catch {meas::lock_time $times [meas::column $table arm_i] [meas::column $table arm_q] \
-            $burst_start [lindex $times end] [expr {[lindex $times end] - 4 * $bit_time}]} lock]} {
-        set lock_text "none"
-    } else {
-        set lock_text [format %.1f [expr {($lock - $burst_start) * 1e9}]]
-    }
-    set first [dict get $bits first_bit_ns]
-    set after [dict get $bits bits_after]
-    if {$after > 0} {
-        lappend polarities [dict get $bits polarity]
-    }
-    lappend firsts $first
-    lappend afters $after
-    set cpu [expr {$cpu + [spice::analysis_seconds [dict get $logs $name]]}]
-    lappend arms_read $core_arm
-    lappend phases_read $release_phase
-    puts [format "%s release_phase_deg %.2f arm_deg %.2f first_bit_ns %.1f bits_after %d polarity %d lock_ns %s" \
-        $name $release_phase $core_arm $first $after [dict get $bits polarity] $lock_text]
+foreach target $steps {
+    set cpu [expr {$cpu + [dict get $results $target cpu]}]
 }
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-# bracketed is 1 when the grid holds starts that lock on both polarities,
-# so that a slip and a start without one both lie inside it
+# bracketed is 1 when the coarse grid holds starts that lock on both
+# polarities, so that a slip and a start without one lie on either side
 puts "band = $chosen"
 puts [format "centre_mhz = %.3f" [expr {$centre / 1e6}]]
 puts [format "release_ns = %.2f" [expr {($release - $burst_start) * 1e9}]]
@@ -214,13 +246,12 @@ puts [format "boundary_check_arm_deg = %.2f" $boundary_check]
 puts [format "model_phase_shift_deg = %.2f" $shift]
 puts [format "model_boundary_arm_deg = %.2f" $boundary_arm]
 puts [format "model_boundary_jump_ns = %.1f" $jump]
-puts [format "boundary_release_phase_deg = %.2f" $boundary_target]
+puts [format "boundary_target_deg = %.2f" $boundary_target]
 puts [format "model_worst_first_bit_ns = %.1f" $model_worst_first]
 puts "model_worst_bits_after = $model_worst_after"
-puts "grid_points = $grid_points"
+puts "core_runs = [llength $steps]"
 puts [format "step_deg = %.2f" $step_deg]
-puts "bracketed = [expr {[llength [lsort -unique $polarities]] == 2 ? 1 : 0}]"
-set steps [lmap {name target} $points {set target}]
+puts "bracketed = $bracketed"
 puts [format "worst_first_bit_ns = %.1f" [lindex [meas::extreme $steps $firsts max] 1]]
 puts "worst_bits_after = [lindex [meas::extreme $steps $afters min] 1]"
 puts [format "grid_cpu_s = %.1f" $cpu]
