@@ -103,7 +103,7 @@ slip: layout model
 	    > doc/slip_sweep.rst
 	@for log in build/slip/spec/slip_sweep/*/command.log; do \
 	    printf '\n%s\n\n::\n\n' "$$(basename $$(dirname $$log))"; \
-	    grep -E '^(fine_)?step_' $$log | sed 's/^/    /' || echo "    no core run ended"; \
+	    grep -E '^(fine_)?step_[0-9]' $$log | sed 's/^/    /' || echo "    no core run ended"; \
 	done >> doc/slip_sweep.rst
 
 # ----------------------------------------------------------------------------

@@ -104,15 +104,19 @@ otherwise. The corners are those of section 3.
 4.1 Acquisition and tracking
 ----------------------------
 
-Each burst is 100 mV of 25 Mb/s PRBS-7 BPSK, 4 MHz above or below the
-centre of the band that the bench's own search chose. The carrier's phase
-puts the LO against the carrier at the I mixer's gates at +80 degrees at
-RELEASE for +4 MHz and at -80 degrees for -4 MHz, and the figures below are
-for that one start phase per offset. Starts on the other side of the slip
-boundary slip a cycle and give a later first bit. first_bit_ns counts from
-the burst's start to the first correct bit that only correct bits follow,
-and bits_after counts those bits in the 760 ns window. The figures of
-``burst`` are given in the table below, as +4 MHz / -4 MHz.
+Each burst is 100 mV of 25 Mb/s PRBS-7 BPSK, 4 MHz above or below the centre
+of the band that the bench's own search chose. The carrier's phase puts the
+LO against the carrier at the I mixer's gates at +80 degrees at RELEASE for
++4 MHz and at -80 degrees for -4 MHz, and the figures below are for that one
+start phase per offset. Starts on the other side of the slip boundary slip a
+cycle and give a later first bit. At slow_hot the slip sweep
+(``benches/slip_sweep.tcl``, ``doc/slip_sweep.rst``, extracted VCO core)
+read 28.7 ns for six starts without a slip at -4 MHz and 188.8 ns for six
+slipping starts at +4 MHz. Neither grid crossed the boundary, where a start
+can take longer (design note 81). first_bit_ns counts from the burst's start
+to the first correct bit that only correct bits follow, and bits_after
+counts those bits in the 760 ns window. The figures of ``burst`` are given
+in the table below, as +4 MHz / -4 MHz.
 
 =================  =============  =============  =============  =============  ===================
 Figure             typ            slow_cold      slow_hot       fast_cold      Limit

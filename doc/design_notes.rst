@@ -1924,3 +1924,134 @@ J, against 28.4 and 18 in run I. The first correct bits of the nominal
 bursts moved between the two offsets in the same way (typ: 68.4 ns at
 +4 MHz and 28.4 ns at -4 MHz in run J, 28.4 and 68.4 in run I), with the
 new loop filter.
+
+81. Slip boundary at slow_hot
+=============================
+
+**Seen.** The burst rows start each burst at one phase per offset, the LO
+against the carrier at the I mixer's gates at +80 degrees at RELEASE for
++4 MHz and -80 degrees for -4 MHz. At slow_hot, where K_d is 6.18 uA/rad
+against 12.1 at typ and the crossover is 7.39 MHz (note 64), starts on one
+side of a boundary slip a cycle before lock, and starts within about a
+degree of it stay near the unstable point first, which can take their
+first correct bit past 250 ns. ``model_prbs`` steps its start by 10
+degrees and judges bits after lock only, so neither bench shows it.
+
+**Bench.** ``benches/slip_sweep.tcl`` (``make slip``, configuration
+``signoff/slip.toml``, rows slip_first_bit, slip_bits_after and
+slip_bracketed) takes the burst bench's band search and procs. The loop
+model with its block runs at the corner is swept over every start at 0.5
+degrees of arm phase at RELEASE and then at 0.05 degrees around its latest
+first bit, and its boundary is put at the largest step in first bit. Short
+core runs to RELEASE map the arm phase onto the bench's own phase, and the
+core is then run at the model's boundary.
+
+**Runs.** The first run (a first, uncommitted version of the bench,
+``signoff sim signoff/slip.toml slip_sweep --corner slow_hot``) assumed
+that the arm phase rises with the bench's phase. It falls, by 0.92 to
+0.96 degrees a degree, so its grid landed near -88 degrees of arm phase,
+far from the boundary, and the run was stopped after its first four
+points (all 108.0 ns). With the slope read from two runs 20 degrees apart
+and one correcting run at the boundary (commit 45c47b1, extracted VCO
+core, six 0.5 degree steps) the model put the boundary at an arm phase of
+61.23 degrees at -4 MHz and -50.98 at +4 MHz, with 228 ns as its latest
+first bit. The six core runs at -4 MHz (arm phase 59.97 to 62.46 degrees)
+all locked without a slip (first bit 28.7 ns, 18 bits after), and the six
+at +4 MHz (-49.94 to -52.58 degrees) all slipped (188.7 to 188.8 ns, 14
+bits after). Neither grid crossed the core's boundary, so slip_bracketed
+reads 0 at both offsets and the sweep is undecided. The core's boundary
+lies more than 1.3 degrees from the model's. ``doc/slip_sweep.rst`` holds
+the run's figures. Each grid took about 18500 CPU seconds with the machine
+loaded to 12 to 16 processes on 8 cores.
+
+**Fix of the bench.** The core grid now starts 2.5 degrees apart over six
+runs about the model's boundary, and four more runs fill the coarse step
+where the polarity changes in 0.5 degree steps (commit 64dd8d8).
+This grid has been checked on stand-in results only. No core run of it has
+been made, so slip_first_bit stays in ``signoff/pending``.
+
+**Model study.** Model-only sweeps of every start at 0.1 degrees on the
+slow_hot block figures of ``signoff sim signoff/sikloop.toml model_prbs``
+(cards changed by hand, 1801 starts an offset) gave the latest first bits
+in the table below. The model was not compared with the core on these
+starts, so only the order of the levers is taken from it.
+
+==================================================  ==============  ==============
+Card                                                -4 MHz (ns)     +4 MHz (ns)
+==================================================  ==============  ==============
+as built                                            228             228
+C at 38 pF                                          188             not run
+K_d 9.0 uA/rad                                      228             not run
+limit ratio 0.47                                    188             not run
+limit ratio 0.50                                    148             148
+arm pole 34 MHz, C 35 pF, R2 2.44 kohm (note 82)    188             188
+note 82 with limit ratio 0.49 (note 84)             148             148
+==================================================  ==============  ==============
+
+82. Attempt 1: arm pole raised for a faster integrator
+=======================================================
+
+**Attempt.** The arm load capacitors went to 18.5 um (XCl_p, XCl_n) and
+19.9 um (XCl_d) squares, which raise the Q arm pole from 30.2 to 49.0 MHz
+at typ and from 20.7 to 33.7 MHz at slow_hot. The phase won was spent on
+a PI capacitor of 32 pF against 70 pF, with R2 at l = 263 um (1.81 kohm)
+so that fast_cold stays under 14 MHz. The integrator rate K_d K_v / C at
+slow_hot is 2.18 times the old one. ``signoff sim signoff/sikloop.toml``
+with the extracted VCO core (branch armpole, commit 4cddefd) read the
+figures in the table below.
+
+=========  ======  ======  ============  ============  ======  ===========
+Corner     fc_mhz  pm_deg  pi_filter pm  arm_pole_mhz  arm_mv  kickback_mv
+=========  ======  ======  ============  ============  ======  ===========
+typ        12.415  50.37   75.88         49.00         170.02  1.87
+slow_cold  11.861  46.66   80.38         49.48         161.88  1.34
+slow_hot    7.468  51.56   84.62         33.73         148.36  1.24
+fast_cold  13.929  52.14   63.42         78.25         168.33  2.82
+=========  ======  ======  ============  ============  ======  ===========
+
+``model_prbs`` at slow_hot read no errors at 25 and 50 Mb/s (864 errors
+at 50 Mb/s before), and its latest lock fell from 816.3 to 274.4 ns. The
+model sweep of note 81 moved the latest first bit from 228 to 188 ns at
+both offsets.
+
+**State.** Held on its branch. No burst, slip sweep, test_mode or
+release_drift run has been made on it.
+
+83. Attempt 2: harder I limiter
+===============================
+
+**Attempt.** Near the unstable point the I arm is small, the limiter is
+no longer steered and the error falls. A second limiting pair (8u/0.5u,
+ng=2, on two nbias units into 10.3 kohm) was put between the input pair,
+now on two units into 9.6 kohm, and the unchanged stage that sets X. The
+arm still sees the same input gates. ``signoff sim signoff/sikloop.toml
+multiplier`` (A = 160 mV) read a limit ratio of 0.498, 0.501, 0.494 and
+0.499 at typ, slow_cold, slow_hot and fast_cold, against 0.434, 0.462,
+0.401 and 0.464, with K_d up by 0.4 to 3.4 % and the offset within
+0.01 uA. ``loop_gain`` read 12.37, 11.88, 7.68 and 13.82 MHz with 49.4,
+46.2, 51.5 and 56.3 degrees of margin. ``model_prbs`` read no errors at 25
+and 50 Mb/s at every corner, and its latest lock at slow_hot fell from
+816.3 to 277.5 ns. The model sweep of note 81 read 148 ns as its latest
+first bit at both offsets (branch limiter, commit f45cb15).
+
+The limiter's delay at 10 MHz grew by 0.3 to 0.4 ns, to 2.3 ns at
+slow_hot, which the loop model leaves out, and the cell draws 64 uA more
+at typ.
+
+**State.** Held on its branch. No burst, slip sweep or mismatch run has
+been made on it.
+
+84. Attempt 3: both together
+============================
+
+**Attempt.** Attempts 1 and 2 touch different cells and can be merged.
+The model sweep of note 81 with attempt 1's card and attempt 2's limit
+ratio and K_d read 148 ns at both offsets, with fewer starts at that time
+than attempt 2 alone (4 and 3 of 1801 against 10 and 15). On attempt 1's
+loop figures, attempt 2's rise in K_d (up to 1.4 % at fast_cold) would
+put fast_cold at about 13.98 MHz, at the edge of loop_crossover.
+
+**State.** Not built. The order of the work still to do is: the slip
+sweep of note 81 on the limiter branch at slow_hot, then the burst rows
+at every corner, then the same for the merge. slip_first_bit stays in
+``signoff/pending``.

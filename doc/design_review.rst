@@ -9,7 +9,7 @@ The plan was reviewed before any circuit existed, by reading it against the
 specification and working concrete cases through it. A second reading added
 DR10 to DR18, and a reading of the landed core added DR19 on the test
 mode, DR20 to DR22 and DR25 on the loop model, its block runs and the
-static phase, and DR23 and DR24 on the drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
+static phase, DR26 on the burst's start phase, and DR23 and DR24 on the drawn VCO core. Five cases (R1 to R5) restate DR10 to DR14 from the plan's
 earlier text, and a review of the netlists at the worst corners added WC1 to
 WC13 (section 4). No limit was eased for any finding. Each row below gives
 the failing case in short, its severity, the fix, where the design or bench
@@ -274,6 +274,12 @@ The findings are listed in the table below.
        mismatch (design note 67).
      - ``static_phase`` (stretch), read against the arm phase of the saved
        arms of run I.
+   * - DR26
+     - At slow_hot, bursts starting near the slip boundary give their first
+       bit after 250 ns.
+     - serious
+     - Open: two mends on branches (design notes 82 to 84).
+     - ``make slip``, pending.
 
 3. Cases R1 to R5
 =================
