@@ -99,7 +99,9 @@ Every figure in this section was made by ``signoff run
 signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit 88a0168
 (run J), with the extracted VCO core in every transistor run and the other
 cells on their schematics with estimated wire loads, unless a row says
-otherwise. The corners are those of section 3.
+otherwise. The corners are those of section 3. Run L (``.ci/run`` on a clean
+clone of commit 480d952, the same circuit) read the same figures for every
+row.
 
 4.1 Acquisition and tracking
 ----------------------------

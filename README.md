@@ -33,7 +33,7 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit 88a0168 (run J, 8 cores). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS. In `signoff/sikloop.toml` every row was met except loop_crossover, which is pending, but the spec stage failed because the pending row of model_agreement, now met, was still listed; run J was stopped in its planted faults after two of the three had been caught. Run K (`.ci/run` on a clean clone of 910a113, which differs from 88a0168 only in `signoff/pending` and the header of one fault patch) ended its spec stage in OPEN (25 of 26 items passed in 4860 s, loop_crossover the one miss, pending) with the same figures as run J; its planted faults were still running when this was written. Burst rows give the worse of the +4 MHz and -4 MHz runs. `doc/datasheet.rst` gives more of each bench's output.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit 480d952 (run L, 8 cores, 96 minutes in all). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS and `signoff/sikloop.toml` in SIGNOFF OPEN: 25 of its 26 spec items passed in 4498 s, loop_crossover is the one miss and is pending, and its three planted faults were caught in 986 s. The circuit is that of run J (commit 88a0168), and run L read the same figures. Burst rows give the worse of the +4 MHz and -4 MHz runs. The slip rows come from `signoff/slip.toml`, which CI does not run. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | test_pass | test_mode.pass | 1 | 1 | 1 | 1 | 1 | met, model with logic and the transistor comparator, with FLIP on BITCLK's rising edge (design note 43) |
 | test_bits | test_mode.checked_bits | 127 | 127 | 127 | 127 | 127 | met (model with logic) |
 | logic_bench, logic_reset | logic_bench.failures, unknown_outputs | 0 | 0, 0 | | | | met (Icarus) |
-| logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.2068 ns, 0.1438 ns | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
+| logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.2068 ns, 0.1438 ns (DATA's minimum input delay 0 ns) | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
 | arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met (schematic cells, ideal LO, no VCO core in the deck; 138.4 mV at slow_hot with the core's own LO and loads, design note 72) |
 | comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.70 | 1.22 | 1.12 | 2.59 | met (schematic cells, no VCO core in the deck) |
 | loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 12.26 | 11.71 | 7.39 | 13.78 | pending: missed at slow_hot (design notes 60 to 64) |
@@ -65,11 +65,11 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 
 Since run I, the loop filter's C and R2 went to 70 pF and 1.95 kohm to keep the margin with the VCO's tuning lag, which `loop_gain` and the loop model take as a pole fitted to tones on vctrl (`blocks::vco_tuning`, 204 to 362 MHz in `loop_gain`, design notes 62 to 64). The loop filter holds vctrl at its shorted integrator until RELEASE, and the band search's probe carrier stops as RELEASE's second delay stage starts (design note 65). The model's Q arm now has the core's sense, and the model takes the VCO's settling after RELEASE and both offsets from a settling block run at the corner (`blocks::vco_settle`, design notes 66 and 68).
 
-In run J, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation, and `bias_startup_gate` and `bist_polarity_before_wait` were caught before the run was stopped; `multiplier_mirror_half` was not run to its end there.
+In run L, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation, and `bias_startup_gate`, `multiplier_mirror_half` and `bist_polarity_before_wait` were caught by the rows they aim at.
 
 ### CPU time
 
-Run K had not ended when this was written. In run J, `signoff run signoff/sikloop.toml` spent 4326 s (72 minutes) on its benches, against 3879 s in run I: the tuning and settling runs, added to the model's block runs since run I, are paid in every burst, `loop_gain`, `model_prbs` and `test_mode` run.
+In run L, `signoff run signoff/sikloop.toml` spent 4498 s (75 minutes) on its benches, against 4326 s in run J and 3879 s in run I: the tuning and settling runs, added to the model's block runs since run I, are paid in every burst, `loop_gain`, `model_prbs` and `test_mode` run.
 
 The CPU seconds of each burst run in run J, with the machine's 8 cores shared, are given in the table below. The typical +4 MHz run also runs the crossed path (pattern on FLIP) on the same band search, in 1279 s more. Mismatch samples run no model.
 
