@@ -2014,8 +2014,14 @@ at 50 Mb/s before), and its latest lock fell from 816.3 to 274.4 ns. The
 model sweep of note 81 moved the latest first bit from 228 to 188 ns at
 both offsets.
 
-**State.** Held on its branch. No burst, slip sweep, test_mode or
-release_drift run has been made on it.
+``signoff sim signoff/sikloop.toml burst --corner slow_hot --at
+offset_mhz=-4 --samples 0`` on the branch (its bench's own start phase,
+extracted VCO core, stopped in the model's block runs) read first_bit_ns
+108.6, bits_after 16, lock_ns 265.7 and centre_drift_mhz 0.656, against
+108.6, 16, 298.9 and 0.67 in run L.
+
+**State.** Held on its branch. No slip sweep, other burst, test_mode or
+mismatch run has been made on it.
 
 83. Attempt 2: harder I limiter
 ===============================
@@ -2038,8 +2044,13 @@ The limiter's delay at 10 MHz grew by 0.3 to 0.4 ns, to 2.3 ns at
 slow_hot, which the loop model leaves out, and the cell draws 64 uA more
 at typ.
 
-**State.** Held on its branch. No burst, slip sweep or mismatch run has
-been made on it.
+The same slow_hot burst as in note 82 on this branch read first_bit_ns
+28.6, bits_after 18, lock_ns 140.8 and centre_drift_mhz 0.658, against
+108.6, 16, 298.9 and 0.67 in run L, so at that start the harder limiter
+gives the first correct bit two bits earlier and locks in half the time.
+
+**State.** Held on its branch. No slip sweep, other burst or mismatch run
+has been made on it.
 
 84. Attempt 3: both together
 ============================
@@ -2051,7 +2062,8 @@ than attempt 2 alone (4 and 3 of 1801 against 10 and 15). On attempt 1's
 loop figures, attempt 2's rise in K_d (up to 1.4 % at fast_cold) would
 put fast_cold at about 13.98 MHz, at the edge of loop_crossover.
 
-**State.** Not built. The order of the work still to do is: the slip
-sweep of note 81 on the limiter branch at slow_hot, then the burst rows
-at every corner, then the same for the merge. slip_first_bit stays in
+**State.** Not built. The limiter branch is the lead, from note 83's
+burst. The work still to do is the slip sweep of note 81 on it at
+slow_hot, then the burst rows at every corner, then the same for the
+merge. slip_first_bit stays in
 ``signoff/pending``.
