@@ -112,7 +112,8 @@ LO against the carrier at the I mixer's gates at +80 degrees at RELEASE for
 +4 MHz and at -80 degrees for -4 MHz, and the figures below are for that one
 start phase per offset. Starts on the other side of the slip boundary slip a
 cycle and give a later first bit. At slow_hot the slip sweep
-(``benches/slip_sweep.tcl``, ``doc/slip_sweep.rst``, extracted VCO core)
+(``benches/slip_sweep.tcl`` at commit 45c47b1, ``doc/slip_sweep.rst``,
+extracted VCO core)
 read 28.7 ns for six starts without a slip at -4 MHz and 188.8 ns for six
 slipping starts at +4 MHz. Neither grid crossed the boundary, where a start
 can take longer (design note 81). first_bit_ns counts from the burst's start

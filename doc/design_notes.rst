@@ -2062,7 +2062,7 @@ than attempt 2 alone (4 and 3 of 1801 against 10 and 15). On attempt 1's
 loop figures, attempt 2's rise in K_d (up to 1.4 % at fast_cold) would
 put fast_cold at about 13.98 MHz, at the edge of loop_crossover.
 
-**State.** Not built. The limiter branch is the lead, from note 83's
+**State.** Not built. The limiter branch comes first, from note 83's
 burst. The work still to do is the slip sweep of note 81 on it at
 slow_hot, then the burst rows at every corner, then the same for the
 merge. slip_first_bit stays in
