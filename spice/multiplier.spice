@@ -5,7 +5,7 @@
 * input on its gate and the other, through an nMOS follower, on its source,
 * so a pair sums to 2K(Vov^2 + (v1 - v2)^2). The pairs (x+,y-) and (x-,y+)
 * against (x+,y+) and (x-,y-) leave 4gK*X*Y (g is the follower gain). X is
-* +-It*R from a two-stage limiter on the I arm. The squaring devices run in
+* +-It*R from a three-stage limiter on the I arm. The squaring devices run in
 * moderate inversion and do not follow the bias core's K, so K_d*R2 spreads
 * from 0.75 (slow_cold) to 1.15 (fast_cold) of typical (design note 60).
 *
@@ -21,16 +21,23 @@
 * stage one
 XML1P  lim1_n i_p tail1 vss sg13_lv_nmos w=4u l=0.5u ng=2    $ moderate inversion, 2 um2 keeps the arm load near 25 fF
 XML1N  lim1_p i_n tail1 vss sg13_lv_nmos w=4u l=0.5u ng=2    $ matches XML1P
-XMT1   tail1 nbias vss vss sg13_lv_nmos w=2u l=0.5u           $ one unit, 21 uA
-XRL1P  vdd lim1_n vss rsil w=0.5u l=1000u                     $ 13.7 kohm: 0.26 V swing, gain near 2.5
-XRL1N  vdd lim1_p vss rsil w=0.5u l=1000u                     $ matches XRL1P
+XMT1   tail1 nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2       $ two units, 42 uA, so the load can be short and fast
+XRL1P  vdd lim1_n vss rsil w=0.5u l=700u                      $ 9.6 kohm: 0.4 V swing, gain near 2.2
+XRL1N  vdd lim1_p vss rsil w=0.5u l=700u                      $ matches XRL1P
 
-* stage two, sets X to +-It*R
-XML2P  x_n lim1_p tail2 vss sg13_lv_nmos w=4u l=0.5u ng=2    $ fully steered by stage one at 50 mV in
-XML2N  x_p lim1_n tail2 vss sg13_lv_nmos w=4u l=0.5u ng=2    $ matches XML2P
-XMT2   tail2 nbias vss vss sg13_lv_nmos w=2u l=0.5u           $ one unit, 21 uA
-XRL2P  xtop x_p vss rsil w=0.5u l=690u                        $ 9.5 kohm: X of 0.2 V peak differential
-XRL2N  xtop x_n vss rsil w=0.5u l=690u                        $ matches XRL2P
+* stage two
+XML2P  lim2_n lim1_p tail2 vss sg13_lv_nmos w=8u l=0.5u ng=2  $ two units at the input pair's density, off the arm
+XML2N  lim2_p lim1_n tail2 vss sg13_lv_nmos w=8u l=0.5u ng=2  $ matches XML2P
+XMT2   tail2 nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2       $ two units, 42 uA
+XRL2P  vdd lim2_n vss rsil w=0.5u l=750u                      $ 10.3 kohm: 0.43 V swing, leaves tail3 near 0.55 V at slow_cold
+XRL2N  vdd lim2_p vss rsil w=0.5u l=750u                      $ matches XRL2P
+
+* stage three, sets X to +-It*R
+XML3P  x_n lim2_p tail3 vss sg13_lv_nmos w=4u l=0.5u ng=2    $ fully steered at A/2 at every corner
+XML3N  x_p lim2_n tail3 vss sg13_lv_nmos w=4u l=0.5u ng=2    $ matches XML3P
+XMT3   tail3 nbias vss vss sg13_lv_nmos w=2u l=0.5u           $ one unit, 21 uA
+XRL3P  xtop x_p vss rsil w=0.5u l=690u                        $ 9.5 kohm: X of 0.2 V peak differential
+XRL3N  xtop x_n vss rsil w=0.5u l=690u                        $ matches XRL3P
 XRX    vdd xtop vss rsil w=0.5u l=345u                        $ 4.75 kohm: puts the X common mode near VDD - 0.2 V, like the arms
 
 * ----------------------------------------------------------------------------
