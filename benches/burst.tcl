@@ -313,6 +313,26 @@ wrdata $name.txt [join $names " "]
     return [meas::read_table [file join $run_folder $name.txt] time {*}$names]
 }
 
+# Model runs from start, shifted each time by the model's arm phase at
+# RELEASE less the core's (arm, degrees), until the two agree within
+# tolerance degrees, four runs at most. Returns the last run's shift, the
+# difference left, its table, the count of runs and the model's arm phase.
+proc model_matched {name figures start arm tolerance} {
+    global release
+    set shift 0.0
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        set table [model_run $name $figures [list burst [expr {$start + $shift}]]]
+        set model_arm [meas::arm_phase [meas::column $table time] [meas::column $table i_burst] \
+            [meas::column $table q_burst] $release]
+        set difference [meas::wrap [expr {$arm - $model_arm}] 180.0]
+        if {abs($difference) < $tolerance || $pass == 4} {
+            break
+        }
+        set shift [expr {$shift + $difference}]
+    }
+    return [list $shift $difference $table $pass $model_arm]
+}
+
 # The start-phase sweep takes the band search and the procs alone
 if {[info exists burst_sweep]} {
     return
@@ -414,19 +434,7 @@ set start_phase [expr {$release_phase + 360.0 * $slip * $release}]
 # model's lock time by several ns, so the runs repeat until the two agree
 # within 0.2 degrees, four runs at most.
 set core_arm_phase [meas::arm_phase $times [meas::column $table arm_i] [meas::column $table arm_q] $release]
-set shift 0.0
-for {set pass 1} {$pass <= 4} {incr pass} {
-    set model_table [model_run model $figures [list burst [expr {$start_phase + $shift}]]]
-    set model_arm_phase [meas::arm_phase [meas::column $model_table time] [meas::column $model_table i_burst] \
-        [meas::column $model_table q_burst] $release]
-    set difference [meas::wrap [expr {$core_arm_phase - $model_arm_phase}] 180.0]
-    if {abs($difference) < 0.2} {
-        break
-    }
-    if {$pass < 4} {
-        set shift [expr {$shift + $difference}]
-    }
-}
+lassign [model_matched model $figures $start_phase $core_arm_phase 0.2] shift difference model_table pass model_arm_phase
 if {abs($difference) >= 0.2} {
     puts [format "model arm phase not matched: %.2f degrees from the core's" $difference]
 }

@@ -111,17 +111,7 @@ if {abs($arm_slope) < 0.3} {
 set figures [model_setup]
 
 # model start phase for an arm phase, matched as in the burst bench
-set shift 0.0
-for {set pass 1} {$pass <= 4} {incr pass} {
-    set table [model_run calibrate $figures [list burst [expr {$reference_arm + $shift}]]]
-    set model_arm [meas::arm_phase [meas::column $table time] [meas::column $table i_burst] \
-        [meas::column $table q_burst] $release]
-    set difference [meas::wrap [expr {$reference_arm - $model_arm}] 180.0]
-    if {abs($difference) < 0.05} {
-        break
-    }
-    set shift [expr {$shift + $difference}]
-}
+lassign [model_matched calibrate $figures $reference_arm $reference_arm 0.05] shift difference
 if {abs($difference) >= 0.05} {
     error [format "slip_sweep: model arm phase %.2f degrees from the core's after four runs" $difference]
 }
