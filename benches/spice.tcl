@@ -128,20 +128,59 @@ proc spice::checked_log {folder name failed} {
     return $text
 }
 
+# A run whose solver stalled ("timestep too small") at one point of its
+# step sequence is run once more with the transient's step and largest
+# step at three quarters, a finer grid on the same circuit; its first log
+# is kept as NAME.stalled.log and a line says so. A second stall fails.
+proc spice::stalled {folder name} {
+    set log [file join $folder $name.log]
+    if {![file readable $log]} {
+        return 0
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    return [regexp {(?i)timestep too small} $text]
+}
+
+proc spice::finer {body} {
+    set pattern {(?n)^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$}
+    if {![regexp $pattern $body line step stop start largest]} {
+        error "bench: no tran line with a largest step to make finer"
+    }
+    foreach value [list $step $largest] {
+        if {![string is double -strict $value]} {
+            error "bench: tran step $value is not a number"
+        }
+    }
+    set finer [format "tran %.4e %s %s %.4e" [expr {0.75 * $step}] $stop $start [expr {0.75 * $largest}]]
+    return [regsub $pattern $body $finer]
+}
+
+proc spice::set_aside {folder name} {
+    file rename -force [file join $folder $name.log] [file join $folder $name.stalled.log]
+    puts "$name: timestep too small, run again with the tran steps at 3/4 (first log $name.stalled.log)"
+}
+
 # One ngspice run of a deck body
-proc spice::run {folder name body {circuit 1}} {
+proc spice::run {folder name body {circuit 1} {retry 1}} {
     set deck [spice::write_deck $folder $name $body $circuit]
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b $deck >& [file join $folder $name.log]} message]
     cd $here
+    if {$retry && [spice::stalled $folder $name]} {
+        set body [spice::finer $body]
+        spice::set_aside $folder $name
+        return [spice::run $folder $name $body $circuit 0]
+    }
     return [spice::checked_log $folder $name $failed]
 }
 
 # Several runs side by side, at most jobs at a time. runs is a list of
 # name and body pairs; the logs come back in a dict by name, and any run
 # that failed stops the bench once all have ended.
-proc spice::run_all {folder runs jobs {circuit 1}} {
+proc spice::run_all {folder runs jobs {circuit 1} {retry 1}} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "bench: jobs must be a positive count, not $jobs"
     }
@@ -170,15 +209,24 @@ proc spice::run_all {folder runs jobs {circuit 1}} {
     }
     set logs [dict create]
     set errors {}
+    set again {}
     foreach {name body} $runs {
         set channel [open [file join $folder $name.status] r]
         set status [string trim [read $channel]]
         close $channel
-        if {[catch {spice::checked_log $folder $name [expr {$status ne "0"}]} text]} {
+        if {$retry && [spice::stalled $folder $name]} {
+            spice::set_aside $folder $name
+            lappend again $name [spice::finer $body]
+        } elseif {[catch {spice::checked_log $folder $name [expr {$status ne "0"}]} text]} {
             lappend errors $text
         } else {
             dict set logs $name $text
         }
+    }
+    if {[llength $again] > 0 && [catch {spice::run_all $folder $again $jobs $circuit 0} text]} {
+        lappend errors $text
+    } elseif {[llength $again] > 0} {
+        set logs [dict merge $logs $text]
     }
     if {[llength $errors] > 0} {
         error [join $errors "\n"]
