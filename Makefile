@@ -93,7 +93,7 @@ crossings:
 # The burst's start phase across the slip boundary, at both offsets: the
 # loop model finds the boundary, six core runs 2.5 degrees apart bracket
 # it, and four more fill the bracket in 0.5 degree steps. A corner's two
-# runs are estimated at about an hour and a half on eight cores.
+# runs take about an hour and a half on eight cores.
 SLIP_CORNERS ?= slow_hot
 
 slip: layout model

@@ -111,13 +111,14 @@ of the band that the bench's own search chose. The carrier's phase puts the
 LO against the carrier at the I mixer's gates at +80 degrees at RELEASE for
 +4 MHz and at -80 degrees for -4 MHz, and the figures below are for that one
 start phase per offset. Starts on the other side of the slip boundary slip a
-cycle and give a later first bit. At slow_hot the slip sweep
-(``benches/slip_sweep.tcl`` at commit 45c47b1, ``doc/slip_sweep.rst``,
-extracted VCO core)
-read 28.7 ns for six starts without a slip at -4 MHz and 188.8 ns for six
-slipping starts at +4 MHz. Neither grid crossed the boundary, where a start
-can take longer (design note 81). first_bit_ns counts from the burst's start
-to the first correct bit that only correct bits follow, and bits_after
+cycle and give a later first bit. At slow_hot the slip sweep (``make
+slip`` at commit 54b87f4 for -4 MHz and c591fcc for +4 MHz, the same
+circuit, ``doc/slip_sweep.rst``, extracted VCO core) steps the start
+across that boundary in 0.5 degree steps. Its latest first bit is
+148.8 ns with 15 bits after at -4 MHz and 108.6 ns with 16 bits after at
++4 MHz (design note 85). The other corners have not been swept.
+first_bit_ns counts from the burst's start to the first correct bit that
+only correct bits follow, and bits_after
 counts those bits in the 760 ns window. The figures of ``burst`` are given
 in the table below, as +4 MHz / -4 MHz.
 

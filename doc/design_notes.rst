@@ -2067,3 +2067,62 @@ burst. The work still to do is the slip sweep of note 81 on it at
 slow_hot, then the burst rows at every corner, then the same for the
 merge. slip_first_bit stays in
 ``signoff/pending``.
+
+85. Slip sweep on the three-stage limiter
+=========================================
+
+**Runs.** The limiter of note 83 was taken into the design (commit
+54b87f4, the multiplier of commit f45cb15 on the benches of note 81) and
+``make slip`` was run at slow_hot with the extracted VCO core. At -4 MHz
+the model put the boundary at an arm phase of 78.32 degrees at RELEASE,
+with 148 ns as its latest first bit over every start at 0.05 degrees near
+it. The table below gives the core's grid at -4 MHz, six runs 2.5 degrees
+apart and four 0.5 degrees apart in the step where the polarity changed.
+
+===========  ===============  ============  =========  ==========
+Run          Arm phase (deg)  First bit ns  Bits after  Lock ns
+===========  ===============  ============  =========  ==========
+step_0       83.95            108.6         16         281.3
+fine_step_0  83.52            108.6         16         281.7
+fine_step_1  83.09            108.6         16         282.3
+fine_step_2  82.66            108.6         16         283.1
+fine_step_3  82.22            148.8         15         284.9
+step_1       81.77            28.7          18         199.8
+step_2       79.49            28.7          18         146.2
+step_3       77.13            28.6          18         140.6
+step_4       74.71            28.6          18         138.0
+step_5       72.24            28.6          18         136.6
+===========  ===============  ============  =========  ==========
+
+The grid crosses the boundary (slip_bracketed 1), and its latest first
+bit, 148.8 ns with 15 bits after, lies at the start nearest the boundary,
+as the model's 148 ns does. The grid took 19711 CPU seconds and 3835 s of
+wall time, with the other offset's runs beside it for most of that.
+
+At +4 MHz the six coarse runs (arm phase -65.50 to -78.01 degrees) read
+28.7 to 28.8 ns without a slip down to -73.07 degrees and 108.6 ns with a
+slip from -75.55 degrees. One of the four runs between them stopped at
+49.95 ns with "timestep too small" (trouble with vsupply#branch) at the
+4 ps step, which fails the bench, so that half was stopped. The same deck
+to 60 ns ran through at 3 ps and at 5 ps, so the stall comes with one
+step sequence. The benches now run a stalled run once more with its
+tran steps at three quarters and keep its first log (commit c591fcc).
+The +4 MHz half was run again on that commit
+(``signoff sim signoff/slip.toml slip_sweep --corner slow_hot --at
+offset_mhz=4``), and its ten core runs crossed the boundary too. The
+six coarse runs read as before. Three of the four 0.5 degree runs read
+28.8 ns without a slip at -73.57 degrees and 108.6 ns with one at -74.07
+and -74.56 degrees, all with 16 or more bits after. The stalled run ran
+through at 3 ps, but it started at an arm phase of -67.53 degrees, not
+near -75.0 as aimed, because the finer step moves the VCO's phase at
+RELEASE by about 9 degrees. Its line is read at its own phase (28.6 ns,
+no slip), and the 0.5 degree spacing at the boundary comes from the
+other runs. The +4 MHz grid's latest first bit is 108.6 ns with 16 bits
+after, and the model's is 148 ns. ``doc/slip_sweep.rst`` holds both
+offsets, the +4 MHz run copied into the first run's folder before the
+table was made.
+
+**State.** The limiter stays in the design. slip_first_bit,
+slip_bits_after and slip_bracketed hold at slow_hot at both offsets. The
+sweep has not been run at typ, slow_cold or fast_cold, where the loop gain
+is higher, so slip_first_bit stays in ``signoff/pending`` for them.

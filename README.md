@@ -61,7 +61,7 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 12.26 | 11.71 | 7.39 | 13.78 | pending: missed at slow_hot (design notes 60 to 64) |
 | release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.03 | 0.95 | 0.67 | 0.74 | met, extracted VCO core (design note 65) |
 | flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 108.4, 16 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as bist launches it |
-| slip_first_bit, slip_bits_after, slip_bracketed (project, `make slip`) | slip_sweep worst_first_bit_ns, worst_bits_after, bracketed, at -4 / +4 MHz | at most 250 ns, at least 8, 1 | | | 28.7 / 188.8, 18 / 14, 0 / 0 | | pending: neither six-start grid crossed the core's slip boundary, so the sweep is undecided (`signoff sim signoff/slip.toml slip_sweep --corner slow_hot` at commit 45c47b1, extracted VCO core; design note 81) |
+| slip_first_bit, slip_bits_after, slip_bracketed (project, `make slip`) | slip_sweep worst_first_bit_ns, worst_bits_after, bracketed, at -4 / +4 MHz | at most 250 ns, at least 8, 1 | | | 148.8 / 108.6, 15 / 16, 1 / 1 | | pending: met at slow_hot, the other corners not swept (`make slip` at commits 54b87f4 and c591fcc, extracted VCO core; design note 85) |
 
 Since run I, the loop filter's C and R2 went to 70 pF and 1.95 kohm to keep the margin with the VCO's tuning lag, which `loop_gain` and the loop model take as a pole fitted to tones on vctrl (`blocks::vco_tuning`, 204 to 362 MHz in `loop_gain`, design notes 62 to 64). The loop filter holds vctrl at its shorted integrator until RELEASE, and the band search's probe carrier stops as RELEASE's second delay stage starts (design note 65). The model's Q arm now has the core's sense, and the model takes the VCO's settling after RELEASE and both offsets from a settling block run at the corner (`blocks::vco_settle`, design notes 66 and 68).
 
@@ -93,7 +93,7 @@ Two commands do all the set-up and work. Both need the chip machine's tools: ngs
 
 `signoff` is the project's sign-off command and is required. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs what it needs, runs `make check` and prints the pending list.
 
-More targets run outside CI. `make model` compiles `model/sikloop_loop.va` into `build/osdi/`, `make logic` runs bist's Icarus bench, and `make flow` runs the stock OpenROAD flow on bist with its slack figures; `make check` builds the model first, and signoff's logic_bench and logic_flow benches run the other two. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed. `make slip` steps the burst's start phase across the slip boundary at slow_hot (`SLIP_CORNERS` sets the corners) through `signoff/slip.toml`, whose rows judge the latest first bit and the fewest bits after over the sweep, and writes `doc/slip_sweep.rst`, failures included; it is estimated at about an hour and a half on eight cores from the six-run grid of design note 81, and is not run in CI. `make plots` runs vco_band, loop_gain and a typical burst into `build/plots/` and draws the datasheet's PNGs with `doc/plots.py`; it makes a Python virtual environment in `build/venv` and installs matplotlib into it from the Python package index, so it needs `python3-venv` and a network connection.
+More targets run outside CI. `make model` compiles `model/sikloop_loop.va` into `build/osdi/`, `make logic` runs bist's Icarus bench, and `make flow` runs the stock OpenROAD flow on bist with its slack figures; `make check` builds the model first, and signoff's logic_bench and logic_flow benches run the other two. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed. `make slip` steps the burst's start phase across the slip boundary at slow_hot (`SLIP_CORNERS` sets the corners) through `signoff/slip.toml`, whose rows judge the latest first bit and the fewest bits after over the sweep, and writes `doc/slip_sweep.rst`, failures included; one corner took about an hour and a half on eight cores (design note 85), and it is not run in CI. `make plots` runs vco_band, loop_gain and a typical burst into `build/plots/` and draws the datasheet's PNGs with `doc/plots.py`; it makes a Python virtual environment in `build/venv` and installs matplotlib into it from the Python package index, so it needs `python3-venv` and a network connection.
 
 The burst rows place the carrier 4 MHz from the centre of a band. The band centres lie several hundred MHz apart (`doc/datasheet.rst`, section 4.2) and move with the corner, so the radio must choose BAND, and its own frequency plan, so that the carrier falls within a few MHz of a band centre. The loop does not pull in from further away.
 
