@@ -96,12 +96,12 @@ burst.
 =============================
 
 Every figure in this section was made by ``signoff run
-signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit 88a0168
-(run J), with the extracted VCO core in every transistor run and the other
+signoff/sikloop.toml`` in a ``.ci/run`` on a clean clone of commit c591fcc
+(run M), with the extracted VCO core in every transistor run and the other
 cells on their schematics with estimated wire loads, unless a row says
-otherwise. The corners are those of section 3. Run L (``.ci/run`` on a clean
-clone of commit 480d952, the same circuit) read the same figures for every
-row.
+otherwise. The corners are those of section 3. Figures that a table gives
+for run J (commit 88a0168) come from the circuit before the third I
+limiter stage, and run M read the same for them.
 
 4.1 Acquisition and tracking
 ----------------------------
@@ -125,21 +125,21 @@ in the table below, as +4 MHz / -4 MHz.
 =================  =============  =============  =============  =============  ===================
 Figure             typ            slow_cold      slow_hot       fast_cold      Limit
 =================  =============  =============  =============  =============  ===================
-first_bit_ns       68.4 / 28.4    108.7 / 28.6   108.6 / 108.6  68.2 / 28.2    at most 250 ns
-bits_after         17 / 18        16 / 18        16 / 16        17 / 18        at least 8
-lock_ns            189.7 / 116.4  153.4 / 84.3   287.0 / 298.9  118.0 / 63.1   none
-power_mw           8.27 / 8.25    8.03 / 8.01    6.85 / 6.83    12.62 / 12.59  at most 10 mW (typ)
-phase_error_deg    9.13 / 8.84    7.43 / 7.19    10.74 / 7.79   9.86 / 9.86    none
+first_bit_ns       68.4 / 28.4    28.7 / 28.6    28.7 / 28.6    28.3 / 28.3    at most 250 ns
+bits_after         17 / 18        18 / 18        18 / 18        18 / 18        at least 8
+lock_ns            187.9 / 83.4   103.9 / 81.0   154.0 / 140.8  64.5 / 57.4    none
+power_mw           8.34 / 8.32    8.08 / 8.06    6.90 / 6.88    12.75 / 12.73  at most 10 mW (typ)
+phase_error_deg    9.09 / 8.86    7.37 / 7.26    10.07 / 9.14   9.80 / 9.85    none
 band chosen        1              7              5              0              none
-band centre (MHz)  1880.5         2025.5         2003.1         2280.6         none
-release_ns         48.8           56.7           73.5           30.4           none
-centre_drift_mhz   0.03 / 0.02    0.95 / 0.92    0.67 / 0.67    0.74 / 0.43    at most 1.5 MHz
+band centre (MHz)  1880.5         2025.9         2003.0         2280.8         none
+release_ns         48.8           56.8           73.6           30.5           none
+centre_drift_mhz   0.04 / 0.06    0.80 / 1.09    0.68 / 0.66    0.77 / 0.46    at most 1.5 MHz
 =================  =============  =============  =============  =============  ===================
 
 lock_ns is the time after which atan(Q/I) stays within 20 degrees, from
 samples whose magnitude is above half the settled one. The bits come out
 with one polarity per burst, which the radio resolves. No row limits the
-power at fast_cold, where the core draws 12.6 mW at 1.32 V. centre_drift_mhz
+power at fast_cold, where the core draws 12.8 mW at 1.32 V. centre_drift_mhz
 is the VCO's distance from its free-running centre over the 8 ns before
 RELEASE, the figure of the project row ``release_drift``. The loop filter
 holds vctrl at its shorted integrator, and the band search's probe stops
@@ -159,13 +159,13 @@ With an unmodulated carrier and the PRBS-7 pattern on FLIP, the typical
 +4 MHz ``burst`` run also runs the crossed path on the same band search. It
 drives FLIP through 300 ohm with 100 ps edges, each bit changing 1 ns after
 the BITCLK edge that samples the bit before it, as bist launches it, and
-gave the figures in the table below in run J.
+gave the figures in the table below.
 
 ==================  =====  ==============
 Figure              typ    Limit
 ==================  =====  ==============
-flip_first_bit_ns   108.4  at most 250 ns
-flip_bits_after     16     at least 8
+flip_first_bit_ns   28.4   at most 250 ns
+flip_bits_after     18     at least 8
 ==================  =====  ==============
 
 4.2 Blocks
@@ -191,9 +191,9 @@ bias_start settle_ns               8.77    15.06      15.69     5.05       at mo
 bias_start ramp_current_pct        100.0   100.0      100.0     100.0      at least 90 %
 bias_start release_ns              53.18   65.66      81.69     32.54      none
 pi_filter pm_deg                   75.1    79.7       83.9      62.7       at least 60 deg
-loop_gain pm_deg                   49.68   46.63      52.40     56.30      at least 45 deg
-loop_gain fc_mhz                   12.26   11.71      7.39      13.78      11.5 to 14 MHz
-loop_gain kd_ua_per_rad            12.11   9.50       6.18      20.19      none
+loop_gain pm_deg                   49.44   46.21      51.45     56.25      at least 45 deg
+loop_gain fc_mhz                   12.37   11.88      7.68      13.82      11.5 to 14 MHz
+loop_gain kd_ua_per_rad            12.24   9.64       6.46      20.26      none
 arm arm_mv                         170.0   161.9      148.1     168.3      140.8 to 179.2 mV
 arm rx_gain at 2 GHz               1.67    1.68       1.58      1.61       none
 arm arm_pole_mhz (Q arm)           30.2    30.3       20.7      48.5       none
@@ -223,14 +223,14 @@ figures in the table below (rows ``acquire_mismatch`` and the stretch row
 ======  ============  ==========  ===============  =======  ================  ===============
 Sample  first_bit_ns  bits_after  phase_error_deg  lock_ns  centre_drift_mhz  release_step_mv
 ======  ============  ==========  ===============  =======  ================  ===============
-1       68.4          17          20.22            283.0    1.42              -1.97
-2       68.3          17          14.10            204.2    1.03              0.07
-3       68.4          17          1.06             142.6    1.73              6.78
-4       28.5          18          2.46             141.1    1.21              6.83
+1       68.4          17          15.79            258.1    1.59              -1.27
+2       108.4         16          0.19             115.2    1.75              10.50
+3       108.4         16          14.33            259.3    1.09              3.84
+4       28.4          18          10.79            94.2     0.50              4.63
 ======  ============  ==========  ===============  =======  ================  ===============
 
 All four samples deliver correct bits within 250 ns. The static phase error
-exceeds 10 degrees in two of them, so the stretch row ``static_phase`` is
+exceeds 10 degrees in three of them, so the stretch row ``static_phase`` is
 missed. ``make mismatch`` runs 30 samples outside CI; it
 has not been run on this design (section 8).
 
@@ -320,40 +320,40 @@ charge on C. ``benches/blocks.tcl`` holds these runs.
 ``model_prbs`` runs 32-bit PRBS bursts at 25 Mb/s over carrier offsets of
 -4 to +4 MHz in 1 MHz steps and start phases in 10 degree steps, 324 bursts
 a corner, each from the next 32 bits of the PRBS-7 pattern, and counts the
-wrong bits after lock in every burst. Its figures in run J are given in the
-table below.
+wrong bits after lock in every burst. Its figures are given in the table
+below.
 
 =======================  =====  =========  ========  =========  ===========
 Figure                   typ    slow_cold  slow_hot  fast_cold  typ 50 Mb/s
 =======================  =====  =========  ========  =========  ===========
 bursts                   324    324        324       324        324
 bursts not locked        0      0          0         0          0
-bits judged after lock   10175  10203      9468      10315      9698
+bits judged after lock   10193  10235      9715      10325      9763
 errors                   0      0          0         0          0
-latest lock (ns)         144.7  143.9      816.3     68.9       164.2
-K_d (uA/rad)             12.11  9.50       6.18      20.19      12.11
+latest lock (ns)         141.5  140.9      277.5     67.6       160.5
+K_d (uA/rad)             12.24  9.64       6.46      20.26      12.24
 K_v (MHz/V)              505    879        531       550        505
 =======================  =====  =========  ========  =========  ===========
 
 The rows ``model_decode`` (every corner) and the stretch row
 ``model_50mbps`` (typ) are met. At slow_hot, where K_d is lowest, the latest
-burst locks after 816 ns of its 1280 ns, and ``signoff sim`` at 50 Mb/s
-there (not a CI row) read errors in bursts that did not lock (design notes
-69 and 74).
+burst locks after 277.5 ns of its 1280 ns. With the two-stage limiter it
+locked after 816 ns there, and ``signoff sim`` at 50 Mb/s (not a CI row)
+read errors in bursts that did not lock (design notes 69, 74 and 83).
 
 The ``burst`` bench runs the model on its own burst from the core's
 RELEASE time and arm phase, with the VCO held at the band search's start
 error until RELEASE, and takes both lock times from the same procedure. The
 model's start phase is corrected until its arm phase at RELEASE is within
 0.2 degrees of the core's. The model's lock time against the core's is
-given in the table below, as +4 MHz / -4 MHz (run J).
+given in the table below, as +4 MHz / -4 MHz.
 
 ====================  =============  =============  =============  ============
 Figure                typ            slow_cold      slow_hot       fast_cold
 ====================  =============  =============  =============  ============
-core lock_ns          189.7 / 116.4  153.4 / 84.3   287.0 / 298.9  118.0 / 63.1
-model_lock_ns         183.0 / 105.8  145.3 / 84.1   277.8 / 295.8  109.6 / 61.8
-lock_error_pct        3.53 / 9.05    5.24 / 0.28    3.22 / 1.04    7.15 / 2.04
+core lock_ns          187.9 / 83.4   103.9 / 81.0   154.0 / 140.8  64.5 / 57.4
+model_lock_ns         180.8 / 83.2   85.5 / 81.9    163.2 / 157.9  64.6 / 59.0
+lock_error_pct        3.80 / 0.17    17.68 / 1.11   5.95 / 12.17   0.22 / 2.70
 ====================  =============  =============  =============  ============
 
 The row ``model_agreement`` (at most 25 %) is met at all eight runs. In run
@@ -441,16 +441,18 @@ their limits was eased.
 =============================  ==============================================  ==================================
 Row                            Best figure (run)                               Reason
 =============================  ==============================================  ==================================
-loop_crossover (project)       7.39 MHz at slow_hot, 11.71 to 13.78 MHz        K_d is 6.2 uA/rad at slow_hot
-                               elsewhere (run J)                               against 12.1 at typ, and 1.7
-                                                                               times the loop gain there would
-                                                                               leave 38.7 degrees of margin
+loop_crossover (project)       7.68 MHz at slow_hot, 11.88 to 13.82 MHz        K_d is 6.5 uA/rad at slow_hot
+                               elsewhere (run M)                               against 12.2 at typ; 11.5 MHz
+                                                                               there would leave 38.7 degrees
+                                                                               of margin (design note 64)
+slip_first_bit (project)       148.8 ns and 15 bits after at slow_hot,         typ, slow_cold and fast_cold
+                               -4 MHz (``make slip``, design note 85)          not swept
 crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    crossed corners outside the locked
                                tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
 =============================  ==============================================  ==================================
 
-The stretch row ``static_phase`` is missed (1.06 to 20.22 degrees over the
-four mismatch samples, run J, extracted VCO core) and gates nothing. ``make mismatch``, the
+The stretch row ``static_phase`` is missed (0.19 to 15.79 degrees over the
+four mismatch samples, run M, extracted VCO core) and gates nothing. ``make mismatch``, the
 30-sample record of the burst under mismatch, has not been run on this
 design. The K_v that the loop-gain and model benches take differs with the
 band each chooses: ``vco_band`` and ``loop_gain`` take the band that covers

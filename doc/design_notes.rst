@@ -2122,6 +2122,18 @@ after, and the model's is 148 ns. ``doc/slip_sweep.rst`` holds both
 offsets, the +4 MHz run copied into the first run's folder before the
 table was made.
 
+**CI.** Run M (``.ci/run`` on a clean clone of commit c591fcc, extracted
+VCO core, 103 minutes with the +4 MHz sweep beside it for the first hour)
+read 25 of 26 spec items and caught the three planted faults, as run L
+did, with loop_crossover the one miss at 7.68 MHz (7.39 in run L). The
+latest first bit of ``acquire`` fell from 108.7 to 68.4 ns (typ, +4 MHz),
+and at slow_cold, slow_hot and fast_cold every burst gave its first
+correct bit at 28.3 to 28.7 ns with 18 bits after. ``model_agreement``
+reads 17.68 % at slow_cold +4 MHz as its largest, against 7.15 % in run L
+and 25 % allowed. The four mismatch samples read other figures than in
+run L (their band centres moved by up to 111 MHz, so their draws differ),
+with 108.4 ns as the latest first bit. ``power`` reads 8.34 mW at typ.
+
 **State.** The limiter stays in the design. slip_first_bit,
 slip_bits_after and slip_bracketed hold at slow_hot at both offsets. The
 sweep has not been run at typ, slow_cold or fast_cold, where the loop gain

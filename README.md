@@ -33,23 +33,23 @@ The ports of `bist` are BITCLK, RST_N, TEST and DATA in, FLIP, PASS and DONE out
 
 ## Results
 
-The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit 480d952 (run L, 8 cores, 96 minutes in all). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS and `signoff/sikloop.toml` in SIGNOFF OPEN: 25 of its 26 spec items passed in 4498 s, loop_crossover is the one miss and is pending, and its three planted faults were caught in 986 s. The circuit is that of run J (commit 88a0168), and run L read the same figures. Burst rows give the worse of the +4 MHz and -4 MHz runs. The slip rows come from `signoff/slip.toml`, which CI does not run. `doc/datasheet.rst` gives more of each bench's output.
+The figures below were made by `signoff run signoff/vco_core.toml` and `signoff run signoff/sikloop.toml` in a `.ci/run` on a clean clone of commit c591fcc (run M, 8 cores, 103 minutes in all, beside the slip sweep's +4 MHz runs for its first hour). Every transistor run in it simulates the extracted VCO core, under KLU, with the other cells from their schematics and the top's estimated wire loads. `signoff/vco_core.toml` ended in SIGNOFF PASS and `signoff/sikloop.toml` in SIGNOFF OPEN: 25 of its 26 spec items passed in 4996 s, loop_crossover is the one miss and is pending, and its three planted faults were caught in 813 s. The multiplier's I limiter has three stages since run L (design notes 83 and 85), and the other cells are those of run J (commit 88a0168). Burst rows give the worse of the +4 MHz and -4 MHz runs. The slip rows come from `signoff/slip.toml`, which CI does not run. `doc/datasheet.rst` gives more of each bench's output.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|---|
 | acquire_typical | burst.first_bit_ns | at most 250 ns | 68.4 | | | | met, extracted VCO core, at one start phase per offset (+80 and -80 degrees) |
-| acquire | burst.first_bit_ns | at most 250 ns | 68.4 | 108.7 | 108.6 | 68.2 | met, extracted VCO core, at one start phase per offset (+80 and -80 degrees) |
-| track | burst.bits_after | at least 8 | 17 | 16 | 16 | 17 | met, extracted VCO core, at one start phase per offset (+80 and -80 degrees) |
-| power | burst.power_mw | at most 10 mW | 8.27 | | | | met, extracted VCO core |
-| acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 68.4, 68.3, 68.4, 28.5 | | | | met, extracted VCO core |
-| static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 20.22, 14.10, 1.06, 2.46 | | | | missed (stretch, gates nothing), extracted VCO core |
+| acquire | burst.first_bit_ns | at most 250 ns | 68.4 | 28.7 | 28.7 | 28.3 | met, extracted VCO core, at one start phase per offset (+80 and -80 degrees) |
+| track | burst.bits_after | at least 8 | 17 | 18 | 18 | 18 | met, extracted VCO core, at one start phase per offset (+80 and -80 degrees) |
+| power | burst.power_mw | at most 10 mW | 8.34 | | | | met, extracted VCO core |
+| acquire_mismatch | burst.first_bit_ns, 4 samples at +4 MHz | at most 250 ns | 68.4, 108.4, 108.4, 28.4 | | | | met, extracted VCO core |
+| static_phase (stretch) | burst.phase_error_deg, 4 samples | at most 10 deg | 15.79, 0.19, 14.33, 10.79 | | | | missed (stretch, gates nothing), extracted VCO core |
 | band_cover | vco_band.cover_margin_mhz | at least 0 MHz | 77.7 | 129.4 | 103.0 | 117.0 | met on the extracted core, in both configurations |
 | vco_start | vco_start.start_ns at -40 C | at most 10 ns | 7.81 | 8.39 | 8.39 | 5.73 | met, extracted VCO core |
 | filter_stability | pi_filter.pm_deg | at least 60 deg | 75.1 | 79.7 | 83.9 | 62.7 | met, extracted VCO core as the filter's load |
-| loop_stability | loop_gain.pm_deg | at least 45 deg | 49.68 | 46.63 | 52.40 | 56.30 | met, extracted VCO core, with the VCO's tuning lag |
+| loop_stability | loop_gain.pm_deg | at least 45 deg | 49.44 | 46.21 | 51.45 | 56.25 | met, extracted VCO core, with the VCO's tuning lag |
 | bias_start | bias_start.settle_ns | at most 30 ns | 8.77 | 15.06 | 15.69 | 5.05 | met (schematic cells, no VCO core in the deck) |
 | bias_power_up | bias_start.ramp_current_pct | at least 90 % | 100.0 | 100.0 | 100.0 | 100.0 | met (schematic cells, no VCO core in the deck) |
-| model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 3.53 / 9.05 | 5.24 / 0.28 | 3.22 / 1.04 | 7.15 / 2.04 | met (model against the extracted VCO core's burst; design notes 66 and 68) |
+| model_agreement | burst.lock_error_pct, +4 / -4 MHz | at most 25 % | 3.80 / 0.17 | 17.68 / 1.11 | 5.95 / 12.17 | 0.22 / 2.70 | met (model against the extracted VCO core's burst; design notes 66 and 68) |
 | model_decode | model_prbs.errors | 0 | 0 | 0 | 0 | 0 | met (model, block runs on the extracted VCO core) |
 | model_50mbps (stretch) | model_prbs.errors at 50 Mb/s | 0 | 0 | | | | met (model) |
 | test_pass | test_mode.pass | 1 | 1 | 1 | 1 | 1 | met, model with logic and the transistor comparator, with FLIP on BITCLK's rising edge (design note 43) |
@@ -58,18 +58,18 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | logic_routed, logic_setup, logic_hold | logic_flow route_violations, setup and hold slack | 0, at least 0 ns | 0, 4.2068 ns, 0.1438 ns (DATA's minimum input delay 0 ns) | | | | met (stock OpenROAD flow, slow and fast corners with 5 % derate) |
 | arm_amplitude (project) | arm.arm_mv | 140.8 to 179.2 mV | 170.0 | 161.9 | 148.1 | 168.3 | met (schematic cells, ideal LO, no VCO core in the deck; 138.4 mV at slow_hot with the core's own LO and loads, design note 72) |
 | comparator_kickback (project) | comparator.kickback_mv | at most 5 mV | 1.70 | 1.22 | 1.12 | 2.59 | met (schematic cells, no VCO core in the deck) |
-| loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 12.26 | 11.71 | 7.39 | 13.78 | pending: missed at slow_hot (design notes 60 to 64) |
-| release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.03 | 0.95 | 0.67 | 0.74 | met, extracted VCO core (design note 65) |
-| flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 108.4, 16 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as bist launches it |
+| loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 12.37 | 11.88 | 7.68 | 13.82 | pending: missed at slow_hot (design notes 60 to 64) |
+| release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.04 | 0.80 | 0.68 | 0.77 | met, extracted VCO core (design note 65) |
+| flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as bist launches it |
 | slip_first_bit, slip_bits_after, slip_bracketed (project, `make slip`) | slip_sweep worst_first_bit_ns, worst_bits_after, bracketed, at -4 / +4 MHz | at most 250 ns, at least 8, 1 | | | 148.8 / 108.6, 15 / 16, 1 / 1 | | pending: met at slow_hot, the other corners not swept (`make slip` at commits 54b87f4 and c591fcc, extracted VCO core; design note 85) |
 
 Since run I, the loop filter's C and R2 went to 70 pF and 1.95 kohm to keep the margin with the VCO's tuning lag, which `loop_gain` and the loop model take as a pole fitted to tones on vctrl (`blocks::vco_tuning`, 204 to 362 MHz in `loop_gain`, design notes 62 to 64). The loop filter holds vctrl at its shorted integrator until RELEASE, and the band search's probe carrier stops as RELEASE's second delay stage starts (design note 65). The model's Q arm now has the core's sense, and the model takes the VCO's settling after RELEASE and both offsets from a settling block run at the corner (`blocks::vco_settle`, design notes 66 and 68).
 
-In run L, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation, and `bias_startup_gate`, `multiplier_mirror_half` and `bist_polarity_before_wait` were caught by the rows they aim at.
+In run M, `pctl_strap` was caught by LVS of the drawn VCO core, whose DRC found no violation, and `bias_startup_gate`, `multiplier_mirror_half` and `bist_polarity_before_wait` were caught by the rows they aim at.
 
 ### CPU time
 
-In run L, `signoff run signoff/sikloop.toml` spent 4498 s (75 minutes) on its benches, against 4326 s in run J and 3879 s in run I: the tuning and settling runs, added to the model's block runs since run I, are paid in every burst, `loop_gain`, `model_prbs` and `test_mode` run.
+In run M, `signoff run signoff/sikloop.toml` spent 4996 s (83 minutes) on its benches, with the slip sweep's +4 MHz runs beside it for the first hour, against 4498 s in run L, 4326 s in run J and 3879 s in run I: the tuning and settling runs, added to the model's block runs since run I, are paid in every burst, `loop_gain`, `model_prbs` and `test_mode` run.
 
 The CPU seconds of each burst run in run J, with the machine's 8 cores shared, are given in the table below. The typical +4 MHz run also runs the crossed path (pattern on FLIP) on the same band search, in 1279 s more. Mismatch samples run no model.
 
