@@ -179,27 +179,27 @@ by EN, and sleep_ua is the VCO core's current with the bias off (design note
 34). vco_start reads the VCO's current across a sense resistor (design note
 41).
 
-=================================  ======  =========  ========  =========  ==============
-Figure                             typ     slow_cold  slow_hot  fast_cold  Limit
-=================================  ======  =========  ========  =========  ==============
-vco_band cover_margin_mhz          77.7    129.4      103.0     117.0      at least 0 MHz
-vco_band K_v at VMID (MHz/V)       580     873        505       546        none
+==================================  ======  =========  ========  =========  ==============
+Figure                              typ     slow_cold  slow_hot  fast_cold  Limit
+==================================  ======  =========  ========  =========  ==============
+vco_band cover_margin_mhz           77.7    129.4      103.0     117.0      at least 0 MHz
+vco_band K_v at VMID (MHz/V)        580     873        505       546        none
 loop_gain kv_pole_mhz (tuning lag)  311.7   337.1      204.0     362.0      none
-vco_start start_ns (-40 C)         7.81    8.39       8.39      5.73       at most 10 ns
-vco_start sleep_ua (-40 C)         54      36         36        74         none
-bias_start settle_ns               8.77    15.06      15.69     5.05       at most 30 ns
-bias_start ramp_current_pct        100.0   100.0      100.0     100.0      at least 90 %
-bias_start release_ns              53.18   65.66      81.69     32.54      none
-pi_filter pm_deg                   75.1    79.7       83.9      62.7       at least 60 deg
-loop_gain pm_deg                   49.44   46.21      51.45     56.25      at least 45 deg
-loop_gain fc_mhz                   12.37   11.88      7.68      13.82      11.5 to 14 MHz
-loop_gain kd_ua_per_rad            12.24   9.64       6.46      20.26      none
-arm arm_mv                         170.0   161.9      148.1     168.3      140.8 to 179.2 mV
-arm rx_gain at 2 GHz               1.67    1.68       1.58      1.61       none
-arm arm_pole_mhz (Q arm)           30.2    30.3       20.7      48.5       none
-comparator decision_ns             0.47    0.96       0.81      0.31       none
-comparator kickback_mv             1.70    1.22       1.12      2.59       at most 5 mV
-=================================  ======  =========  ========  =========  ==============
+vco_start start_ns (-40 C)          7.81    8.39       8.39      5.73       at most 10 ns
+vco_start sleep_ua (-40 C)          54      36         36        74         none
+bias_start settle_ns                8.77    15.06      15.69     5.05       at most 30 ns
+bias_start ramp_current_pct         100.0   100.0      100.0     100.0      at least 90 %
+bias_start release_ns               53.18   65.66      81.69     32.54      none
+pi_filter pm_deg                    75.1    79.7       83.9      62.7       at least 60 deg
+loop_gain pm_deg                    49.44   46.21      51.45     56.25      at least 45 deg
+loop_gain fc_mhz                    12.37   11.88      7.68      13.82      11.5 to 14 MHz
+loop_gain kd_ua_per_rad             12.24   9.64       6.46      20.26      none
+arm arm_mv                          170.0   161.9      148.1     168.3      140.8 to 179.2 mV
+arm rx_gain at 2 GHz                1.67    1.68       1.58      1.61       none
+arm arm_pole_mhz (Q arm)            30.2    30.3       20.7      48.5       none
+comparator decision_ns              0.47    0.96       0.81      0.31       none
+comparator kickback_mv              1.70    1.22       1.12      2.59       at most 5 mV
+==================================  ======  =========  ========  =========  ==============
 
 The band curves of the VCO at the four corners and the loop gain T of the
 linearised loop are shown below (``doc/band_curves.png`` and

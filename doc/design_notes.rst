@@ -577,7 +577,7 @@ The comparator was left as it is, and the launch edge was moved instead
 (design note 43).
 
 31. band_cover held to the schematic
-=============================
+====================================
 
 **Seen.** In run F, ``signoff run signoff/vco_core.toml`` judged the row
 ``band_cover`` on the schematic, and it stood in ``signoff/pending``, although
