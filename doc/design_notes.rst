@@ -709,7 +709,7 @@ fast_cold.
 rotation (design note 38).
 
 36. Rail sources in wide fingers
-=========================
+================================
 **Seen.** With the rail sources XMR1 to XMR4 drawn as 8 fingers of 20 um
 (160 um each, as before), a single 15 ns run of the ``vco_band`` circuit at
 slow_cold, band 7, vctrl 0.59 V (hand-run ngspice deck, schematic without
@@ -1989,7 +1989,7 @@ note 82 with limit ratio 0.49 (note 84)             148             148
 ==================================================  ==============  ==============
 
 82. Attempt 1: arm pole raised for a faster integrator
-=======================================================
+======================================================
 
 **Attempt.** The arm load capacitors went to 18.5 um (XCl_p, XCl_n) and
 19.9 um (XCl_d) squares, which raise the Q arm pole from 30.2 to 49.0 MHz
