@@ -1828,16 +1828,16 @@ lag of about 1 ns, 4 degrees at a 12 MHz crossover, is not in the model.
 arm deck (notes 70 and 73). All are ``signoff sim signoff/sikloop.toml``
 with schematic cells and the extracted VCO core.
 
-==========================================  =======  ======  =========  ===========
-Run                                         commit   errors  unlocked   lock_max_ns
-==========================================  =======  ======  =========  ===========
-model_prbs typ, 25 Mb/s                     8d429e3  0       0 of 324   119.7
-model_prbs typ, 50 Mb/s                     ee8f74a  0       0 of 324   155.6
-model_prbs slow_hot, 25 Mb/s                32f3b1b  0       0 of 324   511.3
-model_prbs slow_hot, 50 Mb/s                ee8f74a  192     6 of 324   547.3
-model_prbs slow_hot, 50 Mb/s, stand-in      d211354  32      1 of 324   448.1
-model_prbs typ, 25 Mb/s, mirror_half fault  c9463c7  10368   324 of 324 none
-==========================================  =======  ======  =========  ===========
+==========================================  =======  ======  ==========  ===========
+Run                                         commit   errors  unlocked    lock_max_ns
+==========================================  =======  ======  ==========  ===========
+model_prbs typ, 25 Mb/s                     8d429e3  0       0 of 324    119.7
+model_prbs typ, 50 Mb/s                     ee8f74a  0       0 of 324    155.6
+model_prbs slow_hot, 25 Mb/s                32f3b1b  0       0 of 324    511.3
+model_prbs slow_hot, 50 Mb/s                ee8f74a  192     6 of 324    547.3
+model_prbs slow_hot, 50 Mb/s, stand-in      d211354  32      1 of 324    448.1
+model_prbs typ, 25 Mb/s, mirror_half fault  c9463c7  10368   324 of 324  none
+==========================================  =======  ======  ==========  ===========
 
 Run I read 0 errors and lock_max_ns 112.2 at typ and 473.8 at slow_hot
 (25 Mb/s), and 0 errors and 141.7 ns at typ at 50 Mb/s. CI judges 50 Mb/s
@@ -2079,20 +2079,20 @@ with 148 ns as its latest first bit over every start at 0.05 degrees near
 it. The table below gives the core's grid at -4 MHz, six runs 2.5 degrees
 apart and four 0.5 degrees apart in the step where the polarity changed.
 
-===========  ===============  ============  =========  ==========
+===========  ===============  ============  ==========  ==========
 Run          Arm phase (deg)  First bit ns  Bits after  Lock ns
-===========  ===============  ============  =========  ==========
-step_0       83.95            108.6         16         281.3
-fine_step_0  83.52            108.6         16         281.7
-fine_step_1  83.09            108.6         16         282.3
-fine_step_2  82.66            108.6         16         283.1
-fine_step_3  82.22            148.8         15         284.9
-step_1       81.77            28.7          18         199.8
-step_2       79.49            28.7          18         146.2
-step_3       77.13            28.6          18         140.6
-step_4       74.71            28.6          18         138.0
-step_5       72.24            28.6          18         136.6
-===========  ===============  ============  =========  ==========
+===========  ===============  ============  ==========  ==========
+step_0       83.95            108.6         16          281.3
+fine_step_0  83.52            108.6         16          281.7
+fine_step_1  83.09            108.6         16          282.3
+fine_step_2  82.66            108.6         16          283.1
+fine_step_3  82.22            148.8         15          284.9
+step_1       81.77            28.7          18          199.8
+step_2       79.49            28.7          18          146.2
+step_3       77.13            28.6          18          140.6
+step_4       74.71            28.6          18          138.0
+step_5       72.24            28.6          18          136.6
+===========  ===============  ============  ==========  ==========
 
 The grid crosses the boundary (slip_bracketed 1), and its latest first
 bit, 148.8 ns with 15 bits after, lies at the start nearest the boundary,
