@@ -130,8 +130,10 @@ proc spice::checked_log {folder name failed} {
 
 # A run whose solver stalled ("timestep too small") at one point of its
 # step sequence is run once more with the transient's step and largest
-# step at three quarters, a finer grid on the same circuit; its first log
-# is kept as NAME.stalled.log and a line says so. A second stall fails.
+# step at three quarters. Its first log is kept as NAME.stalled.log and a
+# line says so. A second stall fails. The finer step moves a free-running
+# VCO's phase by some degrees within tens of ns, so a bench reads the
+# retried run's own start (its arm phase at RELEASE), not the one aimed at.
 proc spice::stalled {folder name} {
     set log [file join $folder $name.log]
     if {![file readable $log]} {
