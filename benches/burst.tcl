@@ -315,17 +315,17 @@ wrdata $name.txt [join $names " "]
 
 # Model runs from start, shifted each time by the model's arm phase at
 # RELEASE less the core's (arm, degrees), until the two agree within
-# tolerance degrees, four runs at most. Returns the last run's shift, the
+# tolerance degrees, passes runs at most. Returns the last run's shift, the
 # difference left, its table, the count of runs and the model's arm phase.
-proc model_matched {name figures start arm tolerance} {
+proc model_matched {name figures start arm tolerance {passes 4}} {
     global release
     set shift 0.0
-    for {set pass 1} {$pass <= 4} {incr pass} {
+    for {set pass 1} {$pass <= $passes} {incr pass} {
         set table [model_run $name $figures [list burst [expr {$start + $shift}]]]
         set model_arm [meas::arm_phase [meas::column $table time] [meas::column $table i_burst] \
             [meas::column $table q_burst] $release]
         set difference [meas::wrap [expr {$arm - $model_arm}] 180.0]
-        if {abs($difference) < $tolerance || $pass == 4} {
+        if {abs($difference) < $tolerance || $pass == $passes} {
             break
         }
         set shift [expr {$shift + $difference}]

@@ -15,8 +15,9 @@ set step_deg    0.5         ;# core grid across the boundary
 set coarse_step 2.5         ;# core grid about the model's boundary
 set grid_points 6
 set model_step  0.5         ;# model sweep over every start
-set fine_step   0.05        ;# model refinement around its worst start
+set fine_step   0.05        ;# model refinement around its boundary
 set model_decks 9
+set match_runs  8           ;# model runs at most to match the core's arm phase
 
 if {![string is integer -strict $jobs] || $jobs < 1} {
     error "slip_sweep: jobs must be a positive count, not $jobs"
@@ -49,7 +50,8 @@ proc model_bits {table instance} {
 }
 
 # Model bursts at the given arm phases at RELEASE, split over decks run
-# side by side; returns a list of arm phase, first bit and bits after
+# side by side; returns a list of arm phase, first bit, bits after and
+# polarity
 proc model_sweep {name figures shift arms} {
     global run_folder jobs model_decks
     set per_deck [expr {int(ceil([llength $arms] / double($model_decks)))}]
@@ -66,7 +68,8 @@ proc model_sweep {name figures shift arms} {
         set table [model_run ${name}_$deck $figures $starts]
         foreach {instance phase} $starts {
             set bits [model_bits $table $instance]
-            lappend results [expr {$phase - $shift}] [dict get $bits first_bit_ns] [dict get $bits bits_after]
+            lappend results [expr {$phase - $shift}] [dict get $bits first_bit_ns] [dict get $bits bits_after] \
+                [dict get $bits polarity]
         }
     }
     return $results
@@ -111,9 +114,9 @@ if {abs($arm_slope) < 0.3} {
 set figures [model_setup]
 
 # model start phase for an arm phase, matched as in the burst bench
-lassign [model_matched calibrate $figures $reference_arm $reference_arm 0.05] shift difference
+lassign [model_matched calibrate $figures $reference_arm $reference_arm 0.05 $match_runs] shift difference
 if {abs($difference) >= 0.05} {
-    error [format "slip_sweep: model arm phase %.2f degrees from the core's after four runs" $difference]
+    error [format "slip_sweep: model arm phase %.3f degrees from the core's after %d runs" $difference $match_runs]
 }
 
 set arms {}
@@ -121,22 +124,35 @@ for {set k 0} {$k < int(180.0 / $model_step)} {incr k} {
     lappend arms [expr {-90.0 + $k * $model_step}]
 }
 set coarse [model_sweep coarse $figures $shift $arms]
-set worst_arm [lindex [meas::extreme [lmap {arm first after} $coarse {set arm}] \
-    [lmap {arm first after} $coarse {set first}] max] 0]
+
+# The boundary is where the lock polarity changes between neighbouring
+# starts. The starts span 180 degrees of carrier phase and the boundaries
+# lie 180 degrees apart, so one lies inside unless it lies at the wrap,
+# between the last start and 90 degrees (-90, the carrier turned over).
+lassign [meas::polarity_change [lmap {arm first after polarity} $coarse {set arm}] \
+    [lmap {arm first after polarity} $coarse {set polarity}]] coarse_boundary changed
+if {!$changed} {
+    set coarse_boundary [expr {90.0 - $model_step / 2.0}]
+}
 set arms {}
 for {set k -10} {$k <= 10} {incr k} {
-    lappend arms [expr {$worst_arm + $k * $fine_step}]
+    lappend arms [expr {$coarse_boundary + $k * $fine_step}]
 }
 set fine [model_sweep fine $figures $shift $arms]
+lassign [meas::polarity_change [lmap {arm first after polarity} $fine {set arm}] \
+    [lmap {arm first after polarity} $fine {set polarity}]] boundary_arm refined
+if {!$refined} {
+    set boundary_arm $coarse_boundary
+}
 
-# boundary at the largest step in first bit between neighbouring starts
-lassign [meas::largest_jump [lmap {arm first after} $fine {set arm}] \
-    [lmap {arm first after} $fine {set first}]] boundary_arm jump
+# step in first bit across the boundary, the largest in the fine sweep
+lassign [meas::largest_jump [lmap {arm first after polarity} $fine {set arm}] \
+    [lmap {arm first after polarity} $fine {set first}]] jump_arm jump
 set model [concat $coarse $fine]
-set model_worst_first [lindex [meas::extreme [lmap {arm first after} $model {set arm}] \
-    [lmap {arm first after} $model {set first}] max] 1]
-set model_worst_after [lindex [meas::extreme [lmap {arm first after} $model {set arm}] \
-    [lmap {arm first after} $model {set after}] min] 1]
+set model_worst_first [lindex [meas::extreme [lmap {arm first after polarity} $model {set arm}] \
+    [lmap {arm first after polarity} $model {set first}] max] 1]
+set model_worst_after [lindex [meas::extreme [lmap {arm first after polarity} $model {set arm}] \
+    [lmap {arm first after polarity} $model {set after}] min] 1]
 
 # ----------------------------------------------------------------------------
 # Core runs across the model's boundary
@@ -235,6 +251,7 @@ puts [format "arm_slope = %.3f" $arm_slope]
 puts [format "boundary_check_arm_deg = %.2f" $boundary_check]
 puts [format "model_phase_shift_deg = %.2f" $shift]
 puts [format "model_boundary_arm_deg = %.2f" $boundary_arm]
+puts "model_boundary_refined = $refined"
 puts [format "model_boundary_jump_ns = %.1f" $jump]
 puts [format "boundary_target_deg = %.2f" $boundary_target]
 puts [format "model_worst_first_bit_ns = %.1f" $model_worst_first]

@@ -181,3 +181,26 @@ proc meas::largest_jump {xs ys} {
     }
     return [meas::extreme $midpoints $steps max]
 }
+
+# First change of lock polarity between neighbouring sweep points, skipping
+# points that gave no polarity (-1); returns the midpoint of the two points
+# and 1, or an empty point and 0 where every judged point has one polarity
+proc meas::polarity_change {xs polarities} {
+    if {[llength $xs] != [llength $polarities]} {
+        error "meas: [llength $xs] sweep points against [llength $polarities] polarities"
+    }
+    set last {}
+    foreach x $xs polarity $polarities {
+        if {![string is double -strict $x] || $polarity ni {-1 0 1}} {
+            error "meas: sweep point $x or polarity $polarity is not a number and a polarity"
+        }
+        if {$polarity < 0} {
+            continue
+        }
+        if {$last ne "" && $polarity != [lindex $last 1]} {
+            return [list [expr {([lindex $last 0] + $x) / 2.0}] 1]
+        }
+        set last [list $x $polarity]
+    }
+    return [list {} 0]
+}

@@ -816,4 +816,19 @@ test jump-3 {one point, unequal lists and a garbled value fail} -body {
         [catch {meas::largest_jump {1 2} {2 y}}]
 } -result {1 1 1}
 
+test polarity-1 {the change lies between the two points, either way round} -body {
+    list [meas::polarity_change {-85.0 -84.5 -84.0} {0 1 1}] \
+        [meas::polarity_change {88.5 89.0 89.5} {1 1 0}]
+} -result {{-84.75 1} {89.25 1}}
+
+test polarity-2 {a point with no polarity is skipped, and the first change is taken} -body {
+    list [meas::polarity_change {0 1 2 3 4} {0 -1 1 0 0}] \
+        [meas::polarity_change {0 1 2} {1 -1 1}]
+} -result {{1.0 1} {{} 0}}
+
+test polarity-3 {unequal lists, a garbled point and a polarity of 2 fail} -body {
+    list [catch {meas::polarity_change {1 2} {0}}] [catch {meas::polarity_change {1 x} {0 1}}] \
+        [catch {meas::polarity_change {1 2} {0 2}}]
+} -result {1 1 1}
+
 cleanupTests
