@@ -91,10 +91,12 @@ crossings:
 	    comparator:decision_ns > doc/crossings.rst
 
 # The burst's start phase across the slip boundary, at both offsets: the
-# loop model finds the boundary, six core runs 2.5 degrees apart bracket
-# it, and four more fill the bracket in 0.5 degree steps. A corner's two
-# runs take about an hour and a half on eight cores.
-SLIP_CORNERS ?= slow_hot
+# loop model finds the boundary where its lock polarity changes, six core
+# runs 2.5 degrees apart bracket it, and four more fill the bracket in
+# 0.5 degree steps. A corner's two runs take about an hour and a half on
+# eight cores, so the four corners take about six hours; SLIP_CORNERS
+# picks fewer, with commas between them.
+SLIP_CORNERS ?= typ,slow_cold,slow_hot,fast_cold
 
 slip: layout model
 	-signoff sim signoff/slip.toml slip_sweep --corner $(SLIP_CORNERS) -j 2 --out build/slip

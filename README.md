@@ -93,7 +93,7 @@ Two commands do all the set-up and work. Both need the chip machine's tools: ngs
 
 `signoff` is the project's sign-off command and is required. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs what it needs, runs `make check` and prints the pending list.
 
-More targets run outside CI. `make model` compiles `model/sikloop_loop.va` into `build/osdi/`, `make logic` runs bist's Icarus bench, and `make flow` runs the stock OpenROAD flow on bist with its slack figures; `make check` builds the model first, and signoff's logic_bench and logic_flow benches run the other two. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed. `make slip` steps the burst's start phase across the slip boundary at slow_hot (`SLIP_CORNERS` sets the corners) through `signoff/slip.toml`, whose rows judge the latest first bit and the fewest bits after over the sweep, and writes `doc/slip_sweep.rst`, failures included; one corner took about an hour and a half on eight cores (design note 85), and it is not run in CI. `make plots` runs vco_band, loop_gain and a typical burst into `build/plots/` and draws the datasheet's PNGs with `doc/plots.py`; it makes a Python virtual environment in `build/venv` and installs matplotlib into it from the Python package index, so it needs `python3-venv` and a network connection.
+More targets run outside CI. `make model` compiles `model/sikloop_loop.va` into `build/osdi/`, `make logic` runs bist's Icarus bench, and `make flow` runs the stock OpenROAD flow on bist with its slack figures; `make check` builds the model first, and signoff's logic_bench and logic_flow benches run the other two. `make layout` draws the VCO core under `build/layout/`. `make mismatch` runs 30 mismatch samples of the burst at typical and writes `doc/mismatch.rst`, and `make crossings` runs the block benches at four crossed corners (`signoff/crossings.toml`) and writes `doc/crossings.rst`. Both tables keep the runs that failed. `make slip` steps the burst's start phase across the slip boundary at the four corners (`SLIP_CORNERS` picks fewer, with commas between them) through `signoff/slip.toml`, whose rows judge the latest first bit and the fewest bits after over the sweep, and writes `doc/slip_sweep.rst`, failures included; one corner took about an hour and a half on eight cores (design note 85), so the four take about six hours, and it is not run in CI. `make plots` runs vco_band, loop_gain and a typical burst into `build/plots/` and draws the datasheet's PNGs with `doc/plots.py`; it makes a Python virtual environment in `build/venv` and installs matplotlib into it from the Python package index, so it needs `python3-venv` and a network connection.
 
 The burst rows place the carrier 4 MHz from the centre of a band. The band centres lie several hundred MHz apart (`doc/datasheet.rst`, section 4.2) and move with the corner, so the radio must choose BAND, and its own frequency plan, so that the carrier falls within a few MHz of a band centre. The loop does not pull in from further away.
 
