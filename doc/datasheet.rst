@@ -111,12 +111,24 @@ of the band that the bench's own search chose. The carrier's phase puts the
 LO against the carrier at the I mixer's gates at +80 degrees at RELEASE for
 +4 MHz and at -80 degrees for -4 MHz, and the figures below are for that one
 start phase per offset. Starts on the other side of the slip boundary slip a
-cycle and give a later first bit. At slow_hot the slip sweep (``make
-slip`` at commit 54b87f4 for -4 MHz and c591fcc for +4 MHz, the same
-circuit, ``doc/slip_sweep.rst``, extracted VCO core) steps the start
-across that boundary in 0.5 degree steps. Its latest first bit is
-148.8 ns with 15 bits after at -4 MHz and 108.6 ns with 16 bits after at
-+4 MHz (design note 85). The other corners have not been swept.
+cycle and give a later first bit. The slip sweep (``signoff sim
+signoff/slip.toml slip_sweep``, extracted VCO core) steps the start across
+that boundary in 0.5 degree steps at each corner and offset. Its latest
+first bit and fewest bits after are given in the table below, as -4 MHz /
++4 MHz, from the runs at commits 54b87f4 and c591fcc (slow_hot), a84d407
+(slow_cold, -4 MHz) and aca4376 (the rest), all on the same circuit
+(``doc/slip_sweep.rst``, ``doc/slip_sweep_slow_hot.rst``, design notes 85
+and 86). Every grid crossed the boundary.
+
+=================  ===============  ===============  ===============  ===============  ==============
+Figure             typ              slow_cold        slow_hot         fast_cold        Limit
+=================  ===============  ===============  ===============  ===============  ==============
+worst first bit    108.5 / 68.4     109.3 / 108.9    148.8 / 108.6    68.2 / 68.3      at most 250 ns
+fewest bits after  16 / 17          16 / 16          15 / 16          17 / 17          at least 8
+=================  ===============  ===============  ===============  ===============  ==============
+
+The first bits are in ns.
+
 first_bit_ns counts from the burst's start to the first correct bit that
 only correct bits follow, and bits_after
 counts those bits in the 760 ns window. The figures of ``burst`` are given
@@ -445,8 +457,6 @@ loop_crossover (project)       7.68 MHz at slow_hot, 11.88 to 13.82 MHz        K
                                elsewhere (run M)                               against 12.2 at typ; 11.5 MHz
                                                                                there would leave 38.7 degrees
                                                                                of margin (design note 64)
-slip_first_bit (project)       148.8 ns and 15 bits after at slow_hot,         typ, slow_cold and fast_cold
-                               -4 MHz (``make slip``, design note 85)          not swept
 crossing_arm_amplitude         113.0 mV at ss 1.08 V -40 C bcs, 196.0 mV at    crossed corners outside the locked
                                tt wcs (``make crossings``, commit c182fb9)     ones (design note 21)
 =============================  ==============================================  ==================================

@@ -2138,3 +2138,71 @@ with 108.4 ns as the latest first bit. ``power`` reads 8.34 mW at typ.
 slip_bits_after and slip_bracketed hold at slow_hot at both offsets. The
 sweep has not been run at typ, slow_cold or fast_cold, where the loop gain
 is higher, so slip_first_bit stays in ``signoff/pending`` for them.
+
+86. Slip sweep at typ, slow_cold and fast_cold
+==============================================
+
+**Runs and two bench faults.** ``signoff sim signoff/slip.toml slip_sweep
+--corner C -j 2`` was run on commit a84d407 (extracted VCO core) at
+slow_cold and typ.
+
+- At slow_cold -4 MHz the ten core runs crossed the boundary (table
+  below).
+- At slow_cold +4 MHz the model gave its first bit at 68 ns from every
+  start, so the largest step in first bit, which set the model's boundary,
+  was zero and fell on the first start (-90.48 degrees). The six core runs
+  about it (arm phase -85.93 through the wrap to 85.53 degrees) all locked
+  on one polarity, read 68.9 ns with 17 bits after, and slip_bracketed read
+  0. Read start by start, the same model runs change their lock polarity at
+  -84.75 degrees.
+- At typ both offsets stopped before any core run: after four model runs
+  the model's arm phase at RELEASE was still 0.05 degrees from the core's,
+  the bench's tolerance.
+
+**Fix of the bench** (commit aca4376). The model's boundary is now where
+its lock polarity changes between neighbouring starts
+(``meas::polarity_change``, tests/meas.test). The 360 starts span 180
+degrees of carrier phase and the two boundaries lie 180 degrees apart, so
+one lies inside the sweep unless it lies at the wrap, where the bench puts
+it when no start changes. The fine model sweep of 0.05 degree steps is run
+about that point, and the largest step in first bit is still printed. The
+model's arm phase is matched to the core's in up to eight runs in the
+sweep, while the burst bench keeps four. The slow_hot sweeps of note 85
+ran with the former rule and crossed the boundary at both offsets, so
+their figures stand.
+
+**Runs after the fix.** typ and fast_cold at both offsets and slow_cold at
++4 MHz were run again on commit aca4376, side by side, 30 ngspice runs on
+8 cores.
+The table below gives each grid's latest first bit and fewest bits after,
+with the core's boundary as the two neighbouring 0.5 degree starts of
+arm phase at RELEASE that locked on different polarities, and the model's
+boundary. The slow_cold -4 MHz grid is the run on commit a84d407, whose
+model boundary came from the former rule.
+
+=========  =======  ============  ==========  ====================  ==============
+Corner     Offset   First bit ns  Bits after  Core boundary (deg)   Model (deg)
+=========  =======  ============  ==========  ====================  ==============
+typ        -4 MHz   108.5         16          84.98 / 84.52         88.47
+typ        +4 MHz   68.4          17          -84.46 / -84.89       -84.68
+slow_cold  -4 MHz   109.3         16          88.64 / 88.26         -90.47
+slow_cold  +4 MHz   108.9         16          -82.72 / -83.13       -84.63
+fast_cold  -4 MHz   68.2          17          88.52 / 88.11         86.18
+fast_cold  +4 MHz   68.3          17          -86.88 / -87.36       -85.72
+=========  =======  ============  ==========  ====================  ==============
+
+Every grid crossed the boundary (slip_bracketed 1), and no start gave its
+first correct bit later than 109.3 ns or fewer than 16 bits after. The
+model's boundary lay within 3.8 degrees of the core's at every corner.
+``doc/slip_sweep.rst`` holds these six grids and
+``doc/slip_sweep_slow_hot.rst`` the two of note 85; ``make slip`` with
+its default corners writes all four into the first. grid_cpu_s sums the
+analysis times that ngspice prints, which are elapsed times: with 30 runs
+on 8 cores a grid read about 49500 s, while ``ps`` gave each run about 27
+CPU minutes.
+
+**State.** slip_first_bit, slip_bits_after and slip_bracketed hold at
+every corner at both offsets, and slip_first_bit has left
+``signoff/pending``. The widened grid has not been run on the circuit
+before the third limiter stage, so the project's bench has not itself
+shown the fault that the sweep guards against.

@@ -278,9 +278,9 @@ The findings are listed in the table below.
      - At slow_hot, bursts starting near the slip boundary give their first
        bit after 250 ns.
      - serious
-     - A third I limiter stage; at slow_hot the sweep now crosses the
-       boundary at both offsets within the rows (design notes 83, 85).
-     - ``make slip``, pending at the other corners.
+     - A third I limiter stage; the sweep crosses the boundary at every
+       corner and offset within the rows (design notes 83, 85, 86).
+     - ``make slip``, met at the four corners.
 
 3. Cases R1 to R5
 =================

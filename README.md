@@ -61,7 +61,7 @@ The figures below were made by `signoff run signoff/vco_core.toml` and `signoff 
 | loop_crossover (project) | loop_gain.fc_mhz | 11.5 to 14 MHz | 12.37 | 11.88 | 7.68 | 13.82 | pending: missed at slow_hot (design notes 60 to 64) |
 | release_drift (project) | burst.centre_drift_mhz at +4 MHz | at most 1.5 MHz | 0.04 | 0.80 | 0.68 | 0.77 | met, extracted VCO core (design note 65) |
 | flip_acquire, flip_track (project) | burst flip_first_bit_ns, flip_bits_after at +4 MHz | at most 250 ns, at least 8 | 28.4, 18 | | | | met, extracted VCO core, with FLIP changing 1 ns after BITCLK's rising edge as bist launches it |
-| slip_first_bit, slip_bits_after, slip_bracketed (project, `make slip`) | slip_sweep worst_first_bit_ns, worst_bits_after, bracketed, at -4 / +4 MHz | at most 250 ns, at least 8, 1 | | | 148.8 / 108.6, 15 / 16, 1 / 1 | | pending: met at slow_hot, the other corners not swept (`make slip` at commits 54b87f4 and c591fcc, extracted VCO core; design note 85) |
+| slip_first_bit, slip_bits_after, slip_bracketed (project, `make slip`) | slip_sweep worst_first_bit_ns, worst_bits_after, bracketed, at -4 / +4 MHz | at most 250 ns, at least 8, 1 | 108.5 / 68.4, 16 / 17, 1 / 1 | 109.3 / 108.9, 16 / 16, 1 / 1 | 148.8 / 108.6, 15 / 16, 1 / 1 | 68.2 / 68.3, 17 / 17, 1 / 1 | met, extracted VCO core (`signoff sim signoff/slip.toml slip_sweep` at commits 54b87f4 and c591fcc for slow_hot, a84d407 for slow_cold -4 MHz, aca4376 for the rest; design notes 85 and 86) |
 
 Since run I, the loop filter's C and R2 went to 70 pF and 1.95 kohm to keep the margin with the VCO's tuning lag, which `loop_gain` and the loop model take as a pole fitted to tones on vctrl (`blocks::vco_tuning`, 204 to 362 MHz in `loop_gain`, design notes 62 to 64). The loop filter holds vctrl at its shorted integrator until RELEASE, and the band search's probe carrier stops as RELEASE's second delay stage starts (design note 65). The model's Q arm now has the core's sense, and the model takes the VCO's settling after RELEASE and both offsets from a settling block run at the corner (`blocks::vco_settle`, design notes 66 and 68).
 
