@@ -1960,8 +1960,8 @@ all locked without a slip (first bit 28.7 ns, 18 bits after), and the six
 at +4 MHz (-49.94 to -52.58 degrees) all slipped (188.7 to 188.8 ns, 14
 bits after). Neither grid crossed the core's boundary, so slip_bracketed
 reads 0 at both offsets and the sweep is undecided. The core's boundary
-lies more than 1.3 degrees from the model's. ``doc/slip_sweep.rst`` holds
-the run's figures. Each grid took about 18500 CPU seconds with the machine
+lies more than 1.3 degrees from the model's. ``doc/slip_sweep.rst`` held
+the run's figures until the runs of note 85 replaced them. Each grid took about 18500 CPU seconds with the machine
 loaded to 12 to 16 processes on 8 cores.
 
 **Fix of the bench.** The core grid now starts 2.5 degrees apart over six
@@ -2118,8 +2118,8 @@ near -75.0 as aimed, because the finer step moves the VCO's phase at
 RELEASE by about 9 degrees. Its line is read at its own phase (28.6 ns,
 no slip), and the 0.5 degree spacing at the boundary comes from the
 other runs. The +4 MHz grid's latest first bit is 108.6 ns with 16 bits
-after, and the model's is 148 ns. ``doc/slip_sweep.rst`` holds both
-offsets, the +4 MHz run copied into the first run's folder before the
+after, and the model's is 148 ns. ``doc/slip_sweep_slow_hot.rst`` holds
+both offsets, the +4 MHz run copied into the first run's folder before the
 table was made.
 
 **CI.** Run M (``.ci/run`` on a clean clone of commit c591fcc, extracted
