@@ -2206,3 +2206,30 @@ every corner at both offsets, and slip_first_bit has left
 ``signoff/pending``. The widened grid has not been run on the circuit
 before the third limiter stage, so the project's bench has not itself
 shown the fault that the sweep guards against.
+
+87. Slip sweep on the two-stage limiter
+=======================================
+
+**Run.** ``signoff sim signoff/slip.toml slip_sweep --corner slow_hot --at
+offset_mhz=-4`` was started at 11:50 UTC on a clone of commit 345ec4d with
+``spice/multiplier.spice`` from commit e6480e3, the two-stage I limiter
+before note 83 (extracted VCO core). Its six coarse core runs, 2.5 degrees
+apart, read as in the table below, and crossed the boundary between arm
+phases of 64.91 and 62.46 degrees.
+
+===========  ===============  ============  ==========  ==========
+Run          Arm phase (deg)  First bit ns  Bits after  Lock ns
+===========  ===============  ============  ==========  ==========
+step_0       67.33            148.8         15          305.7
+step_1       64.91            188.7         14          391.0
+step_2       62.46            28.7          18          230.4
+step_3       59.97            28.7          18          209.5
+step_4       57.45            28.6          18          203.8
+step_5       54.91            28.6          18          200.9
+===========  ===============  ============  ==========  ==========
+
+The slipping start nearest the boundary gave its first correct bit at
+188.7 ns, against 108.6 ns at the same side on the three-stage limiter
+(note 85). The four 0.5 degree runs inside that step were still running
+when this note was written, so the sweep has no verdict on this circuit
+and no file holds its table.
