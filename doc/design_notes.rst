@@ -2229,7 +2229,7 @@ step_5       54.91            28.6          18          200.9
 ===========  ===============  ============  ==========  ==========
 
 The slipping start nearest the boundary gave its first correct bit at
-188.7 ns, against 108.6 ns at the same side on the three-stage limiter
-(note 85). The four 0.5 degree runs inside that step were still running
+188.7 ns, against 108.6 ns for the nearest slipping coarse start on the
+three-stage limiter (note 85). The four 0.5 degree runs inside that step were still running
 when this note was written, so the sweep has no verdict on this circuit
 and no file holds its table.
